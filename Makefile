@@ -5,18 +5,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
-CELLS := $(basename $(notdir $(wildcard xschem/src/*.cell)))
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist schematics rtl test clean
+.PHONY: all netlist rtl test clean
 
 all: netlist rtl
-
-# Schematics from their sources
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/src/%.cell tools/schgen.py
-	$(PYTHON) tools/schgen.py $< --out xschem
 
 # Netlists of the leaf cells
 netlist: $(NETLISTS)
