@@ -6,9 +6,9 @@ PAIRS_NETLISTS := $(PAIRS_CELLS:%=build/xschem/%.spice)
 PAIRS_CORNERS := tt ss_cold ff_hot
 PAIRS_SIM := signoff sim $(PAIRS_CONFIG) -j 2
 
-.PHONY: pairs sweep-pairs pairs-dc pair-gain-trim trim-offset pair-step bias-op
+.PHONY: pairs sweep-pairs pairs-dc pair-gain-trim pair-step bias-op
 
-pairs: sweep-pairs pairs-dc pair-gain-trim trim-offset pair-step bias-op
+pairs: sweep-pairs pairs-dc pair-gain-trim pair-step bias-op
 
 # DC sweep of the stage-1 and stage-2 pairs, then the fast corner at low supply
 sweep-pairs: $(PAIRS_NETLISTS)
@@ -31,13 +31,6 @@ pair-gain-trim: $(PAIRS_NETLISTS)
 	@for corner in $(PAIRS_CORNERS); do \
 	  echo "pair-gain-trim: $$corner"; \
 	  $(PAIRS_SIM) pair_gain_trim_s1 pair_gain_trim_s2 --corner $$corner || exit 1; \
-	done
-
-# Offset-trim step at the amplifier input
-trim-offset: $(PAIRS_NETLISTS)
-	@for corner in $(PAIRS_CORNERS); do \
-	  echo "trim-offset: $$corner"; \
-	  $(PAIRS_SIM) trim_offset_s1 trim_offset_s2 --corner $$corner || exit 1; \
 	done
 
 # Output time constants and settling with the next stage as load
