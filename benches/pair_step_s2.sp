@@ -20,6 +20,7 @@ xi OUT VSS sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=2 m=2
 cw OUT VSS 20f
 .ends
 
+* H at codes 0 and 31, L at code 16
 xc0 INP INN INP INN VBN VBC VSS VSS VSS VSS VSS c0HP c0HN c0LP c0LN VSS VDD VDD VSS pair_s2
 xlc0HP c0HP VSS load_big
 xlc0HN c0HN VSS load_big
@@ -32,63 +33,41 @@ xlc31HN c31HN VSS load_big
 xlc31LP c31LP VSS load_big
 xlc31LN c31LN VSS load_big
 
+* untrimmed pair with the same drive and load, the reference for the time constant
+xs34 INP INN INP INN VBN VBC s34HP s34HN s34LP s34LN VSS VDD VDD VSS pair_s34
+xls34HP s34HP VSS load_big
+xls34HN s34HN VSS load_big
+xls34LP s34LP VSS load_big
+xls34LN s34LN VSS load_big
+
 .control
 set num_threads=1
-save v(c0HP) v(c0HN) v(c0LP) v(c0LN) v(c31HP) v(c31HN) v(c31LP) v(c31LN) v(ND)
+save v(c0HP) v(c0HN) v(c0LP) v(c0LN) v(c31HP) v(c31HN) v(s34HP) v(s34HN)
 tran 20p 80n
 
-* time constant to 63 % and error at the sampling instants of tt and ss_cold
-let dc0H = v(c0HP)-v(c0HN)
-meas tran fin_c0H find dc0H at=78n
-let lev_c0H = 0.632*fin_c0H
-meas tran t_c0H when dc0H=$&lev_c0H rise=1
-meas tran at21_c0H find dc0H at=23.5n
-meas tran at23_c0H find dc0H at=25.5n
-let tau_c0H = 1e9*(t_c0H-2.5e-9)
-let err21_c0H = 100*(1-at21_c0H/fin_c0H)
-let err23_c0H = 100*(1-at23_c0H/fin_c0H)
-echo "tau_c0h_ns = $&tau_c0H"
-echo "settle_err_21ns_c0h_pct = $&err21_c0H"
-echo "settle_err_23ns_c0h_pct = $&err23_c0H"
-echo "final_c0h_v = $&fin_c0H"
-let dc0L = v(c0LP)-v(c0LN)
-meas tran fin_c0L find dc0L at=78n
-let lev_c0L = 0.632*fin_c0L
-meas tran t_c0L when dc0L=$&lev_c0L rise=1
-meas tran at21_c0L find dc0L at=23.5n
-meas tran at23_c0L find dc0L at=25.5n
-let tau_c0L = 1e9*(t_c0L-2.5e-9)
-let err21_c0L = 100*(1-at21_c0L/fin_c0L)
-let err23_c0L = 100*(1-at23_c0L/fin_c0L)
-echo "tau_c0l_ns = $&tau_c0L"
-echo "settle_err_21ns_c0l_pct = $&err21_c0L"
-echo "settle_err_23ns_c0l_pct = $&err23_c0L"
-echo "final_c0l_v = $&fin_c0L"
-let dc31H = v(c31HP)-v(c31HN)
-meas tran fin_c31H find dc31H at=78n
-let lev_c31H = 0.632*fin_c31H
-meas tran t_c31H when dc31H=$&lev_c31H rise=1
-meas tran at21_c31H find dc31H at=23.5n
-meas tran at23_c31H find dc31H at=25.5n
-let tau_c31H = 1e9*(t_c31H-2.5e-9)
-let err21_c31H = 100*(1-at21_c31H/fin_c31H)
-let err23_c31H = 100*(1-at23_c31H/fin_c31H)
-echo "tau_c31h_ns = $&tau_c31H"
-echo "settle_err_21ns_c31h_pct = $&err21_c31H"
-echo "settle_err_23ns_c31h_pct = $&err23_c31H"
-echo "final_c31h_v = $&fin_c31H"
-let dc31L = v(c31LP)-v(c31LN)
-meas tran fin_c31L find dc31L at=78n
-let lev_c31L = 0.632*fin_c31L
-meas tran t_c31L when dc31L=$&lev_c31L rise=1
-meas tran at21_c31L find dc31L at=23.5n
-meas tran at23_c31L find dc31L at=25.5n
-let tau_c31L = 1e9*(t_c31L-2.5e-9)
-let err21_c31L = 100*(1-at21_c31L/fin_c31L)
-let err23_c31L = 100*(1-at23_c31L/fin_c31L)
-echo "tau_c31l_ns = $&tau_c31L"
-echo "settle_err_21ns_c31l_pct = $&err21_c31L"
-echo "settle_err_23ns_c31l_pct = $&err23_c31L"
-echo "final_c31l_v = $&fin_c31L"
+* time constant to 63 % and error at the sampling instants of ss_cold (21 ns) and tt (23 ns)
+foreach out c0H c31H c0L s34H
+  let diff = v({$out}P)-v({$out}N)
+  meas tran fin_{$out} find diff at=78n
+  let level = 0.632*fin_{$out}
+  meas tran t_{$out} when diff=$&level rise=1
+  meas tran at21_{$out} find diff at=23.5n
+  meas tran at23_{$out} find diff at=25.5n
+  let tau = 1e9*(t_{$out}-2.5e-9)
+  let tau_{$out} = tau
+  let err21 = 100*(1-at21_{$out}/fin_{$out})
+  let err23 = 100*(1-at23_{$out}/fin_{$out})
+  echo "tau_{$out}_ns = $&tau"
+  echo "settle_err_21ns_{$out}_pct = $&err21"
+  echo "settle_err_23ns_{$out}_pct = $&err23"
+end
+
+* each trimmed case against the untrimmed pair, and the move of H between the end codes
+foreach out c0H c31H c0L
+  let ratio = tau_{$out}/tau_s34H
+  echo "tau_ratio_{$out} = $&ratio"
+end
+let shift = 100*(tau_c31H/tau_c0H-1)
+echo "tau_code_shift_pct = $&shift"
 .endc
 .end

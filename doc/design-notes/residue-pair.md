@@ -19,9 +19,31 @@ Stage 1 uses longer input devices for matching (48/1). Their Vgs is about 30 mV 
 
 ## Gain trim
 
-In pair_s1 and pair_s2 each load is 6.95 kohm (2p85, L 59.65) from VDD to tap 0, then 31 equal segments of 16.4 ohm down to the drain (tap 31). A segment is six res_high_po_5p73 of L 0.45 in parallel, because the head resistance of a single poly resistor is already 59 ohm. Code 16 is mid scale, and the gain is proportional to the resistance above the selected tap.
+In pair_s1 and pair_s2 each load is a fixed resistor from the output to an inner node T, in series with a trim section from T to VDD. The section is a base resistor in parallel with five binary-weighted branches. Each branch is one res_high_po_0p35 with a pfet_01v8 switch at its VDD end, and the switch is on when its gate is at VSS. Five standard-cell inverters turn G[4:0] into the gates of the H sections, so every bit that is set closes its branch. The conductance of the section rises by one unit a code, and the load and the gain fall as the code rises. This is the opposite sense to the first cut's tap selector, so a trim search must use a negative gain step per code. Code 16, with branch 4 alone closed, is mid scale. The L amplifier carries identical sections with their gates tied for code 16.
 
-The selector is a two-level tree of lvt transmission gates (nfet 6/0.15, pfet 12/0.35): 32 tap switches into four group nodes, then four group switches onto the output. The decoder (standard cells) turns on exactly one tap switch, because every switch that is on in an unselected group hangs its group node on the load. No DC current flows through any switch, since the output sees only capacitance. The L amplifier has the same switches with their gates tied for code 16, so both outputs see the same resistance and capacitance. Standard-threshold switches are not usable here, because the taps sit near 0.8 V at ss_cold, where a standard transmission gate reaches hundreds of kilohms.
+| Part | Devices | Resistance with its switch at tt |
+|---|---|---|
+| Fixed part, output to T | res_high_po_2p85, L 24.03 | 2.88 kohm |
+| Base, T to VDD | res_high_po_2p85, L 39.11 | 4.60 kohm |
+| Branch 4, 16 units | res_high_po_0p35 L 70.25, pfet 6.72/0.15 | 71.5 kohm |
+| Branch 3, 8 units | res_high_po_0p35 L 141.41, pfet 3.36/0.15 | 143 kohm |
+| Branch 2, 4 units | res_high_po_0p35 L 283.73, pfet 1.68/0.15 | 286 kohm |
+| Branch 1, 2 units | res_high_po_0p35 L 568.14, pfet 0.84/0.15 | 572 kohm |
+| Branch 0, 1 unit | res_high_po_0p35 L 1136.5, pfet 0.42/0.15 | 1.14 Mohm |
+
+The load at code 16 is 7.21 kohm, as in the first cut, so the gain, the current swing and the compression stay where they were. Iq times the load is 0.79 V at tt. The first cut's drain sat another 0.25 kohm down its tap string, so the input devices now have about 27 mV more drain voltage.
+
+The section is 60 % of the load at code 16. Its conductance is G0 + n Gu at code n, so the load is Rf + 1/(G0 + n Gu) and the largest step is the one from code 0 to code 1, where the section is highest. If the gain were exactly proportional to the load, a range of 3.0 % below code 16 with steps of at most 0.25 % would need a section of at least 40 % of the load, and 45 % would leave a little margin, as the design review found. The pair's own output resistance takes up to 4 % off the range (ff_hot), however, so the section was sized by hand for 3.22 % below code 16. At that range a 45 % section gives steps of 0.263 %, and 60 % gives 0.247 %. A larger share would add margin, but the branches grow as the square of the share.
+
+Each branch length allows for the kit's head resistance (about 346 ohm um over the width, without temperature coefficient) and for its switch at tt. Every switch has L 0.15 and a width in proportion to its branch's conductance, so each is the same share of its branch (0.7 to 1.1 % over the corners), and a change of on-resistance scales the whole trim instead of one bit.
+
+No switch and no trim node touches the output, which sees only the fixed resistor, the output reset and the next stage. Node T carries the base and the near ends of the branches, an estimated 50 fF behind 1.7 kohm, which settles in under 0.1 ns.
+
+Note that an open branch is not quite open in a transient. Its far end floats on the resistor's own capacitance, about 20 fF on branch 0, so an open branch 0 settles with a time constant of about 23 ns. It still carries part of a unit (0.2 % of the gain) at the sampling instant, and it keeps a trace of the previous residue. By hand this is under 0.1 % of the gain at the sampling instant and about 0.03 % of the previous residue one period later. Neither figure has been simulated on its own.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| Range 3.01 % below code 16 at ff_hot with the section at 55 % of the load (pair_gain_trim_s1) | the input device's output resistance in parallel with the load, left out of the hand sizing, takes up to 4 % off the range at ff_hot | section at 60 %, sized by hand for 3.22 % |
 
 ## Output reset
 
@@ -31,20 +53,20 @@ The tables below were printed before the output reset was added and have not bee
 
 ## Results
 
-Each figure comes from the schematic (transistors, estimated wire loads), printed by `signoff sim benches/pairs.toml BENCH --corner CORNER -j 2` (the make targets in mk/pairs.mk run exactly these). The bench loads each output with three 200 fF halves, two 30 fF interpolator capacitors and 20 fF of wire, or three 60 fF halves where stated. Compression is the loss of the secant gain at 0.5 V differential output against the slope at the zero crossing, the worse of the two polarities.
+Each figure comes from the schematic (transistors, estimated wire loads), printed by `signoff sim benches/pairs.toml BENCH --corner CORNER -j 2` (the make targets in mk/pairs.mk run exactly these). The bench loads each output with three 200 fF halves, two 30 fF interpolator capacitors and 20 fF of wire, or three 60 fF halves where stated. Compression is the loss of the secant gain at 0.5 V differential output against the slope at the zero crossing, the worse of the two polarities. A negative compression is a slight expansion. The pair_s1 and pair_s2 rows and the whole step table were printed with the trim sections and with the output reset in place (gates off). The pair_s34 and pair_s57 DC and mismatch rows are older and have no reset, as the Output reset section says.
 
-DC sweep, code 16 on the trimmed pairs (`make sweep-pairs` for pair_s1 and pair_s2, `make pairs-dc` for pair_s34 and pair_s57). The H and L amplifiers print identical figures without mismatch, so one column stands for both.
+DC sweep, code 16 on the trimmed pairs (`make sweep-pairs` for pair_s1 and pair_s2, `make pairs-dc` for pair_s34 and pair_s57). The H and L amplifiers print identical figures without mismatch, so one column stands for both. The input Vds of pair_s1 and pair_s2 is now taken at the drain, which is the output. The older rows took it at the selected tap, 27 mV above the drain.
 
 | Pair | Corner | Gain | Compression (%) | Tail minimum (V) | Input Vds minimum (V) | Output CM (V) | Input capacitance (fF) |
 |---|---|---|---|---|---|---|---|
-| pair_s1 | tt | 2.218 | 0.030 | 0.208 | 0.421 | 1.014 | 150.3 |
-| pair_s1 | ss_cold | 2.350 | 0.418 | 0.164 | 0.212 | 0.754 | 149.5 |
-| pair_s1 | ff_hot | 2.096 | 0.235 | 0.242 | 0.656 | 1.287 | 153.7 |
-| pair_s1 | ff_hot, 1.62 V | 2.092 | 0.665 | 0.233 | 0.306 | 0.927 | 155.7 |
-| pair_s2 | tt | 2.638 | 0.496 | 0.199 | 0.462 | 1.017 | 51.8 |
-| pair_s2 | ss_cold | 2.823 | 0.488 | 0.153 | 0.260 | 0.760 | 51.7 |
-| pair_s2 | ff_hot | 2.469 | 0.789 | 0.234 | 0.694 | 1.289 | 52.6 |
-| pair_s2 | ff_hot, 1.62 V | 2.451 | 1.308 | 0.225 | 0.348 | 0.930 | 53.2 |
+| pair_s1 | tt | 2.219 | -0.002 | 0.208 | 0.420 | 1.014 | 149.3 |
+| pair_s1 | ss_cold | 2.351 | -0.011 | 0.164 | 0.211 | 0.755 | 148.1 |
+| pair_s1 | ff_hot | 2.099 | 0.227 | 0.242 | 0.654 | 1.286 | 152.8 |
+| pair_s1 | ff_hot, 1.62 V | 2.096 | 0.510 | 0.233 | 0.306 | 0.926 | 154.6 |
+| pair_s2 | tt | 2.642 | 0.450 | 0.199 | 0.461 | 1.017 | 51.2 |
+| pair_s2 | ss_cold | 2.827 | 0.217 | 0.153 | 0.259 | 0.761 | 51.0 |
+| pair_s2 | ff_hot | 2.475 | 0.774 | 0.235 | 0.695 | 1.288 | 52.1 |
+| pair_s2 | ff_hot, 1.62 V | 2.459 | 1.164 | 0.225 | 0.348 | 0.929 | 52.6 |
 | pair_s34 | tt | 2.593 | 0.313 | 0.197 | 0.436 | 0.991 | 50.3 |
 | pair_s34 | ss_cold | 2.771 | 0.159 | 0.150 | 0.229 | 0.732 | 50.2 |
 | pair_s34 | ff_hot | 2.432 | 0.605 | 0.232 | 0.670 | 1.265 | 51.1 |
@@ -52,35 +74,52 @@ DC sweep, code 16 on the trimmed pairs (`make sweep-pairs` for pair_s1 and pair_
 | pair_s57 | ss_cold | 2.799 | 0.145 | 0.150 | 0.234 | 0.735 | 23.1 |
 | pair_s57 | ff_hot | 2.466 | 0.623 | 0.234 | 0.666 | 1.261 | 23.6 |
 
-The ff_hot rows at 1.62 V come from `signoff sim benches/pairs.toml -j 2 pair_dc_s1 pair_dc_s2 --corner ff_hot --at vdd=1.62`. The limits of the architecture (section Blocks) are 0.5 % for pair_s1 and 1 % for the others at tt, ss_cold and ff_hot, and a tail of at least 0.15 V at ss_cold. All are met at the three corners, pair_s34 and pair_s57 with no margin on the tail (0.150 V).
+The ff_hot rows at 1.62 V come from `signoff sim benches/pairs.toml -j 2 pair_dc_s1 pair_dc_s2 --corner ff_hot --at vdd=1.62`, the last step of `make sweep-pairs`. The limits of the architecture (section Blocks) are 0.5 % for pair_s1 and 1 % for the others at tt, ss_cold and ff_hot, and a tail of at least 0.15 V at ss_cold. All are met at the three corners, pair_s34 and pair_s57 with no margin on the tail (0.150 V). The code-16 gains of pair_s1 and pair_s2 are within 0.2 % of the first cut's (2.218 and 2.638 at tt).
 
 Input capacitance is the differential current into one gate at 1 MHz for 0.5 V a side, so it includes the bootstrapping by the degeneration and the Miller capacitance of the loaded output.
 
-Output step from zero to full residue through 200 ohm with 1 ns edges (`make pair-step`, benches pair_step_*). The time constant is taken from the middle of the input edge to 63 % of the final value, and the error is the missing fraction 21 ns after the edge (the ss_cold sampling instant). pair_s1 and pair_s2 are run at gain codes 0 and 31 on H, with L at code 16. pair_s34 is run with the stage-3 load and with three 60 fF halves (stage 4), pair_s57 with 60 fF halves (stages 5 and 6) and with the stage-8 interpolator alone (stage 7).
+Output step from zero to full residue through 200 ohm with 1 ns edges (`make pair-step`, benches pair_step_*). The time constant is taken from the middle of the input edge to 63 % of the final value, and the error is the missing fraction 21 ns after the edge (the ss_cold sampling instant). pair_s1 and pair_s2 are run at gain codes 0 and 31 on H, with L at code 16, and each deck also drives a pair_s34 with the same source and the same load as the reference for the ratio. pair_s34 is run with the stage-3 load and with three 60 fF halves (stage 4), pair_s57 with 60 fF halves (stages 5 and 6) and with the stage-8 interpolator alone (stage 7).
 
 | Pair, case | tt tau (ns) | tt error (%) | ss_cold tau (ns) | ss_cold error (%) | ff_hot tau (ns) | ff_hot error (%) |
 |---|---|---|---|---|---|---|
-| pair_s1, H code 0 | 11.17 | 14.6 | 13.91 | 21.1 | 8.88 | 8.8 |
-| pair_s1, H code 31 | 11.40 | 15.5 | 14.13 | 22.0 | 9.09 | 9.5 |
-| pair_s1, L code 16 | 11.32 | 15.2 | 14.07 | 21.7 | 9.01 | 9.2 |
-| pair_s2, H code 0 | 10.79 | 13.8 | 13.50 | 20.2 | 8.55 | 8.2 |
-| pair_s2, H code 31 | 11.01 | 14.6 | 13.72 | 21.1 | 8.75 | 8.9 |
-| pair_s2, L code 16 | 10.94 | 14.3 | 13.66 | 20.7 | 8.68 | 8.6 |
-| pair_s34, stage 3 | 4.89 | 1.69 | 5.91 | 3.51 | 3.90 | 0.59 |
-| pair_s34, stage 4 | 1.80 | 0.10 | 2.09 | 0.17 | 1.51 | 0.09 |
-| pair_s57, stages 5 and 6 | 4.12 | 0.89 | 4.99 | 2.08 | 3.29 | 0.28 |
-| pair_s57, stage 7 | 1.20 | 0.10 | 1.27 | 0.14 | 1.07 | 0.08 |
+| pair_s1, H code 0 | 5.46 | 2.50 | 6.53 | 4.76 | 4.38 | 1.01 |
+| pair_s1, H code 31 | 5.02 | 1.71 | 6.02 | 3.60 | 4.05 | 0.62 |
+| pair_s1, L code 16 | 5.24 | 2.16 | 6.28 | 4.28 | 4.22 | 0.86 |
+| pair_s34 beside pair_s1 | 5.04 | 1.82 | 6.03 | 3.59 | 4.04 | 0.68 |
+| pair_s2, H code 0 | 5.14 | 2.15 | 6.21 | 4.17 | 4.09 | 0.84 |
+| pair_s2, H code 31 | 4.72 | 1.44 | 5.72 | 3.14 | 3.77 | 0.50 |
+| pair_s2, L code 16 | 4.93 | 1.86 | 5.97 | 3.75 | 3.92 | 0.71 |
+| pair_s34 beside pair_s2 | 4.95 | 1.74 | 5.97 | 3.61 | 3.95 | 0.62 |
+| pair_s34, stage 3 | 4.93 | 1.74 | 5.95 | 3.59 | 3.93 | 0.61 |
+| pair_s34, stage 4 | 1.84 | 0.10 | 2.13 | 0.17 | 1.54 | 0.09 |
+| pair_s57, stages 5 and 6 | 4.17 | 0.94 | 5.04 | 2.16 | 3.33 | 0.30 |
+| pair_s57, stage 7 | 1.25 | 0.10 | 1.33 | 0.14 | 1.11 | 0.08 |
 
-Mismatch, 12 samples at tt (`signoff sim benches/pairs.toml pair_dc_s1 pair_dc_s2 pair_dc_s34 pair_dc_s57 --corner tt --samples 12 -j 2`). Offsets are referred to the input, the gain mismatch is gain_h/gain_l - 1, and sigma is over the 12 samples.
+The time constant of a trimmed pair over that of the pair_s34 beside it (figures tau_ratio_*) must lie within 20 %:
+
+| Pair, case | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pair_s1, H code 0 | 1.084 | 1.084 | 1.086 |
+| pair_s1, H code 31 | 0.998 | 0.999 | 1.004 |
+| pair_s1, L code 16 | 1.040 | 1.042 | 1.044 |
+| pair_s2, H code 0 | 1.039 | 1.040 | 1.035 |
+| pair_s2, H code 31 | 0.955 | 0.959 | 0.955 |
+| pair_s2, L code 16 | 0.996 | 1.000 | 0.994 |
+
+pair_s1 sits about 4 % above pair_s2 because of the drain capacitance of its 48/1 input devices. The time constant still moves with the code (tau_code_shift_pct, -7.5 to -8.0 % from code 0 to code 31), because it is the load times the output capacitance and the trim changes the load by 7 %. The trim sections no longer add capacitance of their own.
+
+Mismatch, 12 samples at tt (`signoff sim benches/pairs.toml pair_dc_s1 pair_dc_s2 pair_dc_s34 pair_dc_s57 --corner tt --samples 12 -j 2`; the pair_s1 and pair_s2 rows from `signoff sim benches/pairs.toml pair_dc_s1 pair_dc_s2 --corner tt --samples 12 -j 2` with the trim sections). Offsets are referred to the input, the gain mismatch is gain_h/gain_l - 1, and sigma is over the 12 samples.
 
 | Pair | Offset H sigma (mV) | Offset L sigma (mV) | Gain mismatch sigma (%) | Compression, worst (%) |
 |---|---|---|---|---|
-| pair_s1 | 1.56 | 2.25 | 0.73 | 0.12 |
-| pair_s2 | 1.59 | 2.56 | 0.80 | 0.57 |
+| pair_s1 | 1.44 | 2.44 | 0.37 | 0.11 |
+| pair_s2 | 1.61 | 2.23 | 0.39 | 0.53 |
 | pair_s34 | 1.80 | 2.65 | 0.70 | 0.41 |
 | pair_s57 | 2.67 | 3.88 | 0.49 | 0.45 |
 
-Not run: mismatch at ss_cold and ff_hot, the crossings other than ff_hot at 1.62 V, .noise, and the gain trim and step benches with mismatch.
+The worst compression of pair_s1 under mismatch is an expansion (-0.11 %). The gain mismatch of pair_s1 and pair_s2 is about half the first cut's (0.73 and 0.80 %). Its contributions have not been separated by simulation.
+
+Not run: mismatch at ss_cold and ff_hot, the crossings other than ff_hot at 1.62 V, .noise, the gain trim and step benches with mismatch, and a step from a nonzero previous residue, which would show the memory of an open branch 0.
 
 ## Failures met
 
@@ -95,7 +134,8 @@ Not run: mismatch at ss_cold and ff_hot, the crossings other than ff_hot at 1.62
 
 ## Open items
 
-- The trimmed pairs settle slowly. The 32 tap switches and the 186 segment resistors of each load put an estimated 0.7 pF on the node behind the 7 kohm top resistor, so the time constant is 11 ns at tt and 14 ns at ss_cold against 5 to 6 ns for pair_s34. About 15 % (tt) to 21 % (ss_cold) of the step is missing at the sampling instant. This is a common gain for H and L, but the time constant also moves by about 2 % between codes 0 and 31, which the trim search absorbs only at 27 C. A gain trim in fewer, coarser taps or a faster load current would need a change of the architecture.
-- Offset sigma is 1.6 to 3.9 mV an amplifier at tt (12 samples). In split-source degeneration a tail mismatch dI appears at the input as dI*Rs/2, so the tails are likely a large part of it, although the contributions have not been separated by simulation. With the stage-1 offset trim at 0.5 mV a step (plus or minus 4 mV), part of the dies will be out of range, and stage 3 exceeds its 1.5 mV decision budget. Larger tails (longer L) are the first remedy, at the cost of VBN and VBC line capacitance.
-- At ff, 85 C and 1.62 V the input devices stay saturated (at least 0.3 V of Vds), but compression reaches 0.67 % in pair_s1 and 1.3 % in pair_s2, over their limits.
-- The low compression at ss_cold relies partly on the tail entering its knee on the low side, which expands the gain. It is sensitive to VTOP: about 0.1 % of compression per 10 mV in pair_s1.
+- The time constant of a trimmed pair follows its gain code, about 8 % from code 0 to code 31, so the settled fraction at the sampling instant does too. In pair_s1 the error at 21 ns of H at code 0 exceeds that of L by 0.34 % at tt, 0.48 % at ss_cold and 0.15 % at ff_hot (0.29, 0.42 and 0.13 % in pair_s2). The trim search absorbs this at 27 C only, so the trimmed ratio moves by up to about 0.2 % at the end codes over temperature, and less near code 16.
+- An open branch 0 settles with about 23 ns and keeps a trace of the previous residue (Gain trim). By hand it is about 0.03 % of that residue, but no bench has measured it.
+- Offset sigma is 1.4 to 3.9 mV an amplifier at tt (12 samples). In split-source degeneration a tail mismatch dI appears at the input as dI*Rs/2, so the tails are likely a large part of it, although the contributions have not been separated by simulation. With the stage-1 offset trim at 0.5 mV a step (plus or minus 4 mV), part of the dies will be out of range, and stage 3 exceeds its 1.5 mV decision budget. Larger tails (longer L) are the first remedy, at the cost of VBN and VBC line capacitance.
+- At ff, 85 C and 1.62 V the input devices stay saturated (at least 0.3 V of Vds), but compression reaches 0.51 % in pair_s1 and 1.16 % in pair_s2, over their limits.
+- The low compression at ss_cold relies partly on the tail entering its knee on the low side, which expands the gain. It is sensitive to VTOP: about 0.1 % of compression per 10 mV in pair_s1 (first cut, not measured again).

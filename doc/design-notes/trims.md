@@ -38,21 +38,23 @@ The step moves by about 10 % between process corners because the small units gai
 
 ## Gain trim
 
-The gain trim is the 5-bit tap selector inside pair_s1 and pair_s2, described in the residue-pair note. G[4:0] is unsigned and code 16 is the middle.
+The gain trim is the trim section at the VDD end of every load in pair_s1 and pair_s2, described in the residue-pair note. G[4:0] is unsigned, code 16 is the middle, and the gain of H falls as the code rises, by about 0.2 % a code.
 
-Figures printed by `signoff sim benches/pairs.toml pair_gain_trim_s1 pair_gain_trim_s2 --corner CORNER -j 2` (make pair-gain-trim), schematic. The ratio is the small-signal gain of H at the code over that of L at code 16, and the step is the mean over the 31 steps. Both pairs print the same figures, because their loads are identical.
+Figures printed by `signoff sim benches/pairs.toml pair_gain_trim_s1 pair_gain_trim_s2 --corner CORNER -j 2` (`make pair-gain-trim`), schematic, output reset in place with its gates off. The bench sets every code from 0 to 31 on H and takes the small-signal gain of H over that of L, which sits at code 16. A step is the change of that ratio between two adjacent codes, over the smaller of the two, and a step that does not lower the gain counts as non-monotonic. The switch share is the drop across each switch over the drop across its branch, with every switch on (code 31).
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| ratio at code 0 | 0.9636 | 0.9632 | 0.9638 |
-| ratio at code 16 | 1.0000 | 1.0000 | 1.0000 |
-| ratio at code 31 | 1.0341 | 1.0345 | 1.0339 |
-| step_pct | 0.227 | 0.230 | 0.226 |
-| range (%) | -3.64, +3.41 | -3.68, +3.45 | -3.62, +3.39 |
+| Figure | pair_s1 tt | pair_s1 ss_cold | pair_s1 ff_hot | pair_s2 tt | pair_s2 ss_cold | pair_s2 ff_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| ratio at code 0 | 1.0377 | 1.0381 | 1.0369 | 1.0368 | 1.0367 | 1.0362 | |
+| ratio at code 31 | 0.9685 | 0.9681 | 0.9691 | 0.9691 | 0.9691 | 0.9696 | |
+| largest step (%) | 0.241 | 0.243 | 0.236 | 0.235 | 0.234 | 0.231 | at most 0.25 |
+| smallest step (%) | 0.206 | 0.209 | 0.202 | 0.202 | 0.203 | 0.200 | |
+| range above code 16, at code 0 (%) | 3.78 | 3.81 | 3.69 | 3.68 | 3.67 | 3.62 | at least 3 |
+| range below code 16, at code 31 (%) | 3.15 | 3.19 | 3.09 | 3.09 | 3.09 | 3.04 | at least 3 |
+| non-monotonic steps | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| largest switch share (%) | 0.94 | 1.14 | 0.86 | 0.94 | 1.14 | 0.86 | at most 5 |
+| section share of the load at code 16 (%) | 60.0 | 59.9 | 60.0 | 60.0 | 59.9 | 60.0 | |
 
-The step of at most 0.25 % and the range of at least 3 % each way are met at every corner.
-
-Both tables were printed before the pairs gained their output reset (residue-pair note) and have not been run again since; the reset gates are off in these benches.
+Every limit is met at every corner. The narrowest margin is the range below code 16 in pair_s2 at ff_hot (3.04 %), where the output resistance of the input devices is lowest. The largest share is always the branch-0 switch, the narrowest device.
 
 ## Open items
 
