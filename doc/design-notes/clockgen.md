@@ -1,70 +1,93 @@
 # Clock generator design notes
 
-The clock generator makes every phase, strobe and deadline of the converter from CLK with sky130_fd_sc_hd cells at transistor level. Its ports and the timing it must meet are in Blocks, ports and timing (section Clock phases). All times below are from the 50 % crossings.
+The clock generator makes every phase, strobe and deadline of the converter from CLK with sky130_fd_sc_hd cells at transistor level, transistor drivers and nine timed stages. Its ports and the timing it must meet are in Blocks, ports and timing (section Clock phases) and in the architecture (section Timing). All times below are from the 50 % crossings.
 
 ## Design
 
-CLK passes two inverters and then one tapped delay line of 33 steps. Each step is a clkdlybuf4s50_1 followed by an inv_1, about 0.42 ns at tt. The inverter in every step makes a rising and a falling edge pass the same cells, so the duty cycle holds along the line, and it inverts the tap of every odd step. Every delay of the block is a tap of this one line.
+CLK passes two inverters (clk_n, clk_p). Every delay of the block is then one timed stage: a transistor inverter charges a cap_mim_m3_1 capacitor through a res_high_po_0p69 resistor, and a restoring inverter turns the ramp into an edge. One clock edge therefore switches a handful of nodes instead of a wave through a tapped line (architecture, finding M2). The pair loads are res_high_po too and their load is mostly MIM, so an RC delay follows the pairs' output time constant over the resistor and capacitor corners and over temperature. No bias current is needed, and the port list is unchanged.
 
-| Tap (step) | Used for | Gate |
-|---|---|---|
-| 4 | FSTB, about 0.5 ns after FH rises | nand3b with FH and RST_N |
-| 6 | FDL, about 3.5 ns after CLK falls | nand3b with FH and RST_N |
-| 8 | delayed clock of PH1 and PH2 | nor2 and nand2 pairs |
-| 17 | PH1L and PH2L, about 2.5 ns into the phase | nand2b with PH1, nand2 with PH2 |
-| 21 | STBA and STBB, about 4 ns into the phase | nand3b with PH1, nand3 with PH2 |
-| 33 | DLA and DLB, about 9 ns into the phase | nand3b with PH1, nand3 with PH2 |
+| Stage | Input | R, C | Used for |
+|---|---|---|---|
+| delayed clock (RD, CD) | clk_p, both edges | 38 kohm, 100 fF | main phases, about 3.4 ns after clk_p |
+| late (RL1, RL2) | PH1 or PH2 start | 18 kohm, 135 fF | PH1L and PH2L, about 2.4 ns into the phase |
+| strobe (RSA, RSB) | PH1 or PH2 start | 53 kohm, 205 fF | STBA and STBB, about 1.9 pair time constants into the phase |
+| deadline (RDA, RDB) | PH1 or PH2 start | 79 kohm, 205 fF | DLA and DLB, about 4.4 ns after the strobe |
+| flash strobe (RFS) | FH start | 13 kohm, 53 fF | FSTB, about 0.95 ns after FH |
+| flash deadline (RFD) | FH start | 15 kohm, 100 fF | FDL, about 3.5 ns after CLK falls |
 
-The main phases come from a cross-coupled gate pair on the delayed clock. The NOR gate that makes PH1E waits for the loaded PH2 line to fall, and a NAND gate makes its complement from the PH2B line, so non-overlap holds for both the true and the complement lines whatever their loads. PH1 is the OR of PH1E and PH1E delayed by a dlygate4sd1_1, so it rises with PH1E and falls about 0.2 ns later. The flash phases FTE, FT and FH are made the same way on the undelayed clock. Every strobe and deadline is the AND of its phase with a tap and with RST_N, so it falls with its phase and stays low in reset.
+The delayed clock stage drives its resistor from both transistors, so both clock edges are delayed. Every other stage charges its ramp only while its phase is high and empties it through an NMOS as soon as the phase falls, so each strobe, deadline and late phase rises late and falls about 0.3 ns after its phase line. The strobe, deadline and flash stages have a second PMOS in series and a second NMOS across the ramp, both driven by the inverted RST_N, so they stay low in reset. The stage inputs come from their own inverters (ph1_stage_n, ph2_stage_n, fh_stage_n) so that the stage gates do not load the complement predrivers.
 
-The late track phases PH1L and PH2L (with complements) hold the select arrays' bottoms shorted for the first 2.5 ns of each track phase; the integration notes give the reason. Their lines are loaded with 0.3 pF in the testbench.
+The restoring inverters have a PMOS four times the NMOS width. With this ratio the strobe time in pair time constants spread least over the seven corners (1.21 times) in a scratch prototype deck that tried 1/1, 2/1, 4/1, 4/0.5 and 8/0.5 widths. The delayed clock uses a 2/1 inverter, whose threshold near mid-supply keeps the two sampling edges within 0.1 ns of each other at tt and within 0.55 ns at the other corners.
 
-Each output has a standard-cell predriver and one multi-finger transistor pair as its final inverter: 8 um and 16 um for the 1 pF main phase lines, 3 um and 6 um for the 0.3 pF lines. An inv_16 cell is 32 transistor instances. The first version, with inverter cells as drivers and a separate delay chain for each phase, had about 1100 transistor instances and took 2.7 min for 260 ns even with a 0.2 ns step.
+The main phases still come from a cross-coupled gate pair on the delayed clock. The NOR gate that makes PH1E waits for the loaded PH2 line to fall, and a NAND gate makes its complement from the PH2B line, so non-overlap holds for both the true and the complement lines whatever their loads. PH1 is the OR of PH1E and PH1E delayed by a dlygate4sd1_1, so it rises with PH1E and falls about 0.2 ns later. The flash phases FTE, FT and FH are made the same way on the undelayed clock.
+
+Each output has one multi-finger transistor pair as its final inverter: 8 um and 16 um for the 1 pF main phase lines, 3 um and 6 um for the 0.3 pF lines. The block has 320 transistors (stdcell internals included), 9 resistors and 9 MIM capacitors, against 642 transistors before.
 
 ## Loads
 
 The testbench loads every main phase line (PH1, PH1B, PH1E, PH1EB, PH2, PH2B, PH2E, PH2EB) with 1 pF and every other output with 0.3 pF. These are estimates of the switches and wiring of the whole converter. You must check them against the stages when they are assembled.
 
+The testbench also runs two pair_s34 cells with the bias cell, each with the stage-3 load of the pair step testbench (three 200 fF halves, two 30 fF interpolator capacitors and 20 fF of wire on every output). Pair A has its outputs shorted by PH2 and gets a full residue (-0.19 V) at its input when PH1 rises; pair B is the same with the phases swapped. A third pair never resets and gives the settled value. The settled fraction f_s is each pair's H output at its strobe divided by the settled value, so it is measured, not computed from a time constant. The pairs have their own supply, so power_uw is the clock generator's alone.
+
 ## Results
 
-The figures come from `make sweep-clockgen`, which runs `signoff sim benches/timing.toml clockgen_timing --corner tt,ss_cold,ff_hot -j 2` on the schematic. Phase A is PH1 (strobe STBA, deadline DLA, sampling edge PH1E fall), phase B is PH2. The settling window runs from the deadline to the sampling edge of the same phase. Non-overlap is the smaller of the true and complement line pairs.
+The figures come from the schematic with `signoff sim benches/timing.toml clockgen_timing --corner tt,ss_cold,ff_hot -j 2` and `signoff sim benches/crossings.toml clockgen_timing --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 2`, which are what `make sweep-clockgen` and `make crossings-clockgen` run. The crossings are ss_cold_1v98 (ss, -40 C, 1.98 V, high R and C), ff_hot_1v62 (ff, 85 C, 1.62 V, low R and C), ss_rclow (ss, -40 C, 1.62 V, low R and C) and ff_rchigh (ff, 85 C, 1.98 V, high R and C). Phase A is PH1 (strobe STBA, deadline DLA, sampling edge PH1E fall) and phase B is PH2. The two phases agree within 0.01 ns for the strobe, deadline and late figures, so only phase A is listed for them.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| strobe_a_ns, after PH1 rises | 4.21 | 6.96 | 3.26 |
-| strobe_b_ns, after PH2 rises | 4.08 | 6.64 | 3.16 |
-| deadline_a_ns | 9.30 | 15.35 | 7.16 |
-| deadline_b_ns | 9.16 | 15.06 | 7.09 |
-| sample_a_ns, PH1E fall after CLK fall | 4.34 | 6.93 | 3.37 |
-| sample_b_ns, PH2E fall after CLK rise | 4.14 | 6.62 | 3.22 |
-| flash_lead_ns, PH1E fall minus FTE fall | 3.61 | 5.89 | 2.80 |
-| flash_hold_ns, FH rise after CLK fall | 1.77 | 2.80 | 1.35 |
-| flash_strobe_ns, FSTB rise after FH rise | 0.85 | 1.36 | 0.65 |
-| flash_deadline_ns, FDL rise after CLK fall | 3.47 | 5.56 | 2.67 |
-| flash_margin_ns, PH2E rise minus FDL rise | 2.08 | 3.37 | 1.61 |
-| nonoverlap_12_ns | 0.665 | 1.000 | 0.520 |
-| nonoverlap_21_ns | 0.665 | 0.999 | 0.521 |
-| nonoverlap_flash_ns | 0.732 | 1.214 | 0.547 |
-| late_a_ns, PH1L rise after PH1 rise | 2.43 | 4.06 | 1.90 |
-| late_b_ns, PH2L rise after PH2 rise | 2.30 | 3.75 | 1.79 |
-| window_a_ns | 14.51 | 7.55 | 16.97 |
-| window_b_ns | 14.24 | 7.22 | 16.74 |
-| reset_strobe_v, highest strobe or deadline in reset | 0.0002 | 0.0001 | 0.0003 |
-| power_uw, with the line loads | 957 | 769 | 1183 |
+| Figure | tt | ss_cold | ff_hot | ss_cold_1v98 | ff_hot_1v62 | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|---|---|
+| pair_tau_ns, pair B to 63 % | 4.96 | 5.97 | 3.95 | 6.09 | 3.91 | 3.64 | 6.56 |
+| strobe_a_ns, after PH1 rises | 9.38 | 12.17 | 7.85 | 10.53 | 8.26 | 7.54 | 13.18 |
+| settled_at_strobe_a (f_s) | 0.844 | 0.862 | 0.861 | 0.815 | 0.877 | 0.869 | 0.860 |
+| settled_at_strobe_b (f_s) | 0.844 | 0.862 | 0.861 | 0.815 | 0.877 | 0.869 | 0.860 |
+| deadline_a_ns | 13.73 | 17.45 | 11.54 | 15.45 | 12.06 | 10.73 | 19.49 |
+| decision_room_a_ns, deadline minus strobe | 4.35 | 5.28 | 3.68 | 4.92 | 3.80 | 3.18 | 6.31 |
+| sample_a_ns, PH1E fall after CLK fall | 4.31 | 6.14 | 3.35 | 4.81 | 3.84 | 4.35 | 5.04 |
+| sample_b_ns, PH2E fall after CLK rise | 4.22 | 6.60 | 3.15 | 5.24 | 3.31 | 4.50 | 4.84 |
+| window_a_ns, deadline to sampling edge | 9.96 | 4.66 | 12.62 | 7.70 | 12.07 | 11.70 | 4.66 |
+| window_b_ns | 9.79 | 5.61 | 12.24 | 8.55 | 11.01 | 11.99 | 4.27 |
+| late_a_ns, PH1L rise after PH1 rise | 2.35 | 3.27 | 1.93 | 2.66 | 2.07 | 2.06 | 3.20 |
+| late_lag_a_ns, PH1L fall after PH1 fall | 0.25 | 0.41 | 0.17 | 0.27 | 0.23 | 0.34 | 0.21 |
+| strobe_lag_a_ns, STBA fall after PH1 fall | 0.29 | 0.45 | 0.21 | 0.29 | 0.28 | 0.44 | 0.20 |
+| flash_lead_ns, PH1E fall minus FTE fall | 3.58 | 5.10 | 2.78 | 4.06 | 3.12 | 3.32 | 4.47 |
+| flash_hold_ns, FH rise after CLK fall | 1.77 | 2.80 | 1.36 | 1.82 | 1.76 | 2.80 | 1.36 |
+| flash_strobe_ns, FSTB rise after FH rise | 0.95 | 1.38 | 0.75 | 1.07 | 0.84 | 0.94 | 1.18 |
+| flash_deadline_ns, FDL rise after CLK fall | 3.53 | 5.31 | 2.78 | 3.78 | 3.32 | 4.46 | 3.63 |
+| flash_margin_ns, PH2E rise minus FDL rise | 2.02 | 2.84 | 1.50 | 2.28 | 1.76 | 1.90 | 2.35 |
+| nonoverlap_12_ns | 0.666 | 1.002 | 0.522 | 0.625 | 0.713 | 1.002 | 0.522 |
+| nonoverlap_21_ns | 0.667 | 1.002 | 0.523 | 0.624 | 0.714 | 1.002 | 0.528 |
+| nonoverlap_flash_ns | 0.733 | 1.215 | 0.549 | 0.742 | 0.730 | 1.215 | 0.547 |
+| reset_strobe_v, highest strobe or deadline in reset | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0001 | 0.0000 | 0.0001 |
+| power_uw, with the line loads | 1035 | 809 | 1422 | 1234 | 862 | 798 | 1525 |
 
-At ss_cold the delays grow by 1.6 to 1.7 times, close to the 1.9 that the design review (finding R5) assumed, and the settling window keeps 7.2 ns. Nothing was run at the crossings (slow and cold at other supplies, fast and hot at 1.62 V).
+The strobe waits for f_s of at least 0.8 at every corner and crossing. The lowest is 0.815 at ss_cold_1v98, where the higher supply makes the restoring inverters switch earlier on the ramp while the pair is as slow as at ss_cold. The strobe moves between 1.73 and 2.07 pair time constants over the seven corners. Most of the spread comes from the supply. At ss and -40 C the strobe takes 1.73 time constants at 1.98 V and 2.04 at 1.62 V, because at the lower supply the restoring inverter switches at a higher fraction of the ramp and the gates are slower. The tapped line, measured with the same bench, strobed at f_s = 0.56 to 0.68 (next section).
+
+The sampling edges keep their old times within 0.1 ns at tt and ff_hot (4.34 and 4.14 ns at tt, 3.37 and 3.22 ns at ff_hot before). At ss_cold they come 0.8 ns earlier on phase A, because the RC delay grows by about 1.25 times there while the old cell line grew by 1.65 times.
+
+## Simulation cost
+
+The bench was run on the tapped-line clock generator and on this one, with the same deck and the same simulated time (260 ns). For the tapped line, the last committed schematic was netlisted into a scratch folder and run with `signoff sim` through a scratch configuration that differs from benches/timing.toml only in that folder. The figures are ngspice's own rusage lines from the run logs, one ngspice thread a run, two runs at a time.
+
+| Figure | tapped line, tt | this design, tt | tapped line, ss_cold | this design, ss_cold | tapped line, ff_hot | this design, ff_hot |
+|---|---|---|---|---|---|---|
+| Total analysis time (s) | 88.6 | 33.1 | 103.5 | 31.2 | 101.1 | 31.1 |
+| Transient iterations | 22092 | 17165 | 23723 | 17510 | 21214 | 17287 |
+| Accepted timepoints | 5295 | 5300 | 5289 | 5302 | 5302 | 5323 |
+| settled_at_strobe_a (f_s) | 0.572 | 0.844 | 0.683 | 0.862 | 0.561 | 0.861 |
+
+The bench runs 2.7 to 3.3 times faster. The deck steps at most 0.05 ns, so both designs take about 20 accepted timepoints a ns here and the timepoint count does not show the clock generator's own demand. The saving in this bench comes from fewer iterations and a cheaper iteration (half the transistors). The whole-converter figure (timepoints a ns at its own step) has not been measured with this design.
 
 ## Design failures
 
 | Failure | Cause | Fix |
 |---|---|---|
-| With dlygate4sd3_1 chains the strobe came only 2.0 ns after the phase start at ss_cold, against 3.9 ns at tt. | At transistor level dlygate4sd3_1 is not slower at ss_cold (0.32 ns a cell against 0.40 ns at tt, with 2 fF loads), while the gates and drivers are, so the phase start moved later and the strobe earlier. | The line is built from clkdlybuf4s50_1 and inv_1 steps, which run 1.66 times slower at ss_cold and 0.77 times at ff_hot, so every delay scales with the logic. |
-| Rising and falling edges through a plain clkdlybuf4s50_1 chain differ by 16 % (4.02 ns against 3.38 ns over 10 cells at tt), which would bend the duty cycle by 2 ns over the line. | The cell is asymmetric. | An inverter after each cell. Ten pairs give 4.15 ns rising and 4.18 ns falling. |
-| Non-overlap was negative (-0.24 ns) when measured from 10 % to 10 % and from 90 % to 90 % on the complement lines. | The complements were made by one more inverter and lagged their true lines, and the slow 1 pF edges crossing 90 % came late. | Complements come from NAND gates fed by the complement lines, with the same number of stages as the true lines, and non-overlap is specified at mid-supply. |
-| With a 0.2 ns time step the delay through 34 cells was wrong by up to 1 ns. | ngspice limits the step to the print step, and coarser steps add integration error at each edge. | The testbench uses 0.05 ns, within 0.06 ns of a 0.02 ns run. |
+| With a nand3_1 as the restoring gate the strobe came 2.08 pair time constants after the phase start at ss_cold and 1.61 at ss_cold_1v98 (a scratch prototype deck of one stage, the driver, a 0.3 pF load and a pair, not kept). | A slow ramp barely past the threshold gives a stack of three NMOS only a few microamps, so the gate's output crawled, most at 1.62 V and -40 C. | A restoring inverter with a 4/1 PMOS to NMOS ratio in front of the driver. The spread fell from 1.34 to 1.21 times. |
+| Driving the timed stages from ph1_int_n and ph2_int_n made PH1L and STBA fall 0.78 ns and 0.84 ns after PH1 at tt. | Three stages put about 30 fF of gate on a nor2_1 output that also feeds the PH1B predriver. | Each phase feeds its stages through its own inv_2. The lag is now 0.25 to 0.29 ns at tt. |
+| The first sizing gave f_s = 0.799 at ss_cold_1v98. | The strobe resistor was sized for tt, ss_cold and ff_hot only. | RSA and RSB from 105 um to 111 um long. f_s is now 0.815 there. |
+| The delayed clock stage with a 4/1 restoring inverter made phase A 1.3 ns longer than phase B at tt. | Its high threshold delays the rising ramp more than the falling one. | A 2/1 inverter. The two sampling edges now differ by 0.09 ns at tt. |
 
 ## Open items
 
-- The block draws 957 uW at tt with the assumed loads (873 uW before the late phases were added), against the 0.4 mW that the architecture (section Budgets) gives clocks and drivers. Most of it is the loads themselves (about 750 uW for 11.6 pF).
-- A 260 ns run takes about 2 min at one corner, of which 35 to 45 s is netlist expansion, and the 320 ns comparator testbench about 5 min. The whole-converter transient will carry this block for every conversion.
-- FH rises 1.8 ns after CLK falls at tt, later than the 0.7 ns that Blocks, ports and timing gives, because each flash line passes two gates and its driver after FTE falls. FSTB and FDL follow FH, and the flash decision still ends 2.1 ns before PH2 starts.
+- The deadline comes 17.45 ns into the phase at ss_cold and 19.5 ns at ff_rchigh, against about 15 ns in the architecture (section Timing), and 13.7 ns at tt against about 13 ns. The deadline keeps at least 3.2 ns after the strobe (ss_rclow), which the comparator's decision needs at slow transistors. Because the strobe must sit at 2.0 pair time constants at ss_cold to hold 1.73 at ss_cold_1v98, the deadline cannot be earlier without less decision time at ss_rclow. The window from the deadline to the sampling edge falls to 4.3 to 4.7 ns at ss_cold and ff_rchigh (7.2 ns before at ss_cold). Whether the select settles in that window has not been checked. A deadline timed from the strobe by a stage that tracks the transistors, not the RC, would serve both ends.
+- The block draws 1035 uW at tt (957 uW before) and 1525 uW at ff_rchigh, against the 0.4 mW that the architecture (section Budgets) gives clocks and drivers. About 750 uW is the assumed line load. The increase is crowbar current in the restoring inverters while the ramps cross their thresholds, so smaller restoring inverters are the first thing to try.
+- FSTB comes 0.95 ns after FH at tt (0.85 ns before) and FDL 3.53 ns after CLK falls (3.47 ns before). FDL minus FSTB is 0.82 ns at tt and 1.13 ns at ss_cold.
+- The comparator benches have not been rerun with this clock generator, and nothing was run with mismatch.
