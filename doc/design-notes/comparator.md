@@ -60,6 +60,21 @@ benches/comparator_offset.sp finds the value of M at which the decision flips, b
 
 Nothing was run at the crossings, on an extracted layout, or with 30 samples at ss_cold and ff_hot.
 
+## Crossings
+
+The crossings are ss_cold_1v98 (ss, -40 C, 1.98 V, high R and C), ff_hot_1v62 (ff, 85 C, 1.62 V, low R and C), ss_rclow (ss, -40 C, 1.62 V, low R and C) and ff_rchigh (ff, 85 C, 1.98 V, high R and C). The figures come from the schematic with `make crossings-comparator`, which runs `signoff sim benches/crossings.toml --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 2 comparator_alone comparator` (`make crossings` runs the same with every other block). Neither run has mismatch.
+
+| Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|
+| comparator.decision_ns (row) | at most 5 | 1.412 | 1.836 | 3.507 | 1.061 |
+| comparator.decision_rise_ns | | 1.412 | 1.836 | 3.507 | 1.061 |
+| comparator.decision_fall_ns | | 1.217 | 1.651 | 3.152 | 0.926 |
+| comparator.decision_errors | 0 | 0 | 0 | 0 | 0 |
+| comparator_alone.offset_mv | | 0.002 | 0.002 | 0.013 | 0.002 |
+| comparator_alone.search_failures | 0 | 0 | 0 | 0 | 0 |
+
+Every limit is met. The slowest decision is at ss_rclow (3.51 ns), slower than at ss_cold (3.30 ns), and there the deadline is close. clockgen's RC stages are fast with low R and C, so the deadline comes only 3.18 ns after the strobe (Clock generator design notes, section Results). A scratch copy of the testbench that also timed DP, DN and DLB (not kept) shows DP and DN crossing mid-supply 2.91 ns after the strobe at ss_rclow for 1 mV at M, 0.27 ns before the deadline. At ss_cold they cross 2.71 ns after the strobe, 2.57 ns before the deadline. At ss_rclow an input much smaller than 1 mV at M is therefore likely to be taken as DN at the deadline. The margin is the one listed among the clock generator's open items, and no change to the comparator is made here.
+
 ## Design failures
 
 | Failure | Cause | Fix |

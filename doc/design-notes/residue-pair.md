@@ -121,6 +121,54 @@ The worst compression of pair_s1 under mismatch is an expansion (-0.11 %). The g
 
 Not run: mismatch at ss_cold and ff_hot, the crossings other than ff_hot at 1.62 V, .noise, the gain trim and step benches with mismatch, and a step from a nonzero previous residue, which would show the memory of an open branch 0.
 
+## Crossings
+
+The crossings set the supply against the process and temperature extremes, and the kit's resistors and capacitors against its transistors: ss_cold_1v98 (ss, -40 C, 1.98 V, high R and C), ff_hot_1v62 (ff, 85 C, 1.62 V, low R and C), ss_rclow (ss, -40 C, 1.62 V, low R and C) and ff_rchigh (ff, 85 C, 1.98 V, high R and C). The figures below come from the schematic with `make crossings-pairs`, which runs `signoff sim benches/crossings.toml --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 2 pair_dc_s1 pair_dc_s2 pair_dc_s34 pair_dc_s57` (`make crossings` runs the same with every other block). The pairs are at gain code 16 with the output reset off, as in the DC table above. Compression is the worse of H and L, and a negative value is an expansion.
+
+| Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|
+| pair_s1 gain | | 2.347 | 2.096 | 2.185 | 2.266 |
+| pair_s1 compression (%) | at most 0.5 | -0.228 | 0.510 | -0.042 | -0.045 |
+| pair_s1 tail minimum (V) | at least 0.15 | 0.175 | 0.233 | 0.169 | 0.235 |
+| pair_s1 input Vds minimum (V) | | 0.554 | 0.306 | 0.414 | 0.434 |
+| pair_s2 gain | | 2.834 | 2.459 | 2.614 | 2.693 |
+| pair_s2 compression (%) | at most 1 | -0.013 | 1.164 | 0.653 | 0.296 |
+| pair_s2 tail minimum (V) | at least 0.15 | 0.165 | 0.225 | 0.159 | 0.227 |
+| pair_s2 input Vds minimum (V) | | 0.599 | 0.348 | 0.459 | 0.475 |
+| pair_s34 gain | | 2.777 | 2.416 | 2.567 | 2.639 |
+| pair_s34 compression (%) | at most 1 | -0.173 | 1.059 | 0.427 | 0.197 |
+| pair_s34 tail minimum (V) | at least 0.15 | 0.163 | 0.223 | 0.157 | 0.225 |
+| pair_s34 input Vds minimum (V) | | 0.570 | 0.324 | 0.438 | 0.446 |
+| pair_s57 gain | | 2.804 | 2.450 | 2.593 | 2.676 |
+| pair_s57 compression (%) | at most 1 | -0.151 | 1.085 | 0.475 | 0.226 |
+| pair_s57 tail minimum (V) | at least 0.15 | 0.162 | 0.224 | 0.156 | 0.226 |
+| pair_s57 input Vds minimum (V) | | 0.573 | 0.319 | 0.443 | 0.440 |
+
+Every pair misses its compression limit at ff_hot_1v62, and nothing else misses. These four figures are open.
+
+The output common mode follows the supply, while VTOP and the tails do not. At 1.62 V and with the loads 12 % low, the outputs sit at 0.90 to 0.93 V, the input devices keep only 0.31 to 0.35 V of Vds at full residue, and they lose gain at that end of the swing. The supply alone shows it. At ff_hot, `signoff sim benches/crossings.toml pair_dc_s1 pair_dc_s2 --corner ff_hot --at vdd=1.62,1.7,1.8,1.98 -j 2` gives:
+
+| VDD (V) | 1.62 | 1.70 | 1.80 | 1.98 |
+|---|---|---|---|---|
+| pair_s1 compression (%) | 0.510 | 0.346 | 0.268 | 0.227 |
+| pair_s2 compression (%) | 1.164 | 0.978 | 0.863 | 0.774 |
+| pair_s2 input Vds minimum (V) | 0.348 | 0.423 | 0.518 | 0.695 |
+
+No change of the pair or bias cells was found that meets the limits at ff_hot_1v62 and keeps every other corner within its own. The changes below were tried in scratch runs through `signoff sim`, on a copy of the DC testbench with an offset on the input common mode and on copies of the netlists with changed sizes. None of them is kept.
+
+| Change | pair_s1 at ff_hot_1v62 (%) | pair_s2 at ff_hot_1v62 (%) | Elsewhere |
+|---|---|---|---|
+| VTOP 20 mV lower | 0.409 | 1.120 | pair_s1 at ss_cold expands by 0.639 %, with its tail at 0.149 V |
+| VTOP 40 mV lower | 0.340 | 1.102 | pair_s1 at ss_cold expands by 1.409 %, tail 0.136 V |
+| pair_s1 inputs 44/1 instead of 48/1 | 0.508 | | |
+| pair_s1 load 4 % and degeneration 5 % lower (same gain) | 0.605 | | 0.388 % at ff_hot |
+| pair_s2 load 5 % lower (fixed resistor) | | 1.158 | 0.861 % at ff_hot |
+| pair_s2 load 10 % lower | | 1.212 | 0.986 % at ff_hot |
+| pair_s2 inputs 28.8/0.6 (same density) | | 1.131 | input capacitance 71 fF instead of 53 fF |
+| pair_s2 inputs 36/0.5 and VTOP 30 mV lower | | 1.038 | tail 0.149 V at ss_cold, input capacitance 77 fF |
+
+A lower VTOP helps pair_s1, but because VTOP is common to every pair, the tails then enter their knee at ss_cold, where pair_s1 expands beyond 0.5 %. A smaller load gives the drains more room but raises the swing against Iq by as much, so pair_s2 gains nothing. Longer or wider input devices change little. For pair_s2 to pair_s57 the supply must rise to about 1.70 V before 1 % is met, so the load drop of about 0.8 V and the full residue of 0.25 V a side (architecture, section Levels) do not both fit at ff, 85 C and 1.62 V. The remedy is a decision on those levels, not a change of one cell.
+
 ## Failures met
 
 | What failed | Cause | Fix |
@@ -131,6 +179,7 @@ Not run: mismatch at ss_cold and ff_hot, the crossings other than ff_hot at 1.62
 | Input capacitance 96 fF in pair_s2 with 48/0.5 inputs | half of it is the Miller capacitance of Cgd | 24/0.5 inputs and a replica retargeted to that density |
 | Gain-trim outputs with a 15 to 20 ns time constant | first with one 0.52 kohm segment string shunted by a resistor: the tap sat inside kilohms of string; then `m` on a resistor instance, which ngspice ignores for the kit's res_high_po | six separate instances a segment, no shunt |
 | 16.7 ns time constant with a shared in-group decode | in every group one switch was on, so three unselected group nodes loaded the taps | one-hot decode of all 32 tap switches |
+| Compression at ff_hot_1v62 (ff, 85 C, 1.62 V): 0.510 % in pair_s1, 1.164 % in pair_s2, 1.059 % in pair_s34 and 1.085 % in pair_s57 | at 1.62 V, with the loads 12 % low, the input devices keep only 0.31 to 0.35 V of Vds at full residue and lose gain at that end of the swing | not fixed: no VTOP, load or input-device change tried keeps every corner within its limits (section Crossings) |
 
 ## Open items
 

@@ -130,6 +130,35 @@ ngspice devices are silent in transient, so the sampled noise is a hand estimate
 | sample_select | 0.47 pF | 0.13 mV rms | 0.16 mV rms |
 | sample_select_small | 0.15 pF | 0.24 mV rms | 0.29 mV rms |
 
+## Crossings
+
+The crossings are ss_cold_1v98 (ss, -40 C, 1.98 V, high R and C), ff_hot_1v62 (ff, 85 C, 1.62 V, low R and C), ss_rclow (ss, -40 C, 1.62 V, low R and C) and ff_rchigh (ff, 85 C, 1.98 V, high R and C). The figures come from the schematic with `make crossings-flash`, `make crossings-sample-dac` and `make crossings-sample-select`, which run `signoff sim benches/crossings.toml --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 2` with flash_threshold, sample_dac_residue, and sample_select_residue with sample_select_small_residue (`make crossings` runs them with every other block). The phases are the testbenches' own PWL sources in the tt timing.
+
+| Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|
+| flash_threshold.alpha | | 0.929 | 0.905 | 0.898 | 0.930 |
+| flash_threshold.pos_mv / neg_mv, read at 0.5 ns | | 124.29 / -124.29 | 124.89 / -124.89 | 134.65 / -134.65 | 124.98 / -124.98 |
+| flash_threshold.pos_late_mv / neg_late_mv, read at 0.95 ns | +-125 within 9 | 125.00 / -125.00 | 124.93 / -124.93 | 125.19 / -125.19 | 124.99 / -124.99 |
+| flash_threshold.pos_settled_mv / neg_settled_mv | +-125 within 9 | 125.00 / -125.00 | 124.93 / -124.93 | 125.01 / -125.01 | 124.99 / -124.99 |
+| sample_dac_residue.alpha1 | | 0.469 | 0.429 | 0.429 | 0.469 |
+| sample_dac_residue.span_mv | | 234.5 | 214.5 | 214.4 | 234.6 |
+| sample_dac_residue.error_high_mv / error_low_mv | | 0.0002 / 0.0002 | 0.0034 / 0.0034 | 0.0004 / 0.0005 | 0.0008 / 0.0008 |
+| sample_dac_residue.top_parasitic_ff | | 9.7 | 9.5 | 10.0 | 9.2 |
+| sample_select_residue.alpha | at least 0.75 | 0.825 | 0.813 | 0.805 | 0.830 |
+| sample_select_residue.alpha_stiff | | 0.867 | 0.834 | 0.833 | 0.868 |
+| sample_select_residue.error_dn_mv / error_dp_mv | | 0.33 / 0.47 | 0.27 / 0.16 | 0.45 / 0.34 | 0.23 / 0.36 |
+| sample_select_residue.error_stiff_mv | | 0.002 | 0.017 | 0.003 | 0.011 |
+| sample_select_small_residue.alpha | at least 0.75 | 0.824 | 0.791 | 0.788 | 0.828 |
+| sample_select_small_residue.alpha_stiff | | 0.840 | 0.798 | 0.796 | 0.843 |
+| sample_select_small_residue.error_dn_mv / error_dp_mv | | 0.34 / 0.21 | 0.21 / 0.13 | 0.21 / 0.13 | 0.25 / 0.17 |
+| sample_select_small_residue.error_stiff_mv | | 0.001 | 0.039 | 0.006 | 0.018 |
+
+The flash limit is three times the comparator's own offset sigma (2.78 mV at its input, Comparator and interpolator design notes, section Results), referred to the network input through alpha, about 9 mV. The alpha limit is that of stages 2 to 7 in the architecture (section Levels). Every limit is met at every crossing.
+
+The flash reads are taken 0.5 ns and 0.95 ns after FH starts to rise. At the crossings clockgen strobes the flash comparators 0.84 to 1.18 ns after FH crosses mid-supply (Clock generator design notes, section Results), which is never more than 0.01 ns before the 0.95 ns read, so the thresholds at the strobe lie between the 0.95 ns and the settled figures. The 0.5 ns read comes before every strobe of the present clock generator. At ss_rclow it gives 134.65 mV because the VCM units settle slowly at ss and -40 C, as at ss_cold (section Failures met).
+
+sample_dac has no limit of its own. With the pair_s1 gain at the same crossing (residue-pair note, section Crossings), a1 = alpha1 times the gain is 1.101 at ss_cold_1v98, 0.899 at ff_hot_1v62, 0.937 at ss_rclow and 1.063 at ff_rchigh, against 0.900 to 1.103 at tt, ss_cold and ff_hot. The select errors through the pair's output resistance stay below the 0.90 mV of ss_cold.
+
 ## Failures met
 
 | What failed | Cause | Fix |

@@ -54,3 +54,16 @@ Dummy halves in sample_select and sample_select_small are switched in pairs by g
 The p device has more than four times the gate area of the n device, so their channel charges do not cancel. Every gate has an equal twin on the other side of the differential path, and only their mismatch reaches the differential output. The mismatch runs in the sampling networks' notes show the result (under 0.75 mV at the top plates in five samples).
 
 Leakage of the off low-threshold devices at ff_hot was not measured. The longest hold is about 25 ns on at least 0.12 pF, so a leakage of 1 nA would move a top plate by 0.2 mV.
+
+## Crossings
+
+The crossings are ss_cold_1v98 (ss, -40 C, 1.98 V, high R and C), ff_hot_1v62 (ff, 85 C, 1.62 V, low R and C), ss_rclow (ss, -40 C, 1.62 V, low R and C) and ff_rchigh (ff, 85 C, 1.98 V, high R and C). The figures come from the schematic with `make crossings-switches`, which runs `signoff sim benches/crossings.toml --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 2 switch_ron` (`make crossings` runs the same with every other block). Each gate must stay at or below the ss_cold worst from which the cells were sized (section On-resistance).
+
+| Worst on-resistance, kohm (where, V) | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|
+| plain 1 / 2 (reference only) | | 29.6 | 8.25 | 1035 | 3.26 |
+| low-threshold 1 / 2 | at most 16.7 | 4.79 (1.16) | 4.49 (1.03) | 16.7 (0.83) | 3.05 (1.38) |
+| low-threshold 2 / 4 | at most 7.62 | 2.20 (1.17) | 2.16 (1.03) | 7.62 (0.84) | 1.47 (1.38) |
+| low-threshold 4 / 8 | at most 3.35 | 1.06 (1.19) | 1.08 (1.03) | 3.35 (0.85) | 0.74 (1.38) |
+
+Every gate meets its limit. ss_rclow repeats ss_cold because the testbench holds no resistor or capacitor of the kit. At 1.98 V the dead zone of ss and -40 C closes (1.06 kohm for the 4 / 8 gate), and at ff_hot_1v62 the worst lies at 1.03 V, because the lower supply moves the point where neither device has much overdrive down with it.
