@@ -1,4 +1,4 @@
-* Offset trim s1, step at the amplifier input
+* Offset trim s1, step, signal dependence and alpha1
 
 * supplies, references and bias
 vdd VDD 0 {vdd}
@@ -11,68 +11,101 @@ ib VDD IBIAS {ibias}
 xbias IBIAS VBN VBC VTOP VDD VSS bias
 xladder VREFP VREFN VCM VTL VTH VDD VSS ladder
 
-* top plates: the rest of the 890 fF a side, the pair and the trim
-xrp TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=18.14 L=18.14 MF=1 m=1
-xrn TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=18.14 L=18.14 MF=1 m=1
-xdut TOPP TOPN VTOP VTOP VBN VBC VSS VSS VSS VSS VDD OUTHP OUTHN OUTLP OUTLN VSS VDD VDD VSS pair_s1
-xtrim TOPP TOPN B0 B1 B2 B3 VTL VTH HOLD HOLDB VDD VSS offset_trim_s1
+* input through 200 ohm; k = 1, so L is zero at VIN = 250 mV and near -0.23 V of output at 30 mV
+vincm INCM 0 {vincm}
+vin IN 0 0.25
+binp inp_s 0 v=v(INCM)+v(IN)/2
+binn inn_s 0 v=v(INCM)-v(IN)/2
+rinp inp_s VINP 200
+rinn inn_s VINN 200
+va A 0 {vdd}
+vb B 0 0
 
-* top plates reset to VTOP until 4 ns, hold from 5 ns
-vrst RST 0 pulse({vdd} 0 4n 0.2n 0.2n 100n 200n)
-vrstb RSTB 0 pulse(0 {vdd} 4n 0.2n 0.2n 100n 200n)
-vhold HOLD 0 pulse(0 {vdd} 5n 0.2n 0.2n 100n 200n)
-vholdb HOLDB 0 pulse({vdd} 0 5n 0.2n 0.2n 100n 200n)
-.subckt resetswitch A B G GB VDD VSS
-xn A G B VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one track phase (PH1) until 20.5 ns, then a hold (PH2) long enough for the pair to settle
+vph1 ph1_s 0 pwl(0 {vdd} 20.3n {vdd} 20.5n 0)
+vph1b ph1b_s 0 pwl(0 0 20.3n 0 20.5n {vdd})
+vph1e ph1e_s 0 pwl(0 {vdd} 20.1n {vdd} 20.3n 0)
+vph1eb ph1eb_s 0 pwl(0 0 20.1n 0 20.3n {vdd})
+vph2 ph2_s 0 pwl(0 0 20.6n 0 20.8n {vdd})
+vph2b ph2b_s 0 pwl(0 {vdd} 20.6n {vdd} 20.8n 0)
+rph1 ph1_s PH1 50
+rph1b ph1b_s PH1B 50
+rph1e ph1e_s PH1E 50
+rph1eb ph1eb_s PH1EB 50
+rph2 ph2_s PH2 50
+rph2b ph2b_s PH2B 50
+
+* DAC, the trim on L, its twin at code 0 on H, and the pair at gain code 16
+xdac VINP VINN VREFP VREFN VTOP A B PH1 PH1B PH1E PH1EB PH2 PH2B TOPHP TOPHN TOPLP TOPLN VDD VSS sample_dac
+xtrimh TOPHP TOPHN VSS VSS VSS VSS VSS VTL VTH VCM PH2 PH2B VDD VSS offset_trim_s1
+xtriml TOPLP TOPLN B0 B1 B2 B3 B4 VTL VTH VCM PH2 PH2B VDD VSS offset_trim_s1
+xpair TOPHP TOPHN TOPLP TOPLN VBN VBC VSS VSS VSS VSS VDD OUTHP OUTHN OUTLP OUTLN PH1 PH1B VDD VSS pair_s1
+
+* next stage: three 200 fF halves, two 30 fF interpolator capacitors, 20 fF of wire
+.subckt load_big OUT VSS
+xh OUT VSS sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=3 m=3
+xi OUT VSS sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=2 m=2
+cw OUT VSS 20f
 .ends
-xsp VTOP TOPP RST RSTB VDD VSS resetswitch
-xsn VTOP TOPN RST RSTB VDD VSS resetswitch
+xlhp OUTHP VSS load_big
+xlhn OUTHN VSS load_big
+xllp OUTLP VSS load_big
+xlln OUTLN VSS load_big
 
 * static trim code
 vb0 B0 0 0
 vb1 B1 0 0
 vb2 B2 0 0
 vb3 B3 0 0
+vb4 B4 0 0
 
 .control
 set num_threads=1
-save v(TOPP) v(TOPN) v(VDD) v(VTH) v(VTL)
+save v(TOPLP) v(TOPLN) v(OUTLP) v(OUTLN) v(VDD) v(VTH) v(VTL) v(IN)
 
-* top-plate step at codes -8, 0 and +7
+* codes -16, 0 and +15, first with L at zero (VIN = 250 mV), then at the residue (VIN = 30 mV)
 op
 let vsup = v(VDD)
-foreach code -8 0 7
-  let bits = $code + 16*($code lt 0)
-  let b0 = bits - 2*floor(bits/2)
-  let b1 = floor(bits/2) - 2*floor(bits/4)
-  let b2 = floor(bits/4) - 2*floor(bits/8)
-  let b3 = floor(bits/8)
-  let vb0 = b0*op1.vsup
-  let vb1 = b1*op1.vsup
-  let vb2 = b2*op1.vsup
-  let vb3 = b3*op1.vsup
-  alter vb0 dc = $&vb0
-  alter vb1 dc = $&vb1
-  alter vb2 dc = $&vb2
-  alter vb3 dc = $&vb3
-  tran 20p 25n
-  let vd = v(TOPP)-v(TOPN)
-  meas tran before find vd at=4.8n
-  meas tran after find vd at=24n
-  let shift = 1000*(after-before)
+foreach level 0.25 0.03
+  alter vin dc = $level
+  foreach code -16 0 15
+    let bits = $code + 32*($code lt 0)
+    let vb0 = op1.vsup*(bits - 2*floor(bits/2))
+    let vb1 = op1.vsup*(floor(bits/2) - 2*floor(bits/4))
+    let vb2 = op1.vsup*(floor(bits/4) - 2*floor(bits/8))
+    let vb3 = op1.vsup*(floor(bits/8) - 2*floor(bits/16))
+    let vb4 = op1.vsup*floor(bits/16)
+    alter vb0 dc = $&vb0
+    alter vb1 dc = $&vb1
+    alter vb2 dc = $&vb2
+    alter vb3 dc = $&vb3
+    alter vb4 dc = $&vb4
+    tran 20p 100n
+    let last = length(time) - 1
+    let topl = 1000*(v(TOPLP)[last] - v(TOPLN)[last])
+    let outl = 1000*(v(OUTLP)[last] - v(OUTLN)[last])
+    echo "input $level V, code $code: top $&topl mV, output $&outl mV"
+  end
 end
 
-* step from the runs at -8 (tran1) and +7 (tran3)
-let step = (tran3.shift-tran1.shift)/15
-let mid = tran2.shift
-let low = tran1.shift
-let high = tran3.shift
-let ladder = 1000*(v(VTH)[length(v(VTH))-1]-v(VTL)[length(v(VTL))-1])
+* tran1 to tran3 at zero, tran4 to tran6 at the residue; the amplifier inverts, so an output step is counted downwards
+let step = (tran3.topl - tran1.topl)/31
+let shift_low = tran1.topl - tran2.topl
+let shift_high = tran3.topl - tran2.topl
+let step_zero = (tran1.outl - tran3.outl)/31
+let step_res = (tran4.outl - tran6.outl)/31
+let ratio = step_res/step_zero
+let residue = tran5.outl
+let alpha1 = (tran5.topl - tran2.topl)/(1000*(0.25 - 0.03))
+let ladder = 1000*(v(VTH)[last] - v(VTL)[last])
 echo "step_mv = $&step"
-echo "shift_code0_mv = $&mid"
-echo "shift_code_minus8_mv = $&low"
-echo "shift_code_plus7_mv = $&high"
+echo "shift_code_minus16_mv = $&shift_low"
+echo "shift_code_plus15_mv = $&shift_high"
+echo "out_step_zero_mv = $&step_zero"
+echo "out_step_residue_mv = $&step_res"
+echo "step_ratio = $&ratio"
+echo "residue_mv = $&residue"
+echo "alpha1 = $&alpha1"
 echo "vth_minus_vtl_mv = $&ladder"
 .endc
 .end

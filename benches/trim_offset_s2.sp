@@ -1,4 +1,4 @@
-* Offset trim s2, step at the amplifier input
+* Offset trim s2, step, signal dependence and alpha
 
 * supplies, references and bias
 vdd VDD 0 {vdd}
@@ -11,68 +11,129 @@ ib VDD IBIAS {ibias}
 xbias IBIAS VBN VBC VTOP VDD VSS bias
 xladder VREFP VREFN VCM VTL VTH VDD VSS ladder
 
-* top plates: the rest of the 530 fF a side, the pair and the trim
-xrp TOPP VCM sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1 m=1
-xrn TOPN VCM sky130_fd_pr__cap_mim_m3_1 W=13.85 L=13.85 MF=1 m=1
-xdut TOPP TOPN VTOP VTOP VBN VBC VSS VSS VSS VSS VDD OUTHP OUTHN OUTLP OUTLN VSS VDD VDD VSS pair_s2
-xtrim TOPP TOPN B0 B1 B2 B3 VTL VTH HOLD HOLDB VDD VSS offset_trim_s2
+* H = +X and L = -X from the previous pair, common mode 0.8 V below VDD, through 200 ohm
+* X = 107 mV puts the held amplifier near 0.23 V of output residue and keeps M at zero.
+vcmh CMH 0 {vdd - 0.8}
+vx X 0 0.107
+bhp hp_s 0 v=v(CMH)+v(X)/2
+bhn hn_s 0 v=v(CMH)-v(X)/2
+blp lp_s 0 v=v(CMH)-v(X)/2
+bln ln_s 0 v=v(CMH)+v(X)/2
+rhp hp_s HP 200
+rhn hn_s HN 200
+rlp lp_s LP 200
+rln ln_s LN 200
 
-* top plates reset to VTOP until 4 ns, hold from 5 ns
-vrst RST 0 pulse({vdd} 0 4n 0.2n 0.2n 100n 200n)
-vrstb RSTB 0 pulse(0 {vdd} 4n 0.2n 0.2n 100n 200n)
-vhold HOLD 0 pulse(0 {vdd} 5n 0.2n 0.2n 100n 200n)
-vholdb HOLDB 0 pulse({vdd} 0 5n 0.2n 0.2n 100n 200n)
-.subckt resetswitch A B G GB VDD VSS
-xn A G B VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xp A GB B VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* one track phase until 20.5 ns, then a hold long enough for the pair to settle
+vph ph_s 0 pwl(0 {vdd} 20.3n {vdd} 20.5n 0)
+vphb phb_s 0 pwl(0 0 20.3n 0 20.5n {vdd})
+vphe phe_s 0 pwl(0 {vdd} 20.1n {vdd} 20.3n 0)
+vpheb pheb_s 0 pwl(0 0 20.1n 0 20.3n {vdd})
+vhold hold_s 0 pwl(0 0 20.6n 0 20.8n {vdd})
+vholdb holdb_s 0 pwl(0 {vdd} 20.6n {vdd} 20.8n 0)
+rph ph_s PH 50
+rphb phb_s PHB 50
+rphe phe_s PHE 50
+rpheb pheb_s PHEB 50
+rhold hold_s HOLD 50
+rholdb holdb_s HOLDB 50
+
+* decision resolved 6 ns into the track phase, DN until the control block picks
+vdp dp_s 0 0
+vdn dn_s 0 pwl(0 0 6n 0 6.2n {vdd} 20.7n {vdd} 20.9n 0)
+rdp dp_s DP 50
+rdn dn_s DN 50
+
+* select and hold, both trims and the pair at gain code 16
+xsel HP HN LP LN DP DN VTOP VCM PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN VDD VSS sample_select
+xtrimh TOPHP TOPHN B0 B1 B2 B3 B4 VTL VTH VCM HOLD HOLDB VDD VSS offset_trim_s2
+xtriml TOPLP TOPLN B0 B1 B2 B3 B4 VTL VTH VCM HOLD HOLDB VDD VSS offset_trim_s2
+xpair TOPHP TOPHN TOPLP TOPLN VBN VBC VSS VSS VSS VSS VDD OUTHP OUTHN OUTLP OUTLN PH PHB VDD VSS pair_s2
+
+* next stage: three 200 fF halves, two 30 fF interpolator capacitors, 20 fF of wire
+.subckt load_big OUT VSS
+xh OUT VSS sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 MF=3 m=3
+xi OUT VSS sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72 MF=2 m=2
+cw OUT VSS 20f
 .ends
-xsp VTOP TOPP RST RSTB VDD VSS resetswitch
-xsn VTOP TOPN RST RSTB VDD VSS resetswitch
+xlhp OUTHP VSS load_big
+xlhn OUTHN VSS load_big
+xllp OUTLP VSS load_big
+xlln OUTLN VSS load_big
 
 * static trim code
 vb0 B0 0 0
 vb1 B1 0 0
 vb2 B2 0 0
 vb3 B3 0 0
+vb4 B4 0 0
 
 .control
 set num_threads=1
-save v(TOPP) v(TOPN) v(VDD) v(VTH) v(VTL)
+save v(TOPHP) v(TOPHN) v(TOPLP) v(TOPLN) v(OUTHP) v(OUTHN) v(OUTLP) v(OUTLN) v(VDD) v(VTH) v(VTL) v(X)
 
-* top-plate step at codes -8, 0 and +7
+* codes -16, 0 and +15, first with DN (H at the residue, L at zero), then with DP (H at zero, L at the residue)
 op
 let vsup = v(VDD)
-foreach code -8 0 7
-  let bits = $code + 16*($code lt 0)
-  let b0 = bits - 2*floor(bits/2)
-  let b1 = floor(bits/2) - 2*floor(bits/4)
-  let b2 = floor(bits/4) - 2*floor(bits/8)
-  let b3 = floor(bits/8)
-  let vb0 = b0*op1.vsup
-  let vb1 = b1*op1.vsup
-  let vb2 = b2*op1.vsup
-  let vb3 = b3*op1.vsup
-  alter vb0 dc = $&vb0
-  alter vb1 dc = $&vb1
-  alter vb2 dc = $&vb2
-  alter vb3 dc = $&vb3
-  tran 20p 25n
-  let vd = v(TOPP)-v(TOPN)
-  meas tran before find vd at=4.8n
-  meas tran after find vd at=24n
-  let shift = 1000*(after-before)
+let x = v(X)
+foreach decision 0 1
+  if $decision = 0
+    alter @vdn[pwl] = [ 0 0 6n 0 6.2n $&op1.vsup 20.7n $&op1.vsup 20.9n 0 ]
+    alter @vdp[pwl] = [ 0 0 1n 0 ]
+  else
+    alter @vdp[pwl] = [ 0 0 6n 0 6.2n $&op1.vsup 20.7n $&op1.vsup 20.9n 0 ]
+    alter @vdn[pwl] = [ 0 0 1n 0 ]
+  end
+  foreach code -16 0 15
+    let bits = $code + 32*($code lt 0)
+    let vb0 = op1.vsup*(bits - 2*floor(bits/2))
+    let vb1 = op1.vsup*(floor(bits/2) - 2*floor(bits/4))
+    let vb2 = op1.vsup*(floor(bits/4) - 2*floor(bits/8))
+    let vb3 = op1.vsup*(floor(bits/8) - 2*floor(bits/16))
+    let vb4 = op1.vsup*floor(bits/16)
+    alter vb0 dc = $&vb0
+    alter vb1 dc = $&vb1
+    alter vb2 dc = $&vb2
+    alter vb3 dc = $&vb3
+    alter vb4 dc = $&vb4
+    tran 20p 100n
+    let last = length(time) - 1
+    let toph = 1000*(v(TOPHP)[last] - v(TOPHN)[last])
+    let topl = 1000*(v(TOPLP)[last] - v(TOPLN)[last])
+    let outh = 1000*(v(OUTHP)[last] - v(OUTHN)[last])
+    let outl = 1000*(v(OUTLP)[last] - v(OUTLN)[last])
+    echo "decision $decision, code $code: tops $&toph $&topl mV, outputs $&outh $&outl mV"
+  end
 end
 
-* step from the runs at -8 (tran1) and +7 (tran3)
-let step = (tran3.shift-tran1.shift)/15
-let mid = tran2.shift
-let low = tran1.shift
-let high = tran3.shift
-let ladder = 1000*(v(VTH)[length(v(VTH))-1]-v(VTL)[length(v(VTL))-1])
+* tran1 to tran3 ran with DN, tran4 to tran6 with DP; the amplifier inverts, so an output step is counted downwards
+let step = (tran6.toph - tran4.toph)/31
+let shift_low = tran4.toph - tran5.toph
+let shift_high = tran6.toph - tran5.toph
+let step_h_zero = (tran4.outh - tran6.outh)/31
+let step_h_res = (tran1.outh - tran3.outh)/31
+let ratio_h = step_h_res/step_h_zero
+let step_l_zero = (tran1.outl - tran3.outl)/31
+let step_l_res = (tran4.outl - tran6.outl)/31
+let ratio_l = step_l_res/step_l_zero
+let residue_h = tran2.outh
+let residue_l = tran5.outl
+let alpha_h = (tran5.toph - tran2.toph)/(1000*op1.x)
+let alpha_l = (tran5.topl - tran2.topl)/(1000*op1.x)
+let ladder = 1000*(v(VTH)[last] - v(VTL)[last])
 echo "step_mv = $&step"
-echo "shift_code0_mv = $&mid"
-echo "shift_code_minus8_mv = $&low"
-echo "shift_code_plus7_mv = $&high"
+echo "shift_code_minus16_mv = $&shift_low"
+echo "shift_code_plus15_mv = $&shift_high"
+echo "out_step_zero_h_mv = $&step_h_zero"
+echo "out_step_residue_h_mv = $&step_h_res"
+echo "step_ratio_h = $&ratio_h"
+echo "out_step_zero_l_mv = $&step_l_zero"
+echo "out_step_residue_l_mv = $&step_l_res"
+echo "step_ratio_l = $&ratio_l"
+echo "residue_h_mv = $&residue_h"
+echo "residue_l_mv = $&residue_l"
+echo "alpha_h = $&alpha_h"
+echo "alpha_l = $&alpha_l"
 echo "vth_minus_vtl_mv = $&ladder"
 .endc
 .end

@@ -12,12 +12,12 @@ C {opin.sym} 480 -60 0 0 {name=p4 lab=VTL}
 C {opin.sym} 640 -60 0 0 {name=p5 lab=VTH}
 C {iopin.sym} 800 -60 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 960 -60 0 0 {name=p7 lab=VSS}
-T {divider, twenty units of 625 ohm} 0 50 0 0 0.4 0.4 {}
+T {divider, twenty-two units of 625 ohm} 0 50 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 80 160 0 0 {name=R1 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 80 190 0 0 {name=l1 sig_type=std_logic lab=NA1}
 C {lab_pin.sym} 80 130 0 0 {name=l2 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} 60 160 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {625 ohm unit, twenty units draw 40 uA from 0.5 V} 150 200 0 0 0.2 0.2 {layer=8}
+T {625 ohm unit, twenty-two units draw 36 uA from 0.5 V} 150 200 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_1p41.sym} 640 160 0 0 {name=R2 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 640 190 0 0 {name=l4 sig_type=std_logic lab=NA2}
 C {lab_pin.sym} 640 130 0 0 {name=l5 sig_type=std_logic lab=NA1}
@@ -49,35 +49,45 @@ C {lab_pin.sym} 1200 390 0 0 {name=l20 sig_type=std_logic lab=NA6}
 C {lab_pin.sym} 1180 420 0 0 {name=l21 sig_type=std_logic lab=VSS}
 T {unit} 1270 460 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1760 420 0 0 {name=R8 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1760 450 0 0 {name=l22 sig_type=std_logic lab=NA8}
+C {lab_pin.sym} 1760 450 0 0 {name=l22 sig_type=std_logic lab=VTH}
 C {lab_pin.sym} 1760 390 0 0 {name=l23 sig_type=std_logic lab=NA7}
 C {lab_pin.sym} 1740 420 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {unit} 1830 460 0 0 0.2 0.2 {layer=8}
+T {unit, eight above VTH} 1830 460 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_1p41.sym} 80 680 0 0 {name=R9 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 80 710 0 0 {name=l25 sig_type=std_logic lab=VTH}
-C {lab_pin.sym} 80 650 0 0 {name=l26 sig_type=std_logic lab=NA8}
+C {lab_pin.sym} 80 710 0 0 {name=l25 sig_type=std_logic lab=NC1}
+C {lab_pin.sym} 80 650 0 0 {name=l26 sig_type=std_logic lab=VTH}
 C {lab_pin.sym} 60 680 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {unit, nine above VTH} 150 720 0 0 0.2 0.2 {layer=8}
+T {unit} 150 720 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_1p41.sym} 640 680 0 0 {name=R10 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 640 710 0 0 {name=l28 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 640 650 0 0 {name=l29 sig_type=std_logic lab=VTH}
+C {lab_pin.sym} 640 710 0 0 {name=l28 sig_type=std_logic lab=NC2}
+C {lab_pin.sym} 640 650 0 0 {name=l29 sig_type=std_logic lab=NC1}
 C {lab_pin.sym} 620 680 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {one unit, VTH - VTL is a tenth of VREFP - VREFN} 710 720 0 0 0.2 0.2 {layer=8}
+T {three units from VTH to VCM and three on to VTL, so VTH - VTL is 6/22 of VREFP - VREFN} 710 720 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1200 680 0 0 {name=R11 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1200 710 0 0 {name=l31 sig_type=std_logic lab=VTL}
-C {lab_pin.sym} 1200 650 0 0 {name=l32 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1200 710 0 0 {name=l31 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 1200 650 0 0 {name=l32 sig_type=std_logic lab=NC2}
 C {lab_pin.sym} 1180 680 0 0 {name=l33 sig_type=std_logic lab=VSS}
-T {one unit below the midpoint} 1270 720 0 0 0.2 0.2 {layer=8}
+T {unit} 1270 720 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1760 680 0 0 {name=R12 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
-C {lab_pin.sym} 1760 710 0 0 {name=l34 sig_type=std_logic lab=NB8}
-C {lab_pin.sym} 1760 650 0 0 {name=l35 sig_type=std_logic lab=VTL}
+C {lab_pin.sym} 1760 710 0 0 {name=l34 sig_type=std_logic lab=VTL}
+C {lab_pin.sym} 1760 650 0 0 {name=l35 sig_type=std_logic lab=ND2}
 C {lab_pin.sym} 1740 680 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {unit, nine below VTL} 1830 720 0 0 0.2 0.2 {layer=8}
+T {unit} 1830 720 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2320 680 0 0 {name=R21 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2320 710 0 0 {name=l67 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 2320 650 0 0 {name=l68 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2300 680 0 0 {name=l69 sig_type=std_logic lab=VSS}
+T {unit, first below VCM} 2390 720 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2880 680 0 0 {name=R22 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
+C {lab_pin.sym} 2880 710 0 0 {name=l70 sig_type=std_logic lab=ND2}
+C {lab_pin.sym} 2880 650 0 0 {name=l71 sig_type=std_logic lab=ND1}
+C {lab_pin.sym} 2860 680 0 0 {name=l72 sig_type=std_logic lab=VSS}
+T {unit} 2950 720 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_1p41.sym} 80 940 0 0 {name=R13 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 80 970 0 0 {name=l37 sig_type=std_logic lab=NB7}
-C {lab_pin.sym} 80 910 0 0 {name=l38 sig_type=std_logic lab=NB8}
+C {lab_pin.sym} 80 910 0 0 {name=l38 sig_type=std_logic lab=VTL}
 C {lab_pin.sym} 60 940 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {unit} 150 980 0 0 0.2 0.2 {layer=8}
+T {unit, eight below VTL} 150 980 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/res_high_po_1p41.sym} 640 940 0 0 {name=R14 L=1.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 640 970 0 0 {name=l40 sig_type=std_logic lab=NB6}
 C {lab_pin.sym} 640 910 0 0 {name=l41 sig_type=std_logic lab=NB7}

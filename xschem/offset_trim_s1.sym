@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 180 100 180 {}
-L 4 -100 -20 -100 180 {}
-L 4 100 -20 100 180 {}
-T {@symname} -60 185 0 0 0.3 0.3 {}
+L 4 -100 220 100 220 {}
+L 4 -100 -20 -100 220 {}
+L 4 100 -20 100 220 {}
+T {@symname} -60 225 0 0 0.3 0.3 {}
 T {@name} -60 -45 0 0 0.3 0.3 {}
 B 5 117.5 -2.5 122.5 2.5 {name=TOPP dir=inout}
 L 4 100 0 120 0 {}
@@ -31,18 +31,24 @@ T {B2} -95 34 0 0 0.2 0.2 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=B3 dir=in}
 L 4 -120 60 -100 60 {}
 T {B3} -95 54 0 0 0.2 0.2 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=VTL dir=in}
+B 5 -122.5 77.5 -117.5 82.5 {name=B4 dir=in}
 L 4 -120 80 -100 80 {}
-T {VTL} -95 74 0 0 0.2 0.2 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=VTH dir=in}
+T {B4} -95 74 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=VTL dir=in}
 L 4 -120 100 -100 100 {}
-T {VTH} -95 94 0 0 0.2 0.2 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=HOLD dir=in}
+T {VTL} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=VTH dir=in}
 L 4 -120 120 -100 120 {}
-T {HOLD} -95 114 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=HOLDB dir=in}
+T {VTH} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=VCM dir=in}
 L 4 -120 140 -100 140 {}
-T {HOLDB} -95 134 0 0 0.2 0.2 {}
+T {VCM} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=HOLD dir=in}
+L 4 -120 160 -100 160 {}
+T {HOLD} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=HOLDB dir=in}
+L 4 -120 180 -100 180 {}
+T {HOLDB} -95 174 0 0 0.2 0.2 {}
 B 5 117.5 37.5 122.5 42.5 {name=VDD dir=inout}
 L 4 100 40 120 40 {}
 T {VDD} 95 34 0 1 0.2 0.2 {}

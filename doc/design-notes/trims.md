@@ -2,39 +2,104 @@
 
 ## Offset trim
 
-offset_trim_s1 and offset_trim_s2 are binary MIM arrays on the amplifier-input top plates TOPP and TOPN. While HOLD is low every bottom plate sits on VTL. When HOLD rises, the bottom of each unit whose bit is set moves to VTH, so the top plate on that side moves by C*(VTH - VTL)/Ctop. VTH - VTL is a tenth of VREFP - VREFN, taken from the ladder, so the step is a ratio of the references and of capacitors and holds over supply and temperature.
+offset_trim_s1, offset_trim_s2 and offset_trim_s34 are 5-bit MIM arrays on the amplifier-input top plates TOPP and TOPN. Every unit on TOPP has a twin on TOPN, and when HOLD rises the two bottoms move by the same amount in opposite directions. Each step therefore puts equal and opposite charge on the two plates and leaves their common mode where the hold network put it. The bottoms switch between three ladder levels, VTL, VCM and VTH, so the step is a ratio of VREFP - VREFN and of MIM capacitors and holds over supply and temperature.
 
-| Side | Units | Bit |
-|---|---|---|
-| TOPP | 1, 2, 4 | B0, B1, B2 |
-| TOPP | 1 (dummy, bottom always on VTL) | none |
-| TOPN | 8 | B3, weighs -8 |
+The code B[4:0] is two's complement from -16 to +15, with B4 the sign. A positive code raises TOPP against TOPN, and the amplifier inverts it at its output.
 
-Each side carries eight units, so both top plates see the same capacitance. A positive code raises TOPP against TOPN, and the amplifier inverts it at its output. The code is two's complement from -8 to +7.
+| Port | Use |
+|---|---|
+| TOPP, TOPN | amplifier-input top plates |
+| B0 to B4 | trim code, static, B4 the sign |
+| VTL, VTH | ladder levels, VTH - VTL = 6/22 of VREFP - VREFN (136 mV with the bench references) |
+| VCM | ladder midpoint, the rest level of the one-step units |
+| HOLD | the stage's hold phase, the units move when it rises and return when it falls |
+| HOLDB | not used inside the cell, kept so that the port list matches the other hold-phase cells |
+| VDD, VSS | supplies |
 
-| Cell | Unit | Top plate assumed | Step at the amplifier input |
-|---|---|---|---|
-| offset_trim_s1 | 1.96 x 1.96 um (8.9 fF) | 890 fF a side | 0.5 mV |
-| offset_trim_s2 | 2.15 x 2.15 um (10.6 fF) | 530 fF a side | 1.0 mV |
+Each side carries nine units of one size:
 
-The trim adds 71 fF (stage 1) and 85 fF (stage 2) to each top plate. Each bottom plate is driven by a pair of lvt transmission gates (nfet 1/0.15, pfet 2/0.35) from a NAND2 of HOLD and the bit and an inverter. The levels sit near 0.9 V, where standard-threshold gates barely conduct at ss_cold. HOLDB is not used inside the cell. It is kept so that the port list matches the other hold-phase cells.
+| Unit | Capacitors | Swing | Steps | Acts when |
+|---|---|---|---|---|
+| 0 | 1 | VCM to VTH | 1 | B0 differs from B4 |
+| X | 1 | VCM to VTH | 1 | B4 is set |
+| 1 | 1 | VTL to VTH | 2 | B1 differs from B4 |
+| 2 | 2 | VTL to VTH | 4 | B2 differs from B4 |
+| 3 | 4 | VTL to VTH | 8 | B3 differs from B4 |
 
-The bench (benches/trim_offset_s1.sp, benches/trim_offset_s2.sp) builds the top plate from the real pair, the trim cell and a MIM capacitor for the rest of the top plate, resets both plates to VTOP through lvt switches, raises HOLD and reads TOPP - TOPN 19 ns later. The ladder supplies VTL and VTH from VREFP and VREFN through 50 ohm. The step is the difference between codes +7 and -8 over 15, so the charge injection of the reset switches cancels.
+With B4 clear, an acting unit on TOPP rests on its low level and goes to VTH with HOLD, and its twin on TOPN does the reverse. With B4 set, rest and hold swap, so every acting unit moves down. The units of the clear bits then act together with unit X, and code -16 + m moves the plates by 16 - m steps downwards. One XOR of HOLD and B4 sets the phase of both sides, one XOR a bit decides whether the bit acts, and a NAND and an inverter for each bottom drive a pair of lvt transmission gates (nfet 1/0.15, pfet 2/0.35), as in the earlier 4-bit cells. The levels sit near 0.9 V, where standard-threshold gates barely conduct at ss_cold.
 
-Figures printed by `signoff sim benches/pairs.toml trim_offset_s1 trim_offset_s2 --corner CORNER -j 2` (schematic):
+The one-step units swing half of VTH - VTL, from the midpoint VCM. This halves the smallest charge, so that the levels can be wide and the units few. The load that an array puts on a top plate is at least the charge it must deliver over the swing of its bottoms. At the former 50 mV between VTL and VTH, the range of stages 3 and 4 needs about 100 fF on each plate, which pulls alpha under 0.75. The ladder therefore places VTH and VTL three of its 22 units either side of VCM.
+
+| Cell | Unit | Array on each top plate | Step at the amplifier input, tt | Range, tt |
+|---|---|---|---|---|
+| offset_trim_s1 | 1.16 um square (3.4 fF) | 31 fF, and 40 fF fixed to VSS | 0.545 mV | -8.7 to +8.2 mV |
+| offset_trim_s2 | 1.0 um square (2.6 fF), the smallest MIM | 24 fF | 0.735 mV | -11.8 to +11.0 mV |
+| offset_trim_s34 | 1.35 um square (4.5 fF) | 41 fF | 1.21 mV | -19.4 to +18.2 mV |
+
+Each cell also carries 3 fF of estimated wire on each top plate. The fixed 40 fF in offset_trim_s1 keeps the stage-1 trim at the 71 fF a side of the earlier cell, so that alpha1 and the stage-1 gain do not move. The stage-1 trim sits on L, and H carries an equal array at code 0.
+
+The ranges are sized to three sigma of what each trim absorbs, at the amplifier input:
+
+- Stage 1 absorbs the offset difference of pair_s1, about 2.7 mV sigma from the amplifiers' 1.56 and 2.25 mV in the 12-sample run of the residue-pair note, so 8.2 mV at three sigma. A step of exactly 0.5 mV reaches only +7.5 mV, so the step is 0.55 mV. Its residual of a quarter step is far inside the 1.2 mV offset-difference row.
+- Stage 2 absorbs the own offset of each amplifier (2.56 mV sigma for L of pair_s2) and the comparator's 3 mV sigma at M, which appears at the amplifier input multiplied by alpha. That is 3.55 mV sigma, or 10.6 mV at three sigma, and 12.0 mV if the comparator acts as c/f_s with f_s = 0.8. The step must stay at or below 0.9 mV at ss_cold, where the small units gain most from the MIM edge. The smallest MIM unit then gives 0.735 mV at tt and a range of plus 11.0 mV, which covers the first figure and not the second.
+- Stages 3 and 4 absorb the same quantities with pair_s34 (2.65 mV sigma), 10.7 mV at three sigma, 12 mV with f_s = 0.8, and up to 16 mV for the 6.6 mV sigma at M of design review T2. A step of 1.21 mV covers all three and stays under the stage-3 limit of 1.5 mV at ss_cold. Stage 4 uses the same cell, well inside its 2.5 mV.
+
+Referred to the stage input, a step is the step at the amplifier input over alpha, 0.90 mV in stage 2 and 1.52 mV in stages 3 and 4 at tt.
+
+### Benches
+
+Each bench (benches/trim_offset_s1.sp, trim_offset_s2.sp and trim_offset_s34.sp) builds one stage's hold from its real network, sample_dac for stage 1 and sample_select for stages 2 to 4. Both trims and the real pair sit on the top plates, the pair at gain code 16 where it has a gain trim, and each output carries the next stage's load (three 200 fF halves, two 30 fF interpolator capacitors and 20 fF of wire). The inputs come through 200 ohm, the phases through 50 ohm with 0.2 ns edges, and VTL, VCM and VTH from the ladder, fed with VREFP and VREFN through 50 ohm. The network tracks until 20.5 ns and then holds for 80 ns, long enough for the slowest pair to settle, and every figure is read at 100 ns.
+
+Each bench runs codes -16, 0 and +15, once with the trimmed amplifier near zero and once near 0.23 V of output residue. In stages 2 to 4 the inputs are H = +X and L = -X, so M is zero. With DN the held pair is (H, M), so H is at the residue and L at zero, and DP gives the reverse. Both trims carry the same code, so each run measures both amplifiers. In stage 1 the flash code is k = 1, an input of 250 mV puts L at zero, and 30 mV puts it near -0.23 V.
+
+| Figure | Meaning |
+|---|---|
+| step_mv | mean step at the amplifier input at zero residue, (code +15 - code -16) / 31 |
+| shift_code_minus16_mv, shift_code_plus15_mv | top-plate shift at the end codes against code 0 |
+| out_step_zero_*_mv, out_step_residue_*_mv | mean step at the amplifier output, counted downwards because the amplifier inverts, at zero and at the residue |
+| step_ratio_* | residue step over zero step |
+| residue_*_mv | output residue at code 0 |
+| alpha_h, alpha_l (alpha1 in stage 1) | top-plate differential over the input differential at code 0, from the two runs, so every capacitance on the top plate counts, gates included |
+| vth_minus_vtl_mv | VTH - VTL from the ladder |
+
+### Results
+
+Figures printed by `make trim-offset`, which runs `signoff sim benches/trims.toml -j 2 trim_offset_s1 trim_offset_s2 trim_offset_s34 --corner CORNER` at tt, ss_cold and ff_hot, schematic (transistors, estimated wire loads).
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| step_mv, stage 1 | 0.493 | 0.541 | 0.444 |
-| step_mv, stage 2 | 0.983 | 1.054 | 0.910 |
-| shift at code -8, stage 1 (mV) | -3.94 | -4.31 | -3.55 |
-| shift at code +7, stage 1 (mV) | 3.45 | 3.81 | 3.11 |
-| shift at code -8, stage 2 (mV) | -7.86 | -8.37 | -7.28 |
-| shift at code +7, stage 2 (mV) | 6.89 | 7.44 | 6.37 |
-| shift at code 0, stage 2 (mV) | 0.007 | 0.067 | -0.001 |
-| VTH - VTL (mV) | 49.6 | 49.6 | 49.6 |
+| offset_trim_s1 step_mv | 0.545 | 0.625 | 0.467 |
+| offset_trim_s1 shift at -16 / +15 (mV) | -8.72 / +8.18 | -10.00 / +9.37 | -7.47 / +7.01 |
+| offset_trim_s1 output step, zero / residue (mV) | 1.207 / 1.206 | 1.465 / 1.462 | 0.978 / 0.977 |
+| offset_trim_s1 step_ratio | 0.999 | 0.998 | 0.998 |
+| offset_trim_s1 residue_mv | -226.7 | -245.7 | -207.8 |
+| alpha1 | 0.469 | 0.479 | 0.455 |
+| offset_trim_s2 step_mv | 0.735 | 0.852 | 0.621 |
+| offset_trim_s2 shift at -16 / +15 (mV) | -11.75 / +11.02 | -13.63 / +12.78 | -9.94 / +9.32 |
+| offset_trim_s2 output step H, zero / residue (mV) | 1.933 / 1.925 | 2.413 / 2.407 | 1.534 / 1.526 |
+| offset_trim_s2 output step L, zero / residue (mV) | 1.933 / 1.924 | 2.413 / 2.406 | 1.534 / 1.526 |
+| offset_trim_s2 step_ratio H / L | 0.996 / 0.996 | 0.998 / 0.997 | 0.995 / 0.995 |
+| offset_trim_s2 residue H / L (mV) | 230.8 / -230.7 | 250.5 / -250.3 | 213.7 / -213.6 |
+| stage 2 alpha H / L | 0.820 / 0.820 | 0.826 / 0.826 | 0.810 / 0.810 |
+| offset_trim_s34 step_mv | 1.211 | 1.351 | 1.070 |
+| offset_trim_s34 shift at -16 / +15 (mV) | -19.37 / +18.16 | -21.62 / +20.26 | -17.12 / +16.05 |
+| offset_trim_s34 output step H, zero / residue (mV) | 3.122 / 3.112 | 3.755 / 3.749 | 2.591 / 2.581 |
+| offset_trim_s34 output step L, zero / residue (mV) | 3.122 / 3.111 | 3.754 / 3.746 | 2.591 / 2.580 |
+| offset_trim_s34 step_ratio H / L | 0.997 / 0.996 | 0.999 / 0.998 | 0.996 / 0.996 |
+| offset_trim_s34 residue H / L (mV) | 229.4 / -229.3 | 248.7 / -248.5 | 213.1 / -213.0 |
+| stages 3 and 4 alpha H / L | 0.795 / 0.795 | 0.798 / 0.798 | 0.787 / 0.787 |
+| vth_minus_vtl_mv | 135.4 | 135.5 | 135.3 |
 
-The step moves by about 10 % between process corners because the small units gain more from the MIM edge than the large top-plate capacitors, and the gate capacitance of the pair does not follow the MIM corner. The codes are found at 27 C at each process corner, so this spread does not matter. The model has no temperature coefficient for the MIM, and the step changes only with the pair's input capacitance over temperature.
+The step at the residue and near zero agree within 0.5 % at every corner, against the 10 % allowed. alpha stays at least 0.787 in stages 2 to 4, against 0.75. The steps stay under their limits at ss_cold (0.852 mV against 0.9 in stage 2, 1.351 mV against 1.5 in stage 3). The residue is set by a fixed input, so it follows the gain of the corner (0.21 to 0.25 V). The step moves by about 15 % between process corners, because the small units gain more from the MIM edge than the 200 fF halves and the gate capacitance of the pair does not follow the MIM corner. The codes are found at 27 C at each process corner, so the spread costs only range, and at ff_hot the ranges are 15 % narrower than at tt.
+
+Each cell contains 40 lvt transistors in the bottom switches, 26 standard cells (5 xor2_1, 10 nand2_1, 11 inv_1, 112 transistors), 10 MIM capacitors (12 in offset_trim_s1, with the two fixed ones) and 2 wire capacitors, 152 transistors in all. The earlier 4-bit cells had 40 transistors and 5 MIM capacitors.
+
+### Failures met
+
+| What failed | Cause | Fix |
+|---|---|---|
+| alpha 0.733 in stage 2 at tt with the 4-bit cell on the top plates (one-off run of a copy of trim_offset_s2 with the earlier cell, not kept) | 85 fF a side of 10.6 fF units switched over 50 mV | levels 136 mV apart, one-step units on half the swing, 24 fF a side, alpha 0.82 |
+| ranges of plus or minus 4 mV (stage 1) and 8 mV (stage 2) under three sigma (architecture, finding M5) | 4 bits | 5 bits, ranges sized above |
 
 ## Gain trim
 
@@ -56,7 +121,44 @@ Figures printed by `signoff sim benches/pairs.toml pair_gain_trim_s1 pair_gain_t
 
 Every limit is met at every corner. The narrowest margin is the range below code 16 in pair_s2 at ff_hot (3.04 %), where the output resistance of the input devices is lowest. The largest share is always the branch-0 switch, the narrowest device.
 
+## Crossings
+
+Only the gain trim was run at the crossings, not the offset trims. The crossings are ss_cold_1v98 (ss, -40 C, 1.98 V, high R and C), ff_hot_1v62 (ff, 85 C, 1.62 V, low R and C), ss_rclow (ss, -40 C, 1.62 V, low R and C) and ff_rchigh (ff, 85 C, 1.98 V, high R and C). The figures come from the schematic with `make crossings-gain-trim`, which runs `signoff sim benches/crossings.toml --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 2 pair_gain_trim_s1 pair_gain_trim_s2` (`make crossings` runs the same with every other block).
+
+| Figure | Limit | ss_cold_1v98 | ff_hot_1v62 | ss_rclow | ff_rchigh |
+|---|---|---|---|---|---|
+| pair_s1 ratio at code 0 | | 1.0391 | 1.0363 | 1.0389 | 1.0364 |
+| pair_s1 ratio at code 31 | | 0.9675 | 0.9695 | 0.9676 | 0.9694 |
+| pair_s1 largest step (%) | at most 0.25 | 0.2499 | 0.2315 | 0.2483 | 0.2329 |
+| pair_s1 smallest step (%) | | 0.213 | 0.198 | 0.212 | 0.201 |
+| pair_s1 range above code 16 (%) | at least 3 | 3.91 | 3.63 | 3.89 | 3.64 |
+| pair_s1 range below code 16 (%) | at least 3 | 3.25 | 3.05 | 3.24 | 3.06 |
+| pair_s1 non-monotonic steps | 0 | 0 | 0 | 0 | 0 |
+| pair_s1 largest switch share (%) | at most 5 | 0.92 | 0.98 | 1.52 | 0.64 |
+| pair_s2 ratio at code 0 | | 1.0384 | 1.0350 | 1.0382 | 1.0353 |
+| pair_s2 ratio at code 31 | | 0.9680 | 0.9704 | 0.9681 | 0.9702 |
+| pair_s2 largest step (%) | at most 0.25 | 0.2441 | 0.2234 | 0.2443 | 0.2251 |
+| pair_s2 smallest step (%) | | 0.210 | 0.194 | 0.208 | 0.195 |
+| pair_s2 range above code 16 (%) | at least 3 | 3.84 | 3.50 | 3.82 | 3.53 |
+| pair_s2 range below code 16 (%) | at least 3 | 3.20 | 2.96 | 3.19 | 2.97 |
+| pair_s2 non-monotonic steps | 0 | 0 | 0 | 0 | 0 |
+| pair_s2 largest switch share (%) | at most 5 | 0.92 | 0.98 | 1.52 | 0.64 |
+
+The section is 59.9 to 60.0 % of the load at code 16 in both pairs at every crossing. pair_s2 misses the range below code 16 at ff_hot_1v62 (2.956 %) and at ff_rchigh (2.975 %), and every other limit is met. The largest step of pair_s1 at ss_cold_1v98 (0.2499 %) meets its limit with no margin left.
+
+The range is lost to the output resistance of the input devices, which lies in parallel with the load, as at ff_hot. It is lowest at 85 C, the drains have less room at 1.62 V, and with high R the load is a larger part of the total, so both hot crossings lose more than ff_hot. pair_s1 loses less because its inputs are 1 um long. The codes are searched at 27 C and 1.8 V, and there the ff process still has its range: `signoff sim benches/crossings.toml pair_gain_trim_s1 pair_gain_trim_s2 --corner ff_hot --at temp=27 --at vdd=1.8 -j 2` gives 3.088 % (pair_s1) and 3.035 % (pair_s2) below code 16. At the crossings the shortfall shows as a drift of the frozen ratio instead. At code 31, pair_s2 moves from 0.96965 at 27 C and 1.8 V to 0.97044 at ff_hot_1v62, by 0.08 %.
+
+No small fix was found. The range and the largest step both scale with the unit branch. A unit 2 % larger, with the same load at code 16, would give pair_s2 3.01 % below code 16 at ff_hot_1v62 and a largest step of 0.249 % at ss_cold_1v98 (a hand estimate from these figures), which is too close to both limits to count as a fix. The ratio of range to largest step grows with the section's share of the load. By the same estimate a share of about 70 % instead of 60 % leaves about 1 % of margin on the range and 2 % on the step, with branches about a third longer. It has not been built, and both figures are open.
+
+| What failed | Cause | Fix |
+|---|---|---|
+| pair_s2 range below code 16: 2.956 % at ff_hot_1v62 and 2.975 % at ff_rchigh, against at least 3 % | the output resistance of the input devices in parallel with the load, lowest at 85 C, with less drain room at 1.62 V and a larger load with high R | not fixed, open (above) |
+
 ## Open items
 
-- The ranges of plus or minus 4 mV (stage 1) and 8 mV (stage 2) cover little more than 1.5 sigma of the amplifier offsets seen in the 12-sample mismatch run (residue-pair note).
+- The signal dependence of finding M6 (4.3 mV a step at 0.23 V of residue against 2.3 mV near zero) was not reproduced at block level. The same one-off copy of trim_offset_s2 with the earlier single-sided cell gave output steps of 2.485 and 2.500 mV (tt) and 2.858 and 2.880 mV (ss_cold) at the residue and near zero, within 1 %. Where the first cut's figure came from, for example from reading an unsettled pair at the sampling edge in the clocked chain, has not been found.
+- The stage-2 range covers three sigma with the comparator at f_s = 1 (10.6 mV) at tt and ss_cold, and not with f_s = 0.8 (12.0 mV). At ff_hot it reaches only +9.3 mV, and the stage-1 range +7.0 mV, about 2.6 sigma. More range at the same step needs a sixth bit, and a larger step breaks the 0.9 mV limit at ss_cold. The ranges rest on the 12-sample mismatch run and the first cut's comparator figure, not on the clocked-chain mismatch runs that the architecture asks for.
+- Whether the step limits of the architecture (0.9, 1.5 and 2.5 mV) apply at the amplifier input, as assumed here, or at the stage input, where the steps are larger by 1/alpha (0.90 mV in stage 2 at tt), must be settled. At the stage input, stage 2 would have to drop to about 0.65 mV at the amplifier input and a range of plus 9.8 mV.
+- Not run: the step code by code (only the mean over the 31 steps is measured), mismatch, the crossings, phases from clockgen, and the kick of the trim bottoms on VCM, VTL and VTH in the whole converter.
+- The ladder now puts VTH and VTL 136 mV apart. The bias-and-ladder note and the vth_minus_vtl_mv figure of bias_op still describe the 50 mV ladder.
 - The settling of the trimmed pairs depends on the gain code (residue-pair note).
