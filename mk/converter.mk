@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONVERTER_NETLISTS := $(NETLISTS) build/rtl/align_correct_cosim
 
-.PHONY: convert pair-trim ramp select-memory
+.PHONY: convert pair-trim ramp select-memory stage12-settling planted-offset-trim speed-ratio
 
 # Convert 16 DC levels at one corner and list the codes
 convert: $(CONVERTER_NETLISTS)
@@ -14,10 +14,31 @@ convert: $(CONVERTER_NETLISTS)
 pair-trim: $(NETLISTS)
 	signoff sim signoff/parzel.toml pair_trim --corner $(CORNER)
 
-# Trim search on stages 1 and 2, then the 128-sample ramp; hours of CPU a sample
+# Block-level trim searches of stages 1 to 4, then the 128-sample ramp on the whole converter
 ramp: $(CONVERTER_NETLISTS)
 	signoff sim benches/converter.toml ramp --corner $(CORNER)
 
 # Stage 2: the same input after opposite decisions, at one corner
 select-memory: $(NETLISTS)
 	signoff sim benches/converter.toml select_memory --corner $(CORNER)
+
+# Stages 1 and 2 at ss_cold with both gain trims at either end code
+stage12-settling: $(NETLISTS)
+	signoff sim benches/converter.toml stage12_settling --corner ss_cold
+
+# Stage 2 with offsets planted either way round, trimmed at 27 C and 1.8 V, measured at the extreme corners
+planted-offset-trim: $(NETLISTS)
+	signoff sim benches/converter.toml pair_trim_planted_high pair_trim_planted_low --corner ss_cold,ff_hot -j 4
+
+# Convert deck of the first transistor cut and of this tree at tt, started together
+SPEED_BASE ?= d1cfe6a
+SPEED_DIR := build/speed
+speed-ratio: $(CONVERTER_NETLISTS)
+	rm -rf $(SPEED_DIR) && git worktree prune
+	git worktree add --force --detach $(SPEED_DIR)/base $(SPEED_BASE)
+	$(MAKE) -C $(SPEED_DIR)/base netlist rtl
+	(cd $(SPEED_DIR)/base && signoff sim signoff/parzel.toml convert --corner tt > ../base.log 2>&1) & \
+	signoff sim signoff/parzel.toml convert --corner tt > $(SPEED_DIR)/new.log 2>&1; \
+	wait
+	$(PYTHON) -m parzel speed-ratio $(SPEED_DIR)/base/build/signoff/parzel.sim.convert/spec/convert/tt/run.log \
+	  build/signoff/parzel.sim.convert/spec/convert/tt/run.log

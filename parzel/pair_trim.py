@@ -7,8 +7,7 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files
-from .stages import (PERIOD, SPAN, clock_scale, corner_vdd, dual_residue_points, fit_pair, phase_sources, pwl,
-                     stage2_residues)
+from .stages import PERIOD, SPAN, corner_vdd, dual_residue_points, fit_pair, logic
 from .trim import GAIN_CODES, GAIN_MID, OFFSET_CODES, gain_mismatch, threshold, twos_complement, unsigned
 from .trim import search as trim_search
 
@@ -17,36 +16,80 @@ FIT = [0.02, 0.06, 0.52, 0.56, 0.48, 0.44, 0.98, 0.94]
 STAIRCASE = [0.5 + millivolts * 1e-3 / SPAN for millivolts in range(-12, 13, 2)]
 LOAD_FARADS = 660e-15
 
-# One offset code moves either zero-crossing by about 1.25 mV at the stage input, and one
-# gain code the gain ratio by about 0.23 %, both rising with the code (pair_trim at tt).
-OFFSET_STEP = 1.25e-3
-GAIN_STEP = 0.0023
+# Codes are found here and then frozen for the corner
+SEARCH_VDD = 1.8
+SEARCH_TEMP = 27.0
+
+# One offset code moves either zero-crossing by about 0.9 mV of M at the stage input, and one
+# gain code lowers the gain ratio by about 0.23 %, because H's trim section lowers its load
+OFFSET_STEP = 0.9e-3
+GAIN_STEP = -0.0023
+
+# Stage 1's output resistance and common mode below VDD
 SOURCE_OHMS = 7e3
-VECTORS = ["v(h1p)", "v(h1n)", "v(l1p)", "v(l1n)", "v(h2p)", "v(h2n)", "v(l2p)", "v(l2n)", "v(d2)"]
+COMMON_DROP = 0.8
+
+# A residue is read this long before the edge that samples it
+READ_AHEAD = 0.1e-9
+# The level of a position changes this far into its cycle, while stage 1 is reset
+LEVEL_CHANGE = 15e-9
+
+TRIMS = ("osh", "osl", "g")
+PHASE_LOADS = {"ph1": 1e-12, "ph1b": 1e-12, "ph1e": 1e-12, "ph1eb": 1e-12, "ph2": 1e-12, "ph2b": 1e-12,
+               "ph2e": 1e-12, "ph2eb": 1e-12}
+CLOCK_OUTPUTS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "ft", "ftb", "fte", "fteb", "fh",
+                 "fhb", "fstb", "fdl", "stba", "dla", "stbb", "dlb", "ph1l", "ph1lb", "ph2l", "ph2lb"]
+VECTORS = ["v(h1p)", "v(h1n)", "v(l1p)", "v(l1n)", "v(h2p)", "v(h2n)", "v(l2p)", "v(l2n)", "v(d2)", "v(ph1e)",
+           "v(ph2e)", "v(vdd)"]
 
 
-def deck(root, header, netlist, vdd, scale, positions=None):
-    """Stage 2 driven by DC levels of H1 and L1 through the stage-1 output resistance.
+def level_pwl(positions):
+    """PWL of the residue positions, a unit a volt: position m holds from LEVEL_CHANGE into cycle m."""
+    points = [(0.0, positions[0])]
+    for index, value in enumerate(positions[1:], start=1):
+        time = index * PERIOD + LEVEL_CHANGE
+        points += [(time, positions[index - 1]), (time + 1e-9, value)]
+    return "pwl(" + " ".join(f"{time:.4e} {value:.7f}" for time, value in points) + ")"
 
-    Each position f of the sequence gives H1 = f S and L1 = (f - 1) S for one period.
-    The phases come from PWL sources timed as clockgen makes them at this corner,
-    which keeps clockgen's 600 transistors out of a run that is repeated for every trim step.
+
+def planted_stage(root, folder, high_mv, low_mv):
+    """A copy of stage 2 with a planted offset in series with the P input of each amplifier."""
+    text = (Path(root) / "spice" / "stage_trim.sp").read_text()
+    original = "xpair tophp tophn toplp topln VBN VBC"
+    if original not in text:
+        raise MeasurementError("stage 2 no longer instantiates its pair as the planted copy expects")
+    text = text.replace(original, "xpair plant_hp tophn plant_lp topln VBN VBC")
+    text = text.replace(".ends stage_trim", f"vplant_h plant_hp tophp dc {high_mv * 1e-3:g}\n"
+                        f"vplant_l plant_lp toplp dc {low_mv * 1e-3:g}\n.ends stage_trim")
+    path = Path(folder) / "stage_trim_planted.sp"
+    path.write_text(text)
+    return path
+
+
+def deck(root, header, netlist, positions=None, stage=None):
+    """Stage 2 behind clockgen, driven as stage 1 drives it.
+
+    Each position f gives H1 = f S and L1 = (f - 1) S. The drive is zero while stage 1
+    tracks (PH1) and steps to the level when PH2 starts, through stage 1's output
+    resistance into stage 2's input, so the comparator sees M rise as in the chain.
+    Clock, reset and drive follow the supply node, because the supply is altered
+    between the search and the measurement.
     """
     if positions is None:
         positions = WARM + FIT + STAIRCASE
-    common = vdd - 0.8
-    sources = []
-    for node, sign, residue in (("h1p", 1, "h"), ("h1n", -1, "h"), ("l1p", 1, "l"), ("l1n", -1, "l")):
-        levels = [common + sign * (SPAN * f if residue == "h" else SPAN * (f - 1)) / 2 for f in positions]
-        sources += [f"v{node} {node}_src 0 {pwl(levels, 10e-9)}", f"r{node} {node}_src {node} {SOURCE_OHMS:g}"]
-    trims = [f"vtrim_{name} {name} 0 dc 0" for name in
-             ("osh0", "osh1", "osh2", "osh3", "osl0", "osl1", "osl2", "osl3", "g0", "g1", "g2", "g3", "g4")]
+    drive = []
+    for node, sign, shift in (("h1p", 1, 0.0), ("h1n", -1, 0.0), ("l1p", 1, -1.0), ("l1n", -1, -1.0)):
+        drive += [f"b{node} {node}_src 0 v = v(vdd) - {COMMON_DROP:g} + {sign * SPAN / 2:g} * (v(position) + "
+                  f"({shift:g})) * v(ph2) / max(v(vdd), 0.5)",
+                  f"r{node} {node}_src {node} {SOURCE_OHMS:g}"]
+    trims = [f"vtrim_{name}{bit} {name}{bit} 0 dc 0" for name in TRIMS for bit in range(5)]
     loads = [f"c{node} {node} 0 {LOAD_FARADS:g}" for node in ("h2p", "h2n", "l2p", "l2n")]
+    phase_loads = [f"c{name} {name} 0 {PHASE_LOADS.get(name, 0.3e-12):g}" for name in CLOCK_OUTPUTS]
     return "\n".join([
         "* Stage 2 trim bench",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{root}/spice/stage_trim.sp"',
+        f'.include "{stage or Path(root) / "spice" / "stage_trim.sp"}"',
         "vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
         "vvrefp vrefp_src 0 {vrefp}",
@@ -56,24 +99,88 @@ def deck(root, header, netlist, vdd, scale, positions=None):
         "ibias vdd ibias {ibias}",
         "xbias ibias vbn vbc vtop vdd vss bias",
         "xladder vrefp vrefn vcm vtl vth vdd vss ladder",
-        *phase_sources(len(positions) + 1, vdd, scale),
-        *sources, *trims,
+        "vclk_unit clk_unit 0 pulse(0 1 0 1n 1n {0.5/fclk-1n} {1/fclk})",
+        "bclk clk_src 0 v = v(vdd) * v(clk_unit)",
+        "rclk clk_src clk 50",
+        "vrst_unit rst_unit 0 pwl(0 0 60n 0 61n 1)",
+        "brst rst_src 0 v = v(vdd) * v(rst_unit)",
+        "rrst rst_src rst_n 50",
+        "xclock clk rst_n " + " ".join(CLOCK_OUTPUTS) + " vdd vss clockgen",
+        *phase_loads,
+        f"vposition position 0 {level_pwl(positions)}",
+        *drive, *trims,
         "xs2 h1p h1n l1p l1n vcm vtop vbn vbc vtl vth ph1 ph1b ph2 ph2b ph2e ph2eb ph2l ph2lb stbb dlb",
-        "+ osh0 osh1 osh2 osh3 osl0 osl1 osl2 osl3 g0 g1 g2 g3 g4 h2p h2n l2p l2n d2 vdd vss stage_trim",
+        "+ osh0 osh1 osh2 osh3 osh4 osl0 osl1 osl2 osl3 osl4 g0 g1 g2 g3 g4 h2p h2n l2p l2n d2 vdd vss stage_trim",
         *loads,
         ".nodeset v(d2)=0 v(xs2.d_b)={vdd}",
         ".end", ""])
 
 
+def falling_edges(time, values, level):
+    """Times at which a waveform falls through level, linearly interpolated."""
+    time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
+    above = values > level
+    index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (values[index] - level) / (values[index] - values[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def first_after(edges, times):
+    """The first edge after each of the given times."""
+    edges = numpy.asarray(edges, dtype=float)
+    found = []
+    for time in numpy.atleast_1d(times):
+        later = edges[edges > time]
+        if later.size == 0:
+            raise MeasurementError(f"no sampling edge after {time * 1e9:.1f} ns")
+        found.append(later[0])
+    return numpy.asarray(found)
+
+
+def sampling_reads(table, positions):
+    """Read times of each position: stage 2's input at PH2E's fall after the next CLK rise,
+    stage 2's outputs and decision at the PH1E fall after that, each READ_AHEAD early."""
+    time = table["time"]
+    half = table["v(vdd)"] / 2
+    start = (numpy.asarray(positions) + 1) * PERIOD
+    sample_in = first_after(falling_edges(time, table["v(ph2e)"] - half, 0.0), start)
+    sample_out = first_after(falling_edges(time, table["v(ph1e)"] - half, 0.0), sample_in)
+    return sample_in - READ_AHEAD, sample_out - READ_AHEAD
+
+
+def stage2_points(table, positions):
+    """Stage 2's input residues, output residues and decision for each position of a run."""
+    read_in, read_out = sampling_reads(table, positions)
+    vdd = float(table.at("v(vdd)", read_out[:1])[0])
+
+    def differential(positive, negative, times):
+        return table.at(f"v({positive})", times) - table.at(f"v({negative})", times)
+
+    return (differential("h1p", "h1n", read_in), differential("l1p", "l1n", read_in),
+            differential("h2p", "h2n", read_out), differential("l2p", "l2n", read_out),
+            logic(table, "d2", read_out, vdd))
+
+
 class Stage2:
-    def __init__(self, session, vdd, scale):
+    def __init__(self, session, corner_vdd, corner_temp):
         self.session = session
-        self.vdd = vdd
-        self.scale = scale
+        self.corner = (corner_vdd, corner_temp)
+        self.vdd = corner_vdd
+        self.codes = None
         self.runs = 0
         self.level = None
 
+    def conditions(self, vdd, temp):
+        """Supply and temperature of the runs that follow; the mismatch draw stays."""
+        self.session.command(f"option temp={temp:g}")
+        self.session.alter("vvdd", vdd)
+        self.vdd = vdd
+        if self.codes is not None:
+            self.set_codes(*self.codes)
+        print(f"pair_trim: now at {vdd:g} V and {temp:g} C", flush=True)
+
     def set_codes(self, gain, offset_high, offset_low):
+        self.codes = (gain, offset_high, offset_low)
         bits = {f"g{bit}": level for bit, level in enumerate(unsigned(gain))}
         bits.update({f"osh{bit}": level for bit, level in enumerate(twos_complement(offset_high))})
         bits.update({f"osl{bit}": level for bit, level in enumerate(twos_complement(offset_low))})
@@ -87,10 +194,10 @@ class Stage2:
         self.runs += 1
         print(f"pair_trim: run {self.runs}, codes gain {codes[0]} offsets {codes[1]} {codes[2]}", flush=True)
         table = self.session.run(f"tran 0.2n {(cycles + 1) * PERIOD + 30e-9:.4e}", VECTORS, f"run{self.runs}")
-        h_in, l_in, h_out, l_out, decisions = stage2_residues(table, numpy.arange(len(WARM), cycles), self.scale,
-                                                              self.vdd)
+        h_in, l_in, h_out, l_out, decisions = stage2_points(table, numpy.arange(len(WARM), cycles))
         fitted = slice(0, len(FIT))
-        high, low = fit_pair(*dual_residue_points(h_in[fitted], l_in[fitted], h_out[fitted], l_out[fitted], decisions[fitted]))
+        high, low = fit_pair(*dual_residue_points(h_in[fitted], l_in[fitted], h_out[fitted], l_out[fitted],
+                                                  decisions[fitted]))
         found = None
         if with_staircase:
             stairs = slice(len(FIT), None)
@@ -118,7 +225,8 @@ def match_zeros(measure, codes, pair):
 
     The search sets each zero on the comparator threshold, which can leave a whole
     step between them; the specification bounds their difference. One more run tries
-    the L code nearest H's zero, and the run with the smaller difference is kept.
+    the L code nearest H's zero, and it is kept only when the zeros come closer and
+    the gain mismatch gets no worse.
     """
     high, low = pair
     gain, code_h, code_l = codes
@@ -126,22 +234,37 @@ def match_zeros(measure, codes, pair):
     if moved == code_l:
         return pair, codes
     new_pair = measure((gain, code_h, moved))
-    if abs(new_pair[0].zero - new_pair[1].zero) < abs(high.zero - low.zero):
+    closer = abs(new_pair[0].zero - new_pair[1].zero) < abs(high.zero - low.zero)
+    no_worse = abs(gain_mismatch(*new_pair)) <= max(abs(gain_mismatch(high, low)), abs(GAIN_STEP) / 2)
+    if closer and no_worse:
         return new_pair, (gain, code_h, moved)
     return pair, codes
 
 
-def main():
+def main(plant=None):
+    """Search at 27 C and 1.8 V, then measure at the corner; plant = (H, L) offsets in mV, if any."""
     header, netlist, folder = signoff_files()
     root = Path.cwd()
     vdd = corner_vdd()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    stage = planted_stage(root, folder, *plant) if plant else None
     path = folder / "pair_trim.sp"
-    path.write_text(deck(root, header, netlist, vdd, clock_scale()))
+    path.write_text(deck(root, header, netlist, stage=stage))
     with Session(path, folder) as session:
         session.command("save " + " ".join(VECTORS))
-        (raw_high, raw_low), (high, low), level, codes = search(Stage2(session, vdd, clock_scale()))
+        stage = Stage2(session, vdd, temp)
+
+        # Search at 27 C and 1.8 V
+        stage.conditions(SEARCH_VDD, SEARCH_TEMP)
+        _, _, search_level, codes = search(stage)
+
+        # Measure at the corner, untrimmed and with the frozen codes
+        stage.conditions(vdd, temp)
+        raw_high, raw_low, _ = stage.measure((GAIN_MID, 0, 0))
+        high, low, level = stage.measure(codes, with_staircase=True)
 
     figures = {
+        "search_threshold_mv": search_level * 1e3,
         "threshold_mv": level * 1e3,
         "gain_mismatch_raw": gain_mismatch(raw_high, raw_low),
         "offset_diff_raw_mv": (raw_high.zero - raw_low.zero) * 1e3,

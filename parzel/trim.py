@@ -9,7 +9,7 @@ from .measure import fit_line
 
 GAIN_CODES = (0, 31)
 GAIN_MID = 16
-OFFSET_CODES = (-8, 7)
+OFFSET_CODES = (-16, 15)
 
 
 @dataclasses.dataclass
@@ -71,7 +71,7 @@ def solve(code, value, target, per_code, limits):
     return max(limits[0], min(limits[1], wanted))
 
 
-def twos_complement(code, bits=4):
+def twos_complement(code, bits=5):
     """Bit levels, least significant first, of a signed offset code."""
     low, high = -(1 << (bits - 1)), (1 << (bits - 1)) - 1
     if not low <= code <= high:

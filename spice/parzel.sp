@@ -2,17 +2,21 @@
 
 .include stage_conv.sp
 .include stage_trim.sp
-.include stage_dual.sp
+.include stage_dual_trim.sp
 .include stage_dual_small.sp
 .include stage_last.sp
 
 * D[7:0] and the trim buses appear bit by bit, as D0 to D7 and TRIM_G1_0 to TRIM_G1_4
 .subckt parzel VDD VSS VINP VINN VREFP VREFN IBIAS CLK RST_N
-+ TRIM_OS1_0 TRIM_OS1_1 TRIM_OS1_2 TRIM_OS1_3
++ TRIM_OS1_0 TRIM_OS1_1 TRIM_OS1_2 TRIM_OS1_3 TRIM_OS1_4
 + TRIM_G1_0 TRIM_G1_1 TRIM_G1_2 TRIM_G1_3 TRIM_G1_4
-+ TRIM_OSH2_0 TRIM_OSH2_1 TRIM_OSH2_2 TRIM_OSH2_3
-+ TRIM_OSL2_0 TRIM_OSL2_1 TRIM_OSL2_2 TRIM_OSL2_3
++ TRIM_OSH2_0 TRIM_OSH2_1 TRIM_OSH2_2 TRIM_OSH2_3 TRIM_OSH2_4
++ TRIM_OSL2_0 TRIM_OSL2_1 TRIM_OSL2_2 TRIM_OSL2_3 TRIM_OSL2_4
 + TRIM_G2_0 TRIM_G2_1 TRIM_G2_2 TRIM_G2_3 TRIM_G2_4
++ TRIM_OSH3_0 TRIM_OSH3_1 TRIM_OSH3_2 TRIM_OSH3_3 TRIM_OSH3_4
++ TRIM_OSL3_0 TRIM_OSL3_1 TRIM_OSL3_2 TRIM_OSL3_3 TRIM_OSL3_4
++ TRIM_OSH4_0 TRIM_OSH4_1 TRIM_OSH4_2 TRIM_OSH4_3 TRIM_OSH4_4
++ TRIM_OSL4_0 TRIM_OSL4_1 TRIM_OSL4_2 TRIM_OSL4_3 TRIM_OSL4_4
 + D0 D1 D2 D3 D4 D5 D6 D7
 
 * Bias, references and clocks
@@ -24,18 +28,24 @@ xclock CLK RST_N ph1 ph1b ph1e ph1eb ph2 ph2b ph2e ph2eb ft ftb fte fteb fh fhb 
 * Stage 1
 xs1 VINP VINN VREFP VREFN vcm vtop vbn vbc vtl vth ph1 ph1b ph1e ph1eb ph2 ph2b
 + ft ftb fte fteb fh fhb fstb fdl
-+ TRIM_OS1_0 TRIM_OS1_1 TRIM_OS1_2 TRIM_OS1_3 TRIM_G1_0 TRIM_G1_1 TRIM_G1_2 TRIM_G1_3 TRIM_G1_4
++ TRIM_OS1_0 TRIM_OS1_1 TRIM_OS1_2 TRIM_OS1_3 TRIM_OS1_4 TRIM_G1_0 TRIM_G1_1 TRIM_G1_2 TRIM_G1_3 TRIM_G1_4
 + h1p h1n l1p l1n high low VDD VSS stage_conv
 
 * Stage 2
 xs2 h1p h1n l1p l1n vcm vtop vbn vbc vtl vth ph1 ph1b ph2 ph2b ph2e ph2eb ph2l ph2lb stbb dlb
-+ TRIM_OSH2_0 TRIM_OSH2_1 TRIM_OSH2_2 TRIM_OSH2_3 TRIM_OSL2_0 TRIM_OSL2_1 TRIM_OSL2_2 TRIM_OSL2_3
++ TRIM_OSH2_0 TRIM_OSH2_1 TRIM_OSH2_2 TRIM_OSH2_3 TRIM_OSH2_4 TRIM_OSL2_0 TRIM_OSL2_1 TRIM_OSL2_2 TRIM_OSL2_3 TRIM_OSL2_4
 + TRIM_G2_0 TRIM_G2_1 TRIM_G2_2 TRIM_G2_3 TRIM_G2_4
 + h2p h2n l2p l2n dec2 VDD VSS stage_trim
 
-* Stages 3 to 7
-xs3 h2p h2n l2p l2n vcm vtop vbn vbc ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b stba dla h3p h3n l3p l3n dec3 VDD VSS stage_dual
-xs4 h3p h3n l3p l3n vcm vtop vbn vbc ph2 ph2b ph2e ph2eb ph2l ph2lb ph1 ph1b stbb dlb h4p h4n l4p l4n dec4 VDD VSS stage_dual
+* Stages 3 and 4
+xs3 h2p h2n l2p l2n vcm vtop vbn vbc vtl vth ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b stba dla
++ TRIM_OSH3_0 TRIM_OSH3_1 TRIM_OSH3_2 TRIM_OSH3_3 TRIM_OSH3_4 TRIM_OSL3_0 TRIM_OSL3_1 TRIM_OSL3_2 TRIM_OSL3_3 TRIM_OSL3_4
++ h3p h3n l3p l3n dec3 VDD VSS stage_dual_trim
+xs4 h3p h3n l3p l3n vcm vtop vbn vbc vtl vth ph2 ph2b ph2e ph2eb ph2l ph2lb ph1 ph1b stbb dlb
++ TRIM_OSH4_0 TRIM_OSH4_1 TRIM_OSH4_2 TRIM_OSH4_3 TRIM_OSH4_4 TRIM_OSL4_0 TRIM_OSL4_1 TRIM_OSL4_2 TRIM_OSL4_3 TRIM_OSL4_4
++ h4p h4n l4p l4n dec4 VDD VSS stage_dual_trim
+
+* Stages 5 to 7
 xs5 h4p h4n l4p l4n vcm vtop vbn vbc ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b stba dla h5p h5n l5p l5n dec5 VDD VSS stage_dual_small
 xs6 h5p h5n l5p l5n vcm vtop vbn vbc ph2 ph2b ph2e ph2eb ph2l ph2lb ph1 ph1b stbb dlb h6p h6n l6p l6n dec6 VDD VSS stage_dual_small
 xs7 h6p h6n l6p l6n vcm vtop vbn vbc ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b stba dla h7p h7n l7p l7n dec7 VDD VSS stage_dual_small

@@ -57,12 +57,15 @@ def test_step_refuses_a_dead_trim():
 
 
 def test_codes_to_bits():
-    assert twos_complement(-8) == [0, 0, 0, 1]
-    assert twos_complement(-1) == [1, 1, 1, 1]
-    assert twos_complement(5) == [1, 0, 1, 0]
+    assert twos_complement(-16) == [0, 0, 0, 0, 1]
+    assert twos_complement(-1) == [1, 1, 1, 1, 1]
+    assert twos_complement(5) == [1, 0, 1, 0, 0]
+    assert twos_complement(15) == [1, 1, 1, 1, 0]
     assert unsigned(16) == [0, 0, 0, 0, 1]
     with pytest.raises(MeasurementError):
-        twos_complement(8)
+        twos_complement(16)
+    with pytest.raises(MeasurementError):
+        twos_complement(-17)
     with pytest.raises(MeasurementError):
         unsigned(32)
 
@@ -193,39 +196,3 @@ def test_search_needs_no_run_when_the_start_is_on_target():
     assert seen == [16]
     assert codes == (16,)
     assert after == before
-
-
-def test_match_zeros_moves_low_onto_high():
-    from parzel.pair_trim import match_zeros
-    runs = []
-
-    def measure(codes):
-        runs.append(codes)
-        return Residue(1.7, -0.70e-3), Residue(1.7, 0.58e-3 + 1.28e-3 * (codes[2] - 1))
-
-    # H at -0.70 mV and L at +0.58 mV, 1.28 mV apart: L moves one code down, onto H
-    pair, codes = match_zeros(measure, (15, 2, 1), (Residue(1.7, -0.70e-3), Residue(1.7, 0.58e-3)))
-    assert runs == [(15, 2, 0)]
-    assert codes == (15, 2, 0)
-    assert pair[1].zero == pytest.approx(-0.70e-3)
-    # the same gap the other way round moves L one code up
-    runs.clear()
-    pair, codes = match_zeros(measure, (15, 2, 1), (Residue(1.7, 0.58e-3), Residue(1.7, -0.70e-3)))
-    assert runs == [(15, 2, 2)]
-
-
-def test_match_zeros_keeps_the_better_run_and_skips_a_close_pair():
-    from parzel.pair_trim import match_zeros
-    runs = []
-
-    def worse(codes):
-        runs.append(codes)
-        return Residue(1.7, -0.70e-3), Residue(1.7, -2.5e-3)
-
-    start = (Residue(1.7, -0.70e-3), Residue(1.7, 0.58e-3))
-    pair, codes = match_zeros(worse, (15, 2, 1), start)
-    assert codes == (15, 2, 1) and pair == start
-    runs.clear()
-    close = (Residue(1.7, -0.30e-3), Residue(1.7, 0.25e-3))
-    pair, codes = match_zeros(worse, (15, 2, 1), close)
-    assert runs == [] and codes == (15, 2, 1)

@@ -1,0 +1,187 @@
+# Clocked-chain comparator bench
+
+"""A stage's comparator behind the pair that drives it in the converter.
+
+The previous stage's pair starts each hold from zero and rises into the stage's
+interpolator and select array, so at the strobe M has reached only a fraction f_s
+of the value that the stage samples. The bench finds the comparator's threshold
+in terms of that sampled M, which is c / f_s, and f_s itself, at 27 C and 1.8 V and
+at the corner, with the same mismatch draw.
+"""
+
+import dataclasses
+import os
+from pathlib import Path
+
+import numpy
+
+from . import MeasurementError
+from .ngspice import Session, signoff_files
+from .pair_trim import falling_edges, first_after
+from .stages import PERIOD, SPAN, corner_vdd, logic
+from .trim import threshold
+
+
+@dataclasses.dataclass(frozen=True)
+class Chain:
+    previous: str
+    gain_pins: bool
+    stage: str
+    even: bool
+
+
+ZEROS = " ".join(["vss"] * 10)
+MID_GAIN = "vss vss vss vss vdd"
+STAGES = {
+    2: Chain("pair_s1", True, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc vtl vth ph1 ph1b ph2 ph2b ph2e ph2eb ph2l ph2lb "
+             f"stbb dlb {ZEROS} {MID_GAIN} out_hp out_hn out_lp out_ln d vdd vss stage_trim", True),
+    3: Chain("pair_s2", True, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc vtl vth ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b "
+             f"stba dla {ZEROS} out_hp out_hn out_lp out_ln d vdd vss stage_dual_trim", False),
+    4: Chain("pair_s34", False, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc vtl vth ph2 ph2b ph2e ph2eb ph2l ph2lb ph1 ph1b "
+             f"stbb dlb {ZEROS} out_hp out_hn out_lp out_ln d vdd vss stage_dual_trim", True),
+    5: Chain("pair_s34", False, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b "
+             "stba dla out_hp out_hn out_lp out_ln d vdd vss stage_dual_small", False),
+    6: Chain("pair_s57", False, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc ph2 ph2b ph2e ph2eb ph2l ph2lb ph1 ph1b "
+             "stbb dlb out_hp out_hn out_lp out_ln d vdd vss stage_dual_small", True),
+    7: Chain("pair_s57", False, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b "
+             "stba dla out_hp out_hn out_lp out_ln d vdd vss stage_dual_small", False),
+    8: Chain("pair_s57", False, "xs in_hp in_hn in_lp in_ln vcm vtop ph2 ph2b ph1 ph1b stbb dlb d vdd vss stage_last", True),
+}
+SPICE = {"stage_trim": "stage_trim.sp", "stage_dual_trim": "stage_dual_trim.sp",
+         "stage_dual_small": "stage_dual_small.sp", "stage_last": "stage_last.sp"}
+CELLS = {2: ["pair_s1", "offset_trim_s2", "sample_select", "pair_s2"],
+         3: ["pair_s2", "offset_trim_s34", "sample_select", "pair_s34"],
+         4: ["pair_s34", "offset_trim_s34", "sample_select", "pair_s34"],
+         5: ["pair_s34", "sample_select_small", "pair_s57"],
+         6: ["pair_s57", "sample_select_small"], 7: ["pair_s57", "sample_select_small"], 8: ["pair_s57"]}
+
+# Positions f of the span at the previous pair's outputs: two to warm up, one large M for f_s,
+# then a staircase of M around zero
+NOMINAL_GAIN = 2.5
+WARM = [0.3, 0.7]
+PROBE = [0.9]
+STAIRCASE = [0.5 + millivolts * 1e-3 / SPAN for millivolts in range(-10, 11, 2)]
+SEARCH_VDD = 1.8
+SEARCH_TEMP = 27.0
+READ_AHEAD = 0.1e-9
+LEVEL_CHANGE = 15e-9
+CLOCK_OUTPUTS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "ft", "ftb", "fte", "fteb", "fh",
+                 "fhb", "fstb", "fdl", "stba", "dla", "stbb", "dlb", "ph1l", "ph1lb", "ph2l", "ph2lb"]
+
+
+def positions():
+    return WARM + PROBE + STAIRCASE
+
+
+def level_changes(stage):
+    """Times at which each position is applied, while the previous pair is reset."""
+    shift = LEVEL_CHANGE + (0.0 if STAGES[stage].even else PERIOD / 2)
+    return numpy.arange(len(positions())) * PERIOD + shift
+
+
+def deck(root, header, netlist, stage):
+    """The previous pair driven at its gates, resetting in its track phase, into the stage."""
+    chain = STAGES[stage]
+    levels = positions()
+    track = ("ph1", "ph1b") if chain.even else ("ph2", "ph2b")
+    # Each amplifier inverts, so a gate drive of -H / G gives H at its output
+    drive = []
+    for pin, sign, shift in (("in_gate_hp", -1, 0.0), ("in_gate_hn", 1, 0.0), ("in_gate_lp", -1, -1.0),
+                             ("in_gate_ln", 1, -1.0)):
+        drive.append(f"b{pin} {pin} 0 v = v(vtop) + {sign * SPAN / 2 / NOMINAL_GAIN:g} * (v(position) + ({shift:g}))")
+    points = [(0.0, levels[0])]
+    for index, (time, value) in enumerate(zip(level_changes(stage)[1:], levels[1:]), start=1):
+        points += [(time, levels[index - 1]), (time + 1e-9, value)]
+    gains = " ".join(["vss", "vss", "vss", "vss", "vdd"]) + " " if chain.gain_pins else ""
+    return "\n".join([
+        f"* Clocked-chain comparator bench, stage {stage}",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{root}/spice/{SPICE[chain.stage.split()[-1]]}"',
+        "vvdd vdd 0 {vdd}",
+        "vvss vss 0 0",
+        "vvrefp vrefp_src 0 {vrefp}",
+        "rrefp vrefp_src vrefp 10",
+        "vvrefn vrefn_src 0 {vrefn}",
+        "rrefn vrefn_src vrefn 10",
+        "ibias vdd ibias {ibias}",
+        "xbias ibias vbn vbc vtop vdd vss bias",
+        "xladder vrefp vrefn vcm vtl vth vdd vss ladder",
+        "vclk_unit clk_unit 0 pulse(0 1 0 1n 1n {0.5/fclk-1n} {1/fclk})",
+        "bclk clk_src 0 v = v(vdd) * v(clk_unit)",
+        "rclk clk_src clk 50",
+        "vrst_unit rst_unit 0 pwl(0 0 60n 0 61n 1)",
+        "brst rst_src 0 v = v(vdd) * v(rst_unit)",
+        "rrst rst_src rst_n 50",
+        "xclock clk rst_n " + " ".join(CLOCK_OUTPUTS) + " vdd vss clockgen",
+        *(f"c{name} {name} 0 {'1p' if name[:3] in ('ph1', 'ph2') and not name.endswith(('l', 'lb')) else '0.3p'}"
+          for name in CLOCK_OUTPUTS),
+        "vposition position 0 pwl(" + " ".join(f"{time:.4e} {value:.7f}" for time, value in points) + ")",
+        *drive,
+        f"xprevious in_gate_hp in_gate_hn in_gate_lp in_gate_ln vbn vbc {gains}in_hp in_hn in_lp in_ln "
+        f"{track[0]} {track[1]} vdd vss {chain.previous}",
+        chain.stage,
+        *(f"c{node} {node} 0 300f" for node in ("out_hp", "out_hn", "out_lp", "out_ln") if stage < 8),
+        ".nodeset v(d)=0 v(xs.d_b)={vdd}",
+        ".end", ""])
+
+
+def reads(table, stage):
+    """Strobe and sampling instants of each position, from the stage's own phase lines."""
+    chain = STAGES[stage]
+    time = table["time"]
+    half = table["v(vdd)"] / 2
+    strobe_node, sample_node = ("v(stbb)", "v(ph2e)") if chain.even else ("v(stba)", "v(ph1e)")
+    rises = falling_edges(time, -(table[strobe_node] - half), 0.0)
+    samples = falling_edges(time, table[sample_node] - half, 0.0)
+    strobe = first_after(rises, level_changes(stage) + 1e-9)
+    sample = first_after(samples, strobe) - READ_AHEAD
+    return strobe, sample
+
+
+def middle(table, times):
+    h = table.at("v(in_hp)", times) - table.at("v(in_hn)", times)
+    l = table.at("v(in_lp)", times) - table.at("v(in_ln)", times)
+    return (h + l) / 2
+
+
+def figures(table, stage):
+    """f_s from the large position, and the threshold c / f_s in sampled M from the staircase."""
+    strobe, sample = reads(table, stage)
+    vdd = float(table["v(vdd)"][-1])
+    probe = len(WARM)
+    settled = middle(table, sample[probe:probe + 1])[0]
+    if abs(settled) < 0.05:
+        raise MeasurementError(f"M is only {settled * 1e3:.1f} mV at the probe position")
+    fraction = middle(table, strobe[probe:probe + 1])[0] / settled
+    stairs = slice(probe + 1, None)
+    decisions = logic(table, "d", sample[stairs], vdd)
+    level = threshold(middle(table, sample[stairs]), decisions)
+    return fraction, level
+
+
+def main(stage):
+    if stage not in STAGES:
+        raise MeasurementError(f"no clocked chain for stage {stage}")
+    header, netlist, folder = signoff_files()
+    vdd = corner_vdd()
+    temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    path = folder / f"chain_s{stage}.sp"
+    path.write_text(deck(Path.cwd(), header, netlist, stage))
+    vectors = ["v(in_hp)", "v(in_hn)", "v(in_lp)", "v(in_ln)", "v(d)", "v(stba)", "v(stbb)", "v(ph1e)", "v(ph2e)",
+               "v(vdd)"]
+    results = {}
+    with Session(path, folder) as session:
+        session.command("save " + " ".join(vectors))
+        for name, (run_vdd, run_temp) in (("search", (SEARCH_VDD, SEARCH_TEMP)), ("corner", (vdd, temp))):
+            session.command(f"option temp={run_temp:g}")
+            session.alter("vvdd", run_vdd)
+            print(f"chain: stage {stage} at {run_vdd:g} V and {run_temp:g} C", flush=True)
+            stop = (len(positions()) + 1) * PERIOD + 30e-9
+            table = session.run(f"tran 0.2n {stop:.4e}", vectors, f"chain_{name}")
+            results[name] = figures(table, stage)
+    (fraction_27, level_27), (fraction, level) = results["search"], results["corner"]
+    values = {"fs_27": fraction_27, "fs": fraction, "offset_27_mv": level_27 * 1e3, "offset_mv": level * 1e3,
+              "drift_mv": (level - level_27) * 1e3}
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,184 @@
+# Production trim through the pins
+
+import dataclasses
+
+import numpy
+
+from . import MeasurementError
+
+LOWEST_INPUT = -0.6
+HIGHEST_INPUT = 0.6
+RESOLUTION = 2e-6
+
+
+@dataclasses.dataclass(frozen=True)
+class Trim:
+    name: str
+    low: int
+    high: int
+    start: int
+
+
+# Pin groups in the order of the top cell: offsets two's complement, gains unsigned with 16 at mid
+TRIMS = (
+    Trim("os1", -16, 15, 0), Trim("g1", 0, 31, 16),
+    Trim("osh2", -16, 15, 0), Trim("osl2", -16, 15, 0), Trim("g2", 0, 31, 16),
+    Trim("osh3", -16, 15, 0), Trim("osl3", -16, 15, 0),
+    Trim("osh4", -16, 15, 0), Trim("osl4", -16, 15, 0),
+)
+
+# Codes where stage 1 changes interval and where stages 2 to 4 decide
+FLASH_CODES = (96, 160)
+BOUNDARIES = {2: (64, 128, 192), 3: (32, 224), 4: tuple(range(16, 256, 32))}
+SIDE_CODES = 15
+
+# Jacobian step in codes, and the largest number of corrections
+PROBE = 4
+CORRECTIONS = 4
+
+
+class TrimError(MeasurementError):
+    """The procedure could not bring a trim to its target."""
+
+
+def transition(pins, trims, code, low=LOWEST_INPUT, high=HIGHEST_INPUT, resolution=RESOLUTION):
+    """Input at which the output first reaches code, by bisection on the input pins."""
+    if pins.code(low, trims) >= code:
+        raise TrimError(f"code {code} is already reached at {low:g} V")
+    if pins.code(high, trims) < code:
+        raise TrimError(f"code {code} is never reached up to {high:g} V")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        if pins.code(middle, trims) >= code:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def needed_codes():
+    codes = set()
+    for flash in FLASH_CODES:
+        codes.update(range(flash - 12, flash - 4))
+        codes.update(range(flash + 5, flash + 13))
+    codes.update(range(100, 125))
+    codes.update(range(132, 157))
+    for boundaries in BOUNDARIES.values():
+        for boundary in boundaries:
+            codes.update(code for code in range(boundary - SIDE_CODES, boundary + SIDE_CODES + 1) if 1 <= code <= 255)
+    codes.update(range(2, 31))
+    codes.update(range(34, 63))
+    codes.update(range(194, 223))
+    codes.update(range(226, 255))
+    codes.update((32, 224))
+    return sorted(codes)
+
+
+def levels(pins, trims):
+    """Transition levels of every code the features read."""
+    return {code: transition(pins, trims, code) for code in needed_codes()}
+
+
+def _line(level, codes):
+    codes = numpy.asarray(list(codes), dtype=float)
+    values = numpy.array([level[int(code)] for code in codes])
+    slope, intercept = numpy.polyfit(codes, values, 1)
+    return slope, intercept
+
+
+def _at(line, code):
+    slope, intercept = line
+    return slope * code + intercept
+
+
+def flash_step(level, lsb):
+    """Jump of the code at the stage-1 interval change, in LSB, from lines on either side."""
+    steps = []
+    for flash in FLASH_CODES:
+        below = _line(level, range(flash - 12, flash - 4))
+        above = _line(level, range(flash + 5, flash + 13))
+        steps.append((_at(below, flash) - _at(above, flash)) / lsb)
+    return float(numpy.mean(steps))
+
+
+def width_difference(level, lsb, first, second):
+    """Mean code width over the second range less that over the first, times 32, in LSB."""
+    return 32 * (_line(level, second)[0] - _line(level, first)[0]) / lsb
+
+
+def high_error(level, lsb, boundary):
+    """H's error at a boundary: the codes above it start late (positive) or early, in LSB."""
+    above = _line(level, range(boundary + 1, boundary + SIDE_CODES + 1))
+    return (level[boundary] - _at(above, boundary)) / lsb
+
+
+def low_error(level, lsb, boundary):
+    """L's error at a boundary: the codes below it end early (positive) or late, in LSB."""
+    below = _line(level, range(boundary - SIDE_CODES, boundary))
+    return (level[boundary] - _at(below, boundary)) / lsb
+
+
+def features(level):
+    """The figure that each trim steers, in the order of TRIMS, each zero on a perfect transfer."""
+    lsb = (level[224] - level[32]) / 192
+    if not lsb > 0:
+        raise TrimError("the transfer does not rise from code 32 to code 224")
+
+    def mean(function, stage):
+        return float(numpy.mean([function(level, lsb, boundary) for boundary in BOUNDARIES[stage]]))
+
+    return numpy.array([
+        flash_step(level, lsb),
+        width_difference(level, lsb, range(100, 125), range(132, 157)),
+        mean(high_error, 2), mean(low_error, 2),
+        (width_difference(level, lsb, range(2, 31), range(34, 63))
+         + width_difference(level, lsb, range(194, 223), range(226, 255))) / 2,
+        mean(high_error, 3), mean(low_error, 3),
+        mean(high_error, 4), mean(low_error, 4),
+    ])
+
+
+def evaluate(pins, codes):
+    trims = dict(zip((trim.name for trim in TRIMS), codes))
+    return features(levels(pins, trims))
+
+
+def jacobian(pins, codes, base):
+    """Change of every feature for one code of each trim, from a probe of PROBE codes."""
+    columns = []
+    for index, trim in enumerate(TRIMS):
+        probe = list(codes)
+        probe[index] = codes[index] + PROBE if codes[index] + PROBE <= trim.high else codes[index] - PROBE
+        print(f"trim-pins: probing {trim.name} at code {probe[index]}", flush=True)
+        columns.append((evaluate(pins, probe) - base) / (probe[index] - codes[index]))
+    return numpy.column_stack(columns)
+
+
+def procedure(pins, corrections=CORRECTIONS):
+    """Trim codes of every trimmed amplifier from transition levels read through the pins.
+
+    The features are linear in the codes to first order but coupled (stage 1's and
+    stage 2's gain mismatch both show in the code widths next to code 128), so the
+    codes are solved together: a Jacobian probed at the start codes, then corrections
+    with it until no code moves. pins.code(vin, trims) converts one DC input.
+    """
+    codes = numpy.array([trim.start for trim in TRIMS])
+    base = evaluate(pins, codes)
+    matrix = jacobian(pins, codes, base)
+    if numpy.linalg.matrix_rank(matrix) < len(TRIMS):
+        dead = [trim.name for trim, column in zip(TRIMS, matrix.T) if not numpy.any(column)]
+        raise TrimError(f"the features do not respond to every trim{': ' + ', '.join(dead) if dead else ''}")
+    for count in range(corrections):
+        wanted = codes - numpy.linalg.solve(matrix, base)
+        rounded = numpy.round(wanted).astype(int)
+        for trim, value in zip(TRIMS, rounded):
+            if not trim.low - 0.5 <= value <= trim.high + 0.5:
+                raise TrimError(f"{trim.name} needs code {value}, outside its range {trim.low} to {trim.high}")
+        rounded = numpy.array([min(trim.high, max(trim.low, value)) for trim, value in zip(TRIMS, rounded)])
+        print(f"trim-pins: correction {count + 1}, codes {dict(zip((trim.name for trim in TRIMS), rounded))}",
+              flush=True)
+        if numpy.array_equal(rounded, codes):
+            break
+        codes = rounded
+        base = evaluate(pins, codes)
+    return dict(zip((trim.name for trim in TRIMS), (int(code) for code in codes))), base

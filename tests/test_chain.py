@@ -1,0 +1,64 @@
+# Clocked-chain comparator bench tests
+
+import numpy
+import pytest
+
+from parzel import MeasurementError
+from parzel.chain import (PERIOD, PROBE, STAGES, STAIRCASE, WARM, deck, figures, level_changes, positions)
+from parzel.waveforms import Table
+
+
+def test_levels_change_while_the_previous_pair_is_reset():
+    # even stages follow an odd stage that resets in the first half of the period, odd ones the other way round
+    assert level_changes(2)[1] == pytest.approx(PERIOD + 15e-9)
+    assert level_changes(3)[1] == pytest.approx(PERIOD + 40e-9)
+
+
+def test_deck_drives_the_previous_pair_with_the_right_sign():
+    text = deck("/root", "h", "n", 3)
+    assert "xprevious in_gate_hp in_gate_hn in_gate_lp in_gate_ln vbn vbc vss vss vss vss vdd in_hp" in text
+    assert "ph2 ph2b vdd vss pair_s2" in text
+    assert "stage_dual_trim" in text and 'spice/stage_dual_trim.sp"' in text
+    # H = f S comes from a negative gate difference, since every amplifier inverts
+    assert "bin_gate_hp in_gate_hp 0 v = v(vtop) + -0.1 * (v(position) + (0))" in text
+    assert "pair_s57" in deck("/root", "h", "n", 8) and "ph1 ph1b vdd vss pair_s57" in deck("/root", "h", "n", 8)
+
+
+def chain_record(stage, fraction, offset, rise=None):
+    """Strobe and sampling lines of an even stage, M stepping to each position's value by the strobe."""
+    time = numpy.arange(0, (len(positions()) + 1) * PERIOD + 30e-9, 0.05e-9)
+    changes = level_changes(stage)
+    strobe = numpy.zeros_like(time)
+    sample = numpy.zeros_like(time)
+    m = numpy.zeros_like(time)
+    decision = numpy.zeros_like(time)
+    for index, (change, position) in enumerate(zip(changes, positions())):
+        settled = (position - 0.5) * 0.5
+        hold = change + 10e-9
+        strobe[(time > hold + 8e-9) & (time < hold + 20e-9)] = 1.8
+        sample[(time > change + 10e-9) & (time < change + 38e-9)] = 1.8
+        window = (time >= hold) & (time < change + PERIOD)
+        m[window] = numpy.where(time[window] < hold + 9e-9, fraction * settled, settled)
+        decision[window & (time >= hold + 8e-9)] = 1.8 if settled * fraction > offset * fraction else 0.0
+    zero = numpy.zeros_like(time)
+    names = ["time", "v(in_hp)", "v(in_hn)", "v(in_lp)", "v(in_ln)", "v(d)", "v(stbb)", "v(stba)", "v(ph2e)",
+             "v(ph1e)", "v(vdd)"]
+    columns = [time, m, zero, m, zero, decision, strobe, zero, sample, zero, zero + 1.8]
+    return Table(names, numpy.column_stack(columns), "test")
+
+
+def test_figures_of_a_known_chain():
+    fraction, level = figures(chain_record(2, 0.8, 3e-3), 2)
+    assert fraction == pytest.approx(0.8, abs=0.01)
+    assert level == pytest.approx(3e-3, abs=1.1e-3)
+    fraction, level = figures(chain_record(2, 0.5, -5e-3), 2)
+    assert fraction == pytest.approx(0.5, abs=0.01)
+    assert level == pytest.approx(-5e-3, abs=1.1e-3)
+
+
+def test_figures_refuse_a_dead_probe():
+    table = chain_record(2, 0.8, 0.0)
+    table.data[:, 1] = 0.0
+    table.data[:, 3] = 0.0
+    with pytest.raises(MeasurementError):
+        figures(table, 2)

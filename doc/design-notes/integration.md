@@ -48,3 +48,37 @@ The architecture allows 4 minutes of CPU for the convert bench at tt and 15 for 
 3. reltol 3e-3 was then found to decide comparator inputs of a few mV wrongly (failure table above), so reltol is back at 1e-3: the convert bench took 36 min at tt.
 
 The bench needs 23 clock periods (two warm-up samples, 16 levels and the 5-period latency), 1130 ns. At 4 minutes that is 0.21 s of CPU for each ns; the 3000-transistor converter took 1.1 s for each ns at reltol 3e-3 and 1.9 s at 1e-3, five to nine times more. Neither bench can meet its budget on the whole transistor-level converter in this simulator; the item stays open (cpu_time) with the figures above.
+
+## Ramp searches
+
+The ramp testbench (`python3 -m parzel ramp`, bench ramp) finds every trim code with block-level searches at 27 C and 1.8 V, one stage at a time, and then converts a 128-sample ramp over codes 96 to 159 on the whole converter at the corner's own supply and temperature with the codes frozen. Each search is its own ngspice session on a deck that holds only its stage, with bias, ladder and clockgen, so a search costs minutes where a run of the whole converter costs an hour. Every deck includes the bench's netlist, sets `option temp=27` and alters the supply to 1.8 V before the first run. Clock, reset, drive and trim levels follow the supply node.
+
+Each stage is driven as the chain drives it. Stage 1 takes VINP and VINN through 200 ohm, with each level starting 40 ns into the cycle before the one that samples it, as in the convert bench. Stages 2 to 4 take H = f S and L = (f - 1) S (S = 0.5 V) from sources gated by the previous stage's hold phase, so the drive is zero while the previous stage tracks and its outputs are reset, and steps to the level when its hold starts. The sources reach the stage through 7 kohm, the previous pair's output resistance, so the comparator sees M rise as it does in the chain and its threshold includes c/f_s.
+
+Every residue is read 0.1 ns before the falling edge of the early phase on which the next stage samples it, and every input 0.1 ns before the stage's own sampling edge. Both edges are taken from the run's own PH1E and PH2E waveforms. Stage 1's k is read at the same instant as its residues, while the DAC still holds it.
+
+| Stage | Deck | Drive gated by | Output load | Figures steered, and their targets | Design step a code |
+|---|---|---|---|---|---|
+| 1 | stage_conv | none (200 ohm from the input) | 660 fF | L's zero at k = 2 less H's zero at k = 0 less 1 V, to 0 (TRIM_OS1); H/L gain - 1, to 0 (TRIM_G1) | 1.05 mV of input; -0.2 % |
+| 2 | stage_trim, the pair_trim testbench's deck and search | PH2 | 660 fF | H/L gain - 1, to 0 (TRIM_G2); each zero, to the comparator threshold (TRIM_OSH2, TRIM_OSL2) | those of the pair_trim testbench |
+| 3 | stage_dual_trim | PH1 | 660 fF | each zero, to the comparator threshold (TRIM_OSH3, TRIM_OSL3) | 1.5 mV of M |
+| 4 | stage_dual_trim | PH2 | 260 fF | each zero, to the comparator threshold (TRIM_OSH4, TRIM_OSL4) | 1.5 mV of M |
+
+Stage 1 fits H through four inputs at k = 0 (-0.49 to -0.20 V) and L through four at k = 2. Stages 2 to 4 fit each amplifier in the configuration that sets its zero-crossing, through M of 10 and 30 mV and of 0.22 and 0.24 V on its own side of zero. The comparator threshold comes from a staircase of M in the first run only: 2 mV steps over plus or minus 12 mV (stage 2), 16 mV (stage 3) and 24 mV in 3 mV steps (stage 4). A staircase whose decision never changes stops the bench. Each search starts at the mid codes, moves by the design steps, then by the step seen between its last two runs, and stops when it solves for codes it has already run or after five runs, keeping the run nearest its targets (parzel/trim.py). Stage 2 then moves its L code onto H's zero-crossing where that brings them closer.
+
+The bench prints every code (trim_os1 to trim_osl4), the searched figures at 27 C and 1.8 V at the mid codes and at the chosen codes (search_s1_offset_diff_mv, search_s2_gain_mismatch, search_s3_offset_h_mv and so on), then inl_lsb and missing_codes of the ramp. `signoff sim benches/ramp_blocks.toml ramp_block_s3 --corner tt` runs one stage's search alone (ramp_block_s1 to ramp_block_s4), and ramp_nominal runs the whole bench once on nominal devices.
+
+Note that ngspice draws mismatch device by device in the order of the netlist, so a block deck with the same seed does not hold the same die as the whole converter. In a mismatch sample the block codes therefore trim a different die from the one that the ramp measures, and only runs on nominal devices are consistent. This is open.
+
+The first searches ran at tt on nominal devices (schematic). Stage 3 ran alone with `signoff sim benches/ramp_blocks.toml ramp_block_s3 --corner tt`, and stage 1 as the first part of `signoff sim benches/ramp_blocks.toml ramp_nominal --corner tt`, whose stage-1 figures were read back from its run tables because the bench stopped in stage 2 (below). Offsets are of the zero-crossings at 27 C and 1.8 V, stage 1's as offset difference and stage 3's against the comparator threshold.
+
+| Stage | Runs | Time | Codes | At the mid codes | At the chosen codes |
+|---|---|---|---|---|---|
+| 1 | 3, 0.55 us each | 420 s | TRIM_OS1 0, TRIM_G1 19 | 0.474 mV, gain mismatch +0.459 % | 0.420 mV, +0.034 % |
+| 3 | 2, 1.38 and 0.58 us | 319 s | TRIM_OSH3 1, TRIM_OSL3 1 | H -1.36 mV, L -0.85 mV (threshold +1.01 mV) | H +0.16 mV, L +0.64 mV |
+
+One stage-3 code moved H's zero by 1.52 mV and L's by 1.50 mV of M, as designed. The stage-3 span at the sampling instant was 0.46 V for 0.5 V driven, and its untrimmed gain mismatch on nominal devices was -1.0 % (gains 1.992 and 2.012). In stage 1 gain code 16 to 18 lowered the mismatch by 0.17 % a code, and 18 to 19 by only 0.08 %. Stage 4 and the ramp itself have not run.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Stage 2's search (the pair_trim deck) did not finish its first run of 1.18 us in the ramp_nominal run above after 39 min of CPU, so the run was stopped. A batch copy of the same deck, run for 150 ns in a scratch folder, failed gmin and source stepping at its operating point and had printed nothing after the start of the transient operating point 15 min later. Stages 1 and 3 found their operating points (stage 1 after true gmin stepping). | Not found yet. The stage-2 deck differs from the stage-3 deck in its cells (stage_trim, pair_s2 with its gain trim, offset_trim_s2), not in its drive. | Not fixed. |
