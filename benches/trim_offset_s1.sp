@@ -35,10 +35,16 @@ rph1eb ph1eb_s PH1EB 50
 rph2 ph2_s PH2 50
 rph2b ph2b_s PH2B 50
 
+* the trims' own copy of PH2, so that a run can keep them at rest
+vph2t ph2t_s 0 pwl(0 0 20.6n 0 20.8n {vdd})
+vph2bt ph2bt_s 0 pwl(0 {vdd} 20.6n {vdd} 20.8n 0)
+rph2t ph2t_s PH2T 50
+rph2bt ph2bt_s PH2BT 50
+
 * DAC, the trim on L, its twin at code 0 on H, and the pair at gain code 16
 xdac VINP VINN VREFP VREFN VTOP A B PH1 PH1B PH1E PH1EB PH2 PH2B TOPHP TOPHN TOPLP TOPLN VDD VSS sample_dac
-xtrimh TOPHP TOPHN VSS VSS VSS VSS VSS VTL VTH VCM PH2 PH2B VDD VSS offset_trim_s1
-xtriml TOPLP TOPLN B0 B1 B2 B3 B4 VTL VTH VCM PH2 PH2B VDD VSS offset_trim_s1
+xtrimh TOPHP TOPHN VSS VSS VSS VSS VSS VTL VTH VCM PH2T PH2BT VDD VSS offset_trim_s1
+xtriml TOPLP TOPLN B0 B1 B2 B3 B4 VTL VTH VCM PH2T PH2BT VDD VSS offset_trim_s1
 xpair TOPHP TOPHN TOPLP TOPLN VBN VBC VSS VSS VSS VSS VDD OUTHP OUTHN OUTLP OUTLN PH1 PH1B VDD VSS pair_s1
 
 * next stage: three 200 fF halves, two 30 fF interpolator capacitors, 20 fF of wire
@@ -61,7 +67,7 @@ vb4 B4 0 0
 
 .control
 set num_threads=1
-save v(TOPLP) v(TOPLN) v(OUTLP) v(OUTLN) v(VDD) v(VTH) v(VTL) v(IN)
+save v(TOPHP) v(TOPHN) v(TOPLP) v(TOPLN) v(OUTLP) v(OUTLN) v(VDD) v(VTH) v(VTL) v(IN)
 
 * codes -16, 0 and +15, first with L at zero (VIN = 250 mV), then at the residue (VIN = 30 mV)
 op
@@ -84,9 +90,26 @@ foreach level 0.25 0.03
     let last = length(time) - 1
     let topl = 1000*(v(TOPLP)[last] - v(TOPLN)[last])
     let outl = 1000*(v(OUTLP)[last] - v(OUTLN)[last])
+    let toph = 1000*(v(TOPHP)[last] - v(TOPHN)[last])
+    let cmh = 500*(v(TOPHP)[last] + v(TOPHN)[last])
+    let cml = 500*(v(TOPLP)[last] + v(TOPLN)[last])
     echo "input $level V, code $code: top $&topl mV, output $&outl mV"
   end
 end
+
+* code 0 again at the residue, the trims kept at rest, against tran5 for what the trims put on the tops at PH2
+foreach bit vb0 vb1 vb2 vb3 vb4
+  alter $bit dc = 0
+end
+alter @vph2t[pwl] = [ 0 0 1n 0 ]
+alter @vph2bt[pwl] = [ 0 $&op1.vsup 1n $&op1.vsup ]
+tran 20p 100n
+let last = length(time) - 1
+let toph = 1000*(v(TOPHP)[last] - v(TOPHN)[last])
+let topl = 1000*(v(TOPLP)[last] - v(TOPLN)[last])
+let cmh = 500*(v(TOPHP)[last] + v(TOPHN)[last])
+let cml = 500*(v(TOPLP)[last] + v(TOPLN)[last])
+echo "input 0.03 V, code 0, trims at rest: tops $&toph $&topl mV"
 
 * tran1 to tran3 at zero, tran4 to tran6 at the residue; the amplifier inverts, so an output step is counted downwards
 let step = (tran3.topl - tran1.topl)/31
@@ -98,6 +121,10 @@ let ratio = step_res/step_zero
 let residue = tran5.outl
 let alpha1 = (tran5.topl - tran2.topl)/(1000*(0.25 - 0.03))
 let ladder = 1000*(v(VTH)[last] - v(VTL)[last])
+let kick_h = tran5.toph - tran7.toph
+let kick_l = tran5.topl - tran7.topl
+let kick_cm_h = tran5.cmh - tran7.cmh
+let kick_cm_l = tran5.cml - tran7.cml
 echo "step_mv = $&step"
 echo "shift_code_minus16_mv = $&shift_low"
 echo "shift_code_plus15_mv = $&shift_high"
@@ -107,5 +134,9 @@ echo "step_ratio = $&ratio"
 echo "residue_mv = $&residue"
 echo "alpha1 = $&alpha1"
 echo "vth_minus_vtl_mv = $&ladder"
+echo "kick_code0_h_mv = $&kick_h"
+echo "kick_code0_l_mv = $&kick_l"
+echo "kick_code0_cm_h_mv = $&kick_cm_h"
+echo "kick_code0_cm_l_mv = $&kick_cm_l"
 .endc
 .end

@@ -38,6 +38,12 @@ rpheb pheb_s PHEB 50
 rhold hold_s HOLD 50
 rholdb holdb_s HOLDB 50
 
+* the trims' own copy of the hold phase, so that a run can keep them at rest
+vholdt holdt_s 0 pwl(0 0 20.6n 0 20.8n {vdd})
+vholdbt holdbt_s 0 pwl(0 {vdd} 20.6n {vdd} 20.8n 0)
+rholdt holdt_s HOLDT 50
+rholdbt holdbt_s HOLDBT 50
+
 * decision resolved 6 ns into the track phase, DN until the control block picks
 vdp dp_s 0 0
 vdn dn_s 0 pwl(0 0 6n 0 6.2n {vdd} 20.7n {vdd} 20.9n 0)
@@ -46,8 +52,8 @@ rdn dn_s DN 50
 
 * select and hold, both trims and the pair at gain code 16
 xsel HP HN LP LN DP DN VTOP VCM PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN VDD VSS sample_select
-xtrimh TOPHP TOPHN B0 B1 B2 B3 B4 VTL VTH VCM HOLD HOLDB VDD VSS offset_trim_s2
-xtriml TOPLP TOPLN B0 B1 B2 B3 B4 VTL VTH VCM HOLD HOLDB VDD VSS offset_trim_s2
+xtrimh TOPHP TOPHN B0 B1 B2 B3 B4 VTL VTH VCM HOLDT HOLDBT VDD VSS offset_trim_s2
+xtriml TOPLP TOPLN B0 B1 B2 B3 B4 VTL VTH VCM HOLDT HOLDBT VDD VSS offset_trim_s2
 xpair TOPHP TOPHN TOPLP TOPLN VBN VBC VSS VSS VSS VSS VDD OUTHP OUTHN OUTLP OUTLN PH PHB VDD VSS pair_s2
 
 * next stage: three 200 fF halves, two 30 fF interpolator capacitors, 20 fF of wire
@@ -102,9 +108,25 @@ foreach decision 0 1
     let topl = 1000*(v(TOPLP)[last] - v(TOPLN)[last])
     let outh = 1000*(v(OUTHP)[last] - v(OUTHN)[last])
     let outl = 1000*(v(OUTLP)[last] - v(OUTLN)[last])
+    let cmh = 500*(v(TOPHP)[last] + v(TOPHN)[last])
+    let cml = 500*(v(TOPLP)[last] + v(TOPLN)[last])
     echo "decision $decision, code $code: tops $&toph $&topl mV, outputs $&outh $&outl mV"
   end
 end
+
+* code 0 again with DP, the trims kept at rest, against tran5 for what the trims put on the tops at HOLD
+foreach bit vb0 vb1 vb2 vb3 vb4
+  alter $bit dc = 0
+end
+alter @vholdt[pwl] = [ 0 0 1n 0 ]
+alter @vholdbt[pwl] = [ 0 $&op1.vsup 1n $&op1.vsup ]
+tran 20p 100n
+let last = length(time) - 1
+let toph = 1000*(v(TOPHP)[last] - v(TOPHN)[last])
+let topl = 1000*(v(TOPLP)[last] - v(TOPLN)[last])
+let cmh = 500*(v(TOPHP)[last] + v(TOPHN)[last])
+let cml = 500*(v(TOPLP)[last] + v(TOPLN)[last])
+echo "decision 1, code 0, trims at rest: tops $&toph $&topl mV"
 
 * tran1 to tran3 ran with DN, tran4 to tran6 with DP; the amplifier inverts, so an output step is counted downwards
 let step = (tran6.toph - tran4.toph)/31
@@ -121,6 +143,10 @@ let residue_l = tran5.outl
 let alpha_h = (tran5.toph - tran2.toph)/(1000*op1.x)
 let alpha_l = (tran5.topl - tran2.topl)/(1000*op1.x)
 let ladder = 1000*(v(VTH)[last] - v(VTL)[last])
+let kick_h = tran5.toph - tran7.toph
+let kick_l = tran5.topl - tran7.topl
+let kick_cm_h = tran5.cmh - tran7.cmh
+let kick_cm_l = tran5.cml - tran7.cml
 echo "step_mv = $&step"
 echo "shift_code_minus16_mv = $&shift_low"
 echo "shift_code_plus15_mv = $&shift_high"
@@ -135,5 +161,9 @@ echo "residue_l_mv = $&residue_l"
 echo "alpha_h = $&alpha_h"
 echo "alpha_l = $&alpha_l"
 echo "vth_minus_vtl_mv = $&ladder"
+echo "kick_code0_h_mv = $&kick_h"
+echo "kick_code0_l_mv = $&kick_l"
+echo "kick_code0_cm_h_mv = $&kick_cm_h"
+echo "kick_code0_cm_l_mv = $&kick_cm_l"
 .endc
 .end

@@ -11,9 +11,9 @@ The code B[4:0] is two's complement from -16 to +15, with B4 the sign. A positiv
 | TOPP, TOPN | amplifier-input top plates |
 | B0 to B4 | trim code, static, B4 the sign |
 | VTL, VTH | ladder levels, VTH - VTL = 6/22 of VREFP - VREFN (136 mV with the bench references) |
-| VCM | ladder midpoint, the rest level of the one-step units |
-| HOLD | the stage's hold phase, the units move when it rises and return when it falls |
-| HOLDB | not used inside the cell, kept so that the port list matches the other hold-phase cells |
+| VCM | ladder midpoint, one end of the one-step swing |
+| HOLDB | the complement of the stage's hold phase, which gates the rails. The units move when HOLD rises and return when it falls |
+| HOLD | not used inside the cell, kept so that the port list matches the other hold-phase cells |
 | VDD, VSS | supplies |
 
 Each side carries nine units of one size:
@@ -26,14 +26,39 @@ Each side carries nine units of one size:
 | 2 | 2 | VTL to VTH | 4 | B2 differs from B4 |
 | 3 | 4 | VTL to VTH | 8 | B3 differs from B4 |
 
-With B4 clear, an acting unit on TOPP rests on its low level and goes to VTH with HOLD, and its twin on TOPN does the reverse. With B4 set, rest and hold swap, so every acting unit moves down. The units of the clear bits then act together with unit X, and code -16 + m moves the plates by 16 - m steps downwards. One XOR of HOLD and B4 sets the phase of both sides, one XOR a bit decides whether the bit acts, and a NAND and an inverter for each bottom drive a pair of lvt transmission gates (nfet 1/0.15, pfet 2/0.35), as in the earlier 4-bit cells. The levels sit near 0.9 V, where standard-threshold gates barely conduct at ss_cold.
+With B4 clear, an acting unit on TOPP rests on its low level and goes to VTH with HOLD, and its twin on TOPN does the reverse. With B4 set, rest and hold swap, so every acting unit moves down. The units of the clear bits then act together with unit X, and code -16 + m moves the plates by 16 - m steps downwards.
+
+### Drive
+
+Every bottom hangs on one of eight rails through a static switch, and only the rails move. A unit whose bit is set sits on its side's set rail, and a unit whose bit is clear on its clear rail. Unit X has no switch and sits on the clear half rail of its side. The set rails move only while B4 is clear and the clear rails only while B4 is set, so a bit that differs from B4 moves its unit and a bit equal to B4 leaves it on a rail that stays.
+
+| Rail | Rest | Hold | Moves with | Carries |
+|---|---|---|---|---|
+| PHALF1 | VCM | VTH | POS | unit 0 on TOPP while B0 is set |
+| PFULL1 | VTL | VTH | POS | units 1 to 3 on TOPP whose bit is set |
+| PHALF0 | VTH | VCM | NEG | unit X on TOPP, and unit 0 while B0 is clear |
+| PFULL0 | VTH | VTL | NEG | units 1 to 3 on TOPP whose bit is clear |
+| NHALF1, NFULL1, NHALF0, NFULL0 | as the TOPP rail, levels swapped | | | the twins on TOPN |
+
+POS is NOR(HOLDB, B4) and NEG is NOR(HOLDB, not B4), each with an inverter for its complement. A rail is two lvt pfets, one to its rest level gated by POS (or NEG) and one to its hold level gated by the complement. POS and NEG rise one gate delay before their complements fall, so at HOLD rising a rail leaves its rest level before it reaches its hold level. Each unit switch is an lvt pfet gated by its bit or by the bit's complement. Only the rail gates switch with the hold phase. HOLDB drives two gate inputs in each cell and HOLD none, where the earlier cells put one gate input on HOLD.
+
+Every switch is an lvt pfet alone, L = 0.35 um (2 um wide, 4 um on the full rails, which carry up to seven units). The levels sit near 0.9 V. At ss_cold (1.62 V, -40 C) an lvt pfet of 2/0.35 passes them with 21, 12.5 and 8.7 kohm at VTL, VCM and VTH, where an lvt nfet of 1/0.15 has 73 kohm, 0.60 Mohm and 6.5 Mohm, so an nfet would add transistors and almost no conduction. These are one-off DC runs in ngspice with the kit's combined library (10 mV across the switch), not kept. The nfet is the better device only at high supply and low temperature (ss at 1.98 V, -40 C: 1.7 kohm against 33 kohm for the pfet at VTL), where the pfet-only rails are slowest.
+
+| Cell | Lvt switches | Standard cells | Transistors |
+|---|---|---|---|
+| earlier cells (each of the three) | 40 (20 transmission gates) | 5 xor2_1, 10 nand2_1, 11 inv_1 (112 transistors) | 152 |
+| present cells (each of the three) | 32 pfets (16 on the rails, 16 unit switches) | 7 inv_1, 2 nor2_1 (22 transistors) | 54 |
+
+The converter holds eight cells, so its offset trims fall from 1,216 to 432 transistors. Each cell keeps its 10 MIM units (12 in offset_trim_s1, with the two fixed ones) and 2 wire capacitors. The capacitor lines of the netlists are identical to the earlier cells' apart from the bottom nets, so the units, their sizes and the total capacitance on TOPP and TOPN are unchanged.
+
+### Sizing of the arrays
 
 The one-step units swing half of VTH - VTL, from the midpoint VCM. This halves the smallest charge, so that the levels can be wide and the units few. The load that an array puts on a top plate is at least the charge it must deliver over the swing of its bottoms. At the former 50 mV between VTL and VTH, the range of stages 3 and 4 needs about 100 fF on each plate, which pulls alpha under 0.75. The ladder therefore places VTH and VTL three of its 22 units either side of VCM.
 
 | Cell | Unit | Array on each top plate | Step at the amplifier input, tt | Range, tt |
 |---|---|---|---|---|
 | offset_trim_s1 | 1.16 um square (3.4 fF) | 31 fF, and 40 fF fixed to VSS | 0.545 mV | -8.7 to +8.2 mV |
-| offset_trim_s2 | 1.0 um square (2.6 fF), the smallest MIM | 24 fF | 0.735 mV | -11.8 to +11.0 mV |
+| offset_trim_s2 | 1.0 um square (2.6 fF), the smallest MIM | 24 fF | 0.734 mV | -11.7 to +11.0 mV |
 | offset_trim_s34 | 1.35 um square (4.5 fF) | 41 fF | 1.21 mV | -19.4 to +18.2 mV |
 
 Each cell also carries 3 fF of estimated wire on each top plate. The fixed 40 fF in offset_trim_s1 keeps the stage-1 trim at the 71 fF a side of the earlier cell, so that alpha1 and the stage-1 gain do not move. The stage-1 trim sits on L, and H carries an equal array at code 0.
@@ -41,16 +66,16 @@ Each cell also carries 3 fF of estimated wire on each top plate. The fixed 40 fF
 The ranges are sized to three sigma of what each trim absorbs, at the amplifier input:
 
 - Stage 1 absorbs the offset difference of pair_s1, about 2.7 mV sigma from the amplifiers' 1.56 and 2.25 mV in the 12-sample run of the residue-pair note, so 8.2 mV at three sigma. A step of exactly 0.5 mV reaches only +7.5 mV, so the step is 0.55 mV. Its residual of a quarter step is far inside the 1.2 mV offset-difference row.
-- Stage 2 absorbs the own offset of each amplifier (2.56 mV sigma for L of pair_s2) and the comparator's 3 mV sigma at M, which appears at the amplifier input multiplied by alpha. That is 3.55 mV sigma, or 10.6 mV at three sigma, and 12.0 mV if the comparator acts as c/f_s with f_s = 0.8. The step must stay at or below 0.9 mV at ss_cold, where the small units gain most from the MIM edge. The smallest MIM unit then gives 0.735 mV at tt and a range of plus 11.0 mV, which covers the first figure and not the second.
+- Stage 2 absorbs the own offset of each amplifier (2.56 mV sigma for L of pair_s2) and the comparator's 3 mV sigma at M, which appears at the amplifier input multiplied by alpha. That is 3.55 mV sigma, or 10.6 mV at three sigma, and 12.0 mV if the comparator acts as c/f_s with f_s = 0.8. The step must stay at or below 0.9 mV at ss_cold, where the small units gain most from the MIM edge. The smallest MIM unit then gives 0.734 mV at tt and a range of plus 11.0 mV, which covers the first figure and not the second.
 - Stages 3 and 4 absorb the same quantities with pair_s34 (2.65 mV sigma), 10.7 mV at three sigma, 12 mV with f_s = 0.8, and up to 16 mV for the 6.6 mV sigma at M of design review T2. A step of 1.21 mV covers all three and stays under the stage-3 limit of 1.5 mV at ss_cold. Stage 4 uses the same cell, well inside its 2.5 mV.
 
 Referred to the stage input, a step is the step at the amplifier input over alpha, 0.90 mV in stage 2 and 1.52 mV in stages 3 and 4 at tt.
 
 ### Benches
 
-Each bench (benches/trim_offset_s1.sp, trim_offset_s2.sp and trim_offset_s34.sp) builds one stage's hold from its real network, sample_dac for stage 1 and sample_select for stages 2 to 4. Both trims and the real pair sit on the top plates, the pair at gain code 16 where it has a gain trim, and each output carries the next stage's load (three 200 fF halves, two 30 fF interpolator capacitors and 20 fF of wire). The inputs come through 200 ohm, the phases through 50 ohm with 0.2 ns edges, and VTL, VCM and VTH from the ladder, fed with VREFP and VREFN through 50 ohm. The network tracks until 20.5 ns and then holds for 80 ns, long enough for the slowest pair to settle, and every figure is read at 100 ns.
+Each bench (benches/trim_offset_s1.sp, trim_offset_s2.sp and trim_offset_s34.sp) builds one stage's hold from its real network, sample_dac for stage 1 and sample_select for stages 2 to 4. Both trims and the real pair sit on the top plates, the pair at gain code 16 where it has a gain trim, and each output carries the next stage's load (three 200 fF halves, two 30 fF interpolator capacitors and 20 fF of wire). The inputs come through 200 ohm, the phases through 50 ohm with 0.2 ns edges, and VTL, VCM and VTH from the ladder, fed with VREFP and VREFN through 50 ohm. The trims take their own copy of the hold phase and its complement, with the same edges. The network tracks until 20.5 ns and then holds for 80 ns, long enough for the slowest pair to settle, and every figure is read at 100 ns.
 
-Each bench runs codes -16, 0 and +15, once with the trimmed amplifier near zero and once near 0.23 V of output residue. In stages 2 to 4 the inputs are H = +X and L = -X, so M is zero. With DN the held pair is (H, M), so H is at the residue and L at zero, and DP gives the reverse. Both trims carry the same code, so each run measures both amplifiers. In stage 1 the flash code is k = 1, an input of 250 mV puts L at zero, and 30 mV puts it near -0.23 V.
+Each bench runs codes -16, 0 and +15, once with the trimmed amplifier near zero and once near 0.23 V of output residue. In stages 2 to 4 the inputs are H = +X and L = -X, so M is zero. With DN the held pair is (H, M), so H is at the residue and L at zero, and DP gives the reverse. Both trims carry the same code, so each run measures both amplifiers. In stage 1 the flash code is k = 1, an input of 250 mV puts L at zero, and 30 mV puts it near -0.23 V. A seventh run repeats code 0 of the second half (DP, or 30 mV in stage 1) with the trims' own phase held at rest, and the kick figures compare the two.
 
 | Figure | Meaning |
 |---|---|
@@ -61,38 +86,60 @@ Each bench runs codes -16, 0 and +15, once with the trimmed amplifier near zero 
 | residue_*_mv | output residue at code 0 |
 | alpha_h, alpha_l (alpha1 in stage 1) | top-plate differential over the input differential at code 0, from the two runs, so every capacitance on the top plate counts, gates included |
 | vth_minus_vtl_mv | VTH - VTL from the ladder |
+| kick_code0_h_mv, kick_code0_l_mv | top-plate differential at code 0 with the trims switching, less the same with the trims at rest, the charge that the trims leave at HOLD over the top-plate capacitance |
+| kick_code0_cm_h_mv, kick_code0_cm_l_mv | the same for the top-plate common mode |
 
 ### Results
 
-Figures printed by `make trim-offset`, which runs `signoff sim benches/trims.toml -j 2 trim_offset_s1 trim_offset_s2 trim_offset_s34 --corner CORNER` at tt, ss_cold and ff_hot, schematic (transistors, estimated wire loads).
+Figures printed by `make trim-offset`, which runs `signoff sim benches/trims.toml -j 2 trim_offset_s1 trim_offset_s2 trim_offset_s34 --corner CORNER` at tt, ss_cold and ff_hot, schematic (transistors, estimated wire loads). The earlier columns come from the same command and benches with the earlier cells (152 transistors), run just before the change.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| offset_trim_s1 step_mv | 0.545 | 0.625 | 0.467 |
-| offset_trim_s1 shift at -16 / +15 (mV) | -8.72 / +8.18 | -10.00 / +9.37 | -7.47 / +7.01 |
-| offset_trim_s1 output step, zero / residue (mV) | 1.207 / 1.206 | 1.465 / 1.462 | 0.978 / 0.977 |
-| offset_trim_s1 step_ratio | 0.999 | 0.998 | 0.998 |
-| offset_trim_s1 residue_mv | -226.7 | -245.7 | -207.8 |
-| alpha1 | 0.469 | 0.479 | 0.455 |
-| offset_trim_s2 step_mv | 0.735 | 0.852 | 0.621 |
-| offset_trim_s2 shift at -16 / +15 (mV) | -11.75 / +11.02 | -13.63 / +12.78 | -9.94 / +9.32 |
-| offset_trim_s2 output step H, zero / residue (mV) | 1.933 / 1.925 | 2.413 / 2.407 | 1.534 / 1.526 |
-| offset_trim_s2 output step L, zero / residue (mV) | 1.933 / 1.924 | 2.413 / 2.406 | 1.534 / 1.526 |
-| offset_trim_s2 step_ratio H / L | 0.996 / 0.996 | 0.998 / 0.997 | 0.995 / 0.995 |
-| offset_trim_s2 residue H / L (mV) | 230.8 / -230.7 | 250.5 / -250.3 | 213.7 / -213.6 |
-| stage 2 alpha H / L | 0.820 / 0.820 | 0.826 / 0.826 | 0.810 / 0.810 |
-| offset_trim_s34 step_mv | 1.211 | 1.351 | 1.070 |
-| offset_trim_s34 shift at -16 / +15 (mV) | -19.37 / +18.16 | -21.62 / +20.26 | -17.12 / +16.05 |
-| offset_trim_s34 output step H, zero / residue (mV) | 3.122 / 3.112 | 3.755 / 3.749 | 2.591 / 2.581 |
-| offset_trim_s34 output step L, zero / residue (mV) | 3.122 / 3.111 | 3.754 / 3.746 | 2.591 / 2.580 |
-| offset_trim_s34 step_ratio H / L | 0.997 / 0.996 | 0.999 / 0.998 | 0.996 / 0.996 |
-| offset_trim_s34 residue H / L (mV) | 229.4 / -229.3 | 248.7 / -248.5 | 213.1 / -213.0 |
-| stages 3 and 4 alpha H / L | 0.795 / 0.795 | 0.798 / 0.798 | 0.787 / 0.787 |
-| vth_minus_vtl_mv | 135.4 | 135.5 | 135.3 |
+| Figure | tt, earlier | tt | ss_cold, earlier | ss_cold | ff_hot, earlier | ff_hot |
+|---|---|---|---|---|---|---|
+| offset_trim_s1 step_mv | 0.545 | 0.545 | 0.625 | 0.625 | 0.467 | 0.467 |
+| offset_trim_s1 shift at -16 / +15 (mV) | -8.72 / +8.18 | -8.72 / +8.18 | -10.00 / +9.37 | -10.00 / +9.37 | -7.47 / +7.01 | -7.47 / +7.01 |
+| offset_trim_s1 output step, zero / residue (mV) | 1.207 / 1.206 | 1.207 / 1.206 | 1.465 / 1.462 | 1.465 / 1.462 | 0.978 / 0.977 | 0.978 / 0.977 |
+| offset_trim_s1 step_ratio | 0.999 | 0.999 | 0.998 | 0.998 | 0.998 | 0.998 |
+| offset_trim_s1 residue_mv | -226.7 | -226.7 | -245.7 | -245.7 | -207.8 | -207.8 |
+| alpha1 | 0.469 | 0.469 | 0.479 | 0.479 | 0.455 | 0.455 |
+| offset_trim_s1 kick at code 0, H / L (nV) | 17.6 / -16.8 | 0.5 / 0.2 | 10.9 / -8.2 | 0.2 / -2.5 | 2.4 / -3.5 | 3.0 / -0.7 |
+| offset_trim_s1 common-mode kick at code 0, H / L (uV) | -0.02 / -0.01 | -0.02 / -0.02 | 0.00 / 0.00 | 0.02 / 0.02 | 0.00 / 0.00 | -0.04 / -0.04 |
+| offset_trim_s2 step_mv | 0.735 | 0.734 | 0.852 | 0.852 | 0.621 | 0.621 |
+| offset_trim_s2 shift at -16 / +15 (mV) | -11.75 / +11.02 | -11.75 / +11.01 | -13.63 / +12.78 | -13.63 / +12.77 | -9.94 / +9.32 | -9.93 / +9.31 |
+| offset_trim_s2 output step H, zero / residue (mV) | 1.933 / 1.925 | 1.932 / 1.924 | 2.413 / 2.407 | 2.413 / 2.407 | 1.534 / 1.526 | 1.533 / 1.526 |
+| offset_trim_s2 output step L, zero / residue (mV) | 1.933 / 1.924 | 1.932 / 1.923 | 2.413 / 2.405 | 2.413 / 2.405 | 1.534 / 1.526 | 1.533 / 1.525 |
+| offset_trim_s2 step_ratio H / L | 0.996 / 0.996 | 0.996 / 0.996 | 0.998 / 0.997 | 0.998 / 0.997 | 0.995 / 0.995 | 0.995 / 0.995 |
+| offset_trim_s2 residue H / L (mV) | 230.8 / -230.7 | 230.8 / -230.7 | 250.5 / -250.3 | 250.5 / -250.3 | 213.7 / -213.6 | 213.7 / -213.6 |
+| stage 2 alpha H / L | 0.820 / 0.820 | 0.820 / 0.820 | 0.826 / 0.826 | 0.826 / 0.826 | 0.810 / 0.810 | 0.810 / 0.810 |
+| offset_trim_s2 kick at code 0, H / L (nV) | 0.0 / 5.8 | 0.7 / 14.2 | -0.2 / -1.0 | -2.0 / -0.6 | 0.0 / 5.7 | 1.6 / 28.3 |
+| offset_trim_s2 common-mode kick at code 0, H / L (uV) | 0.14 / 0.14 | 5.57 / 5.24 | -0.01 / -0.01 | 0.69 / 0.73 | 0.59 / 0.53 | 10.92 / 10.88 |
+| offset_trim_s34 step_mv | 1.211 | 1.210 | 1.351 | 1.351 | 1.070 | 1.070 |
+| offset_trim_s34 shift at -16 / +15 (mV) | -19.37 / +18.16 | -19.36 / +18.15 | -21.62 / +20.26 | -21.62 / +20.25 | -17.12 / +16.05 | -17.11 / +16.04 |
+| offset_trim_s34 output step H, zero / residue (mV) | 3.122 / 3.112 | 3.122 / 3.111 | 3.755 / 3.749 | 3.755 / 3.749 | 2.591 / 2.581 | 2.590 / 2.580 |
+| offset_trim_s34 output step L, zero / residue (mV) | 3.122 / 3.111 | 3.121 / 3.110 | 3.754 / 3.746 | 3.754 / 3.746 | 2.591 / 2.580 | 2.590 / 2.579 |
+| offset_trim_s34 step_ratio H / L | 0.997 / 0.996 | 0.996 / 0.996 | 0.999 / 0.998 | 0.999 / 0.998 | 0.996 / 0.996 | 0.996 / 0.996 |
+| offset_trim_s34 residue H / L (mV) | 229.4 / -229.3 | 229.5 / -229.3 | 248.7 / -248.5 | 248.7 / -248.5 | 213.1 / -213.0 | 213.2 / -213.1 |
+| stages 3 and 4 alpha H / L | 0.795 / 0.795 | 0.795 / 0.795 | 0.798 / 0.798 | 0.798 / 0.798 | 0.787 / 0.787 | 0.787 / 0.787 |
+| offset_trim_s34 kick at code 0, H / L (nV) | 0.0 / 4.9 | 0.7 / 16.1 | -0.1 / -0.3 | -3.6 / -2.1 | 0.0 / 3.2 | 2.9 / 37.7 |
+| offset_trim_s34 common-mode kick at code 0, H / L (uV) | 0.11 / 0.11 | 5.89 / 5.92 | -0.01 / -0.01 | 0.80 / 0.81 | 0.45 / 0.38 | 13.37 / 13.32 |
+| vth_minus_vtl_mv | 135.4 | 135.4 | 135.5 | 135.5 | 135.3 | 135.3 |
 
-The step at the residue and near zero agree within 0.5 % at every corner, against the 10 % allowed. alpha stays at least 0.787 in stages 2 to 4, against 0.75. The steps stay under their limits at ss_cold (0.852 mV against 0.9 in stage 2, 1.351 mV against 1.5 in stage 3). The residue is set by a fixed input, so it follows the gain of the corner (0.21 to 0.25 V). The step moves by about 15 % between process corners, because the small units gain more from the MIM edge than the 200 fF halves and the gate capacitance of the pair does not follow the MIM corner. The codes are found at 27 C at each process corner, so the spread costs only range, and at ff_hot the ranges are 15 % narrower than at tt.
+Every step, shift, output step, ratio, residue and alpha of the present cells is within 0.07 % of the earlier cells' figure at every corner (the largest change is the +15 shift of stage 2 at ff_hot, 9.319 to 9.312 mV). The benches print only the mean step, so the step code by code was not compared. The step at the residue and near zero agree within 0.5 % at every corner, against the 10 % allowed. alpha stays at least 0.787 in stages 2 to 4, against 0.75. The steps stay under their limits at ss_cold (0.852 mV against 0.9 in stage 2, 1.351 mV against 1.5 in stage 3). The residue is set by a fixed input, so it follows the gain of the corner (0.21 to 0.25 V). The step moves by about 15 % between process corners, because the small units gain more from the MIM edge than the 200 fF halves and the gate capacitance of the pair does not follow the MIM corner. The codes are found at 27 C at each process corner, so the spread costs only range, and at ff_hot the ranges are 15 % narrower than at tt.
 
-Each cell contains 40 lvt transistors in the bottom switches, 26 standard cells (5 xor2_1, 10 nand2_1, 11 inv_1, 112 transistors), 10 MIM capacitors (12 in offset_trim_s1, with the two fixed ones) and 2 wire capacitors, 152 transistors in all. The earlier 4-bit cells had 40 transistors and 5 MIM capacitors.
+The differential kick at code 0 stays under 40 nV, under 0.01 % of the smallest step, in both designs. It is larger with the present cells at some corners (37.7 against 3.2 nV on L of stage 3 at ff_hot), and the common-mode kick grows from at most 0.6 uV to 13.4 uV in stages 2 to 4 (failures below). With the earlier cells `make trim-offset` took 27 min 31 s of wall time for the three corners and with the present cells 9 min 12 s, both on this machine while other jobs shared it, so the ratio is only indicative.
+
+### Settling
+
+The charge now passes through two switches in series, and the logic that gates the rails adds a gate delay, so the trim charge arrives later than with the earlier cells. One-off runs in ngspice with the kit's combined library and the schematic netlists (not kept) put offset_trim_s34 alone on the real ladder, with 460 fF from each top plate to VSS, and step HOLD with a 0.2 ns edge. The table gives the time after the edge at which the top-plate differential stays within 1 % and 0.1 % of its final shift, at codes -16 and +15.
+
+| Corner | 1 %, earlier | 1 %, present | 0.1 %, earlier | 0.1 %, present |
+|---|---|---|---|---|
+| tt | 0.72 to 0.81 ns | 4.1 to 4.4 ns | 10.6 to 11.0 ns | 16.9 to 17.2 ns |
+| ss_cold | 2.3 to 2.6 ns | 5.4 to 5.5 ns | 14.1 to 14.2 ns | 17.0 to 17.2 ns |
+| ff_hot | 0.46 to 0.51 ns | 3.9 to 4.2 ns | 0.56 to 2.9 ns | 17.1 to 17.4 ns |
+
+At ss_cold the gating adds about 0.8 ns, and the largest bottom (four units) is within 1 % of its swing about 4.8 ns after the edge. The 0.1 % tail comes from the ladder: every hold edge moves the charge of the units and of the rail junctions out of VTH and into VTL, the taps recover with the time constant of their decoupling, and the bottoms follow them. The kick is about 1.6 to 1.9 mV on VTH at ss_cold and ff_hot, against 1.3 mV with the earlier cells at ss_cold and a near cancellation at ff_hot. Wider switches did not help. Full rails and unit switches of 8 um gave 3 mV on VTH and slower settling. Both cells settle within 0.1 % before the next stage samples (21 ns after the hold edge at ss_cold). The comparator strobe at 8 to 10 ns sees M with the trim charge within about 1 %. This was not run in the clocked chain.
+
+At code 0 the set rails still move at every hold edge with nothing on them, and the clear units rest at VTH on TOPP and at VTL or VCM on TOPN. The ladder kick from the rails therefore reaches the top plates differentially while the taps recover. In the same one-off setup at code 0, the top-plate differential peaks at 47 uV (tt), 33 uV (ss_cold) and 61 uV (ff_hot) against 32, 47 and 31 uV with the earlier cells, and is 1.2 to 1.3 uV 21 ns after the edge against under 0.01 uV. That is about 0.1 % of the step of offset_trim_s34.
 
 ### Failures met
 
@@ -100,6 +147,10 @@ Each cell contains 40 lvt transistors in the bottom switches, 26 standard cells 
 |---|---|---|
 | alpha 0.733 in stage 2 at tt with the 4-bit cell on the top plates (one-off run of a copy of trim_offset_s2 with the earlier cell, not kept) | 85 fF a side of 10.6 fF units switched over 50 mV | levels 136 mV apart, one-step units on half the swing, 24 fF a side, alpha 0.82 |
 | ranges of plus or minus 4 mV (stage 1) and 8 mV (stage 2) under three sigma (architecture, finding M5) | 4 bits | 5 bits, ranges sized above |
+| 152 transistors a cell, about 40 % of the work in each Newton iteration of the whole-converter transient (architecture, section Budgets, and finding M7) | an XOR, a NAND and an inverter for every bottom, and two transmission gates on each | rails that move with the hold phase and static pfet switches chosen by the bits, 54 transistors |
+| first rail design, 1 % settling in 5.6 ns at tt and 9.9 ns at ss_cold against 0.7 and 2.3 ns (58 transistors: four rails on HOLD and HOLDB, a static sign select behind them, then the unit switches; one-off run as in Settling) | three switches in series, and the rails' transmission-gate nfets carry almost nothing at ss_cold | sign moved into the gating of the rails (POS, NEG), two switches in series, 4.1 and 5.4 ns |
+| common-mode kick at code 0 up to 13.4 uV in stages 2 to 4 (0.6 uV before), and a differential kick of up to 37.7 nV (17.6 nV before), both larger than with the earlier cells | the set rails move at every hold edge even at code 0, and their channel and junction charge kicks the ladder, while the clear units rest on different levels on TOPP and TOPN | not fixed. Full rails of 2 um halve the VTH kick and the peak at the top plates (one-off run at ff_hot: 30 uV), at the cost of slower settling, and transmission-gate rails would cancel part of the channel charge for 8 more transistors. Neither has been run in the benches |
+| trim charge within 1 % only after 3.9 to 5.5 ns, against 0.5 to 2.6 ns with the earlier cells | the gate delay of the rail gating, two switches in series, and a larger ladder kick | not fixed. The charge is within 0.1 % before the next stage samples. Not run in the clocked chain |
 
 ## Gain trim
 
