@@ -88,7 +88,7 @@ save vinp vinn d0 d1 d2 d3 d4 d5 d6 d7 vdd vrefp_src vrefn_src vvdd#branch vvref
 + xdut.h1p xdut.h1n xdut.l1p xdut.l1n xdut.h2p xdut.h2n xdut.l2p xdut.l2n xdut.h3p xdut.h3n xdut.l3p xdut.l3n
 + xdut.h4p xdut.h4n xdut.l4p xdut.l4n xdut.h5p xdut.h5n xdut.l5p xdut.l5n xdut.h6p xdut.h6n xdut.l6p xdut.l6n
 + xdut.h7p xdut.h7n xdut.l7p xdut.l7n xdut.ph1e xdut.ph2e
-tran 0.2n 1130n 0 1n
+tran 0.2n 1130n
 
 * Span H - L at each stage input, at that stage's sampling edge, for the ninth level (sample 10)
 let span2 = v(xdut.h1p) - v(xdut.h1n) - v(xdut.l1p) + v(xdut.l1n)

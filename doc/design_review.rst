@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand and with short behavioural runs of its transfer function, and simulated no circuit. A second review of the plan added three cases (S1 to S3). The table keeps each finding with its failing case, its severity, what was changed, and the test or run that covers it. Figures come from the schematics with estimated wire loads; none is from an extracted layout yet.
+The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had only the specification and the plan, worked concrete cases through it by hand and with short behavioural runs of its transfer function, and simulated no circuit. A second review of the plan added three cases (S1 to S3). The first transistor cut was then measured (M1 to M8), the plan was revised, and the revision was reviewed again by reading and hand calculation (T1 to T5). The table keeps each finding with its failing case, its severity, what was changed, and the test or run that covers it. Figures come from the schematics with estimated wire loads; none is from an extracted layout yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
    * - R2
      - Stages 2 to 8 have no redundancy, so the stage-2 comparator offset and every later amplifier's own offset move the boundaries at codes 64, 128 and 192.
      - blocks DNL, ramp, ENOB
-     - Stage 2 has one 4-bit offset trim for each amplifier, and the trim search puts both zero-crossings on the comparator threshold. The comparator's offset is about 3 mV sigma at M and the untrimmed pairs' 1.6 to 3.9 mV, so stage 3 misses its 1.5 mV budget: still open, and listed.
+     - Stages 2, 3 and 4 have one 5-bit offset trim for each amplifier, and the searches put each zero-crossing on its comparator's threshold (M4, T2).
      - pair_trim prints each amplifier's own offset against the threshold (exists). The model's DNL at seeded dies and a transistor ramp across codes 96 and 128 at ss_cold are not built.
    * - R3
      - A 0.5 V span swings 0.56 Iq, so matched compression is 2 to 4 % and makes a step at each flash threshold; a fixed VTOP leaves the tail without headroom at ss_cold.
@@ -31,12 +31,12 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - One output of a pair carries three halves and the other one after the select, and a tap selector on one load only shifts one time constant.
      - blocks ramp missing codes, DNL
      - Two dummy halves a side take the other output at the select, selectable halves and dummies wait on VCM, and both amplifiers carry the same tap selector. The select arrays also short their bottoms for 2.5 ns at the start of each track phase, because their tops otherwise carried the last sample into the previous stage (see the integration notes).
-     - A stage 1 and 2 transient at ss_cold with the gain trim at both end codes is not written.
+     - ``make stage12-settling`` (stage 1 and 2 transient at ss_cold with both gain trims at either end code) is written and has not been run.
    * - R5
      - Standard-cell delays are 1.9 times slower at ss_cold, so the planned deadline fell after the sampling instant.
      - blocks function and ramp at ss_cold
-     - Every delay is a tap of one clkdlybuf4s50 line that tracks the logic (1.65 times slower at ss_cold). At ss_cold the strobes come 6.6 to 7.0 ns and the deadlines 15.1 to 15.4 ns into the phase, and 7.2 ns of settling remain before the sampling edge.
-     - ``make sweep-clockgen`` (exists). The crossings are not run.
+     - Every delay is one RC-timed stage (M2). At ss_cold the strobes come 12.2 ns and the deadlines 17.5 ns into the phase, and 4.7 ns remain before the sampling edge; the deadline is later than the plan's 15 ns, listed.
+     - ``make sweep-clockgen`` and ``make crossings-clockgen`` (exist).
    * - R6
      - Each amplifier's own offset clips the zero-crossing at every interval edge from stage 2 on.
      - blocks DNL
@@ -46,7 +46,7 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - An offset trim made as a fixed current drifts with temperature in proportion to its correction.
      - blocks offset_difference
      - Charge-domain trims: binary MIM units switched between VTL and VTH, 50 mV apart from the ladder. Steps are 0.49, 0.54 and 0.44 mV in stage 1 and 0.98, 1.05 and 0.91 mV in stage 2 at tt, ss_cold and ff_hot.
-     - ``make trim-offset`` (exists). pair_trim with planted offsets of 9 and 11 mV of either sign, trimmed at 27 C and measured at ss_cold and ff_hot, is not written.
+     - ``make trim-offset`` (exists). ``make planted-offset-trim`` (pair_trim with 12 mV planted on each stage-2 amplifier, either way round, trimmed at 27 C and 1.8 V and measured at ss_cold and ff_hot) is written and has not been run.
    * - R8
      - The noise budget of 0.3 mV rms is below the kT/C of the capacitors alone.
      - costs about 0.1 bit
@@ -75,8 +75,8 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
    * - S1
      - The production trim reads H2 and L2 and drives stage 2 directly, which a finished die cannot; its 7.3 bits depend on those codes.
      - blocks the product's trim
-     - Still open, and listed. The trim search in the benches probes internal nodes. A search that uses only VINP, VINN and D[7:0], or a static test mode that feeds one residue to both interpolator inputs, is needed.
-     - Not built.
+     - The production procedure (parzel.production) uses only VINP, VINN, the trim pins and D[7:0]: transition levels by bisection, one figure for each trim from the code widths at the boundaries, and a joint solve. The benches still search with block-level decks.
+     - Unit tests against a behavioural transfer with planted offsets and gain mismatch of either sign, a trim out of range and a dead trim (exist). The transistor check ``make trim-pins`` is not written; listed.
    * - S2
      - The select logic sees only latched comparator outputs, so it first acts on the previous decision.
      - blocks DNL at ss_cold
@@ -87,3 +87,68 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - blocks dnl
      - Not built yet: the model must carry every amplifier's and comparator's offset from block runs, and its 200-die yield run must show the summed 3-sigma error at each boundary under 0.5 LSB before release. Listed.
      - Not built.
+   * - M1
+     - The 32-tap Kelvin gain trim put about 0.7 pF behind the load of pair_s1 and pair_s2, so their outputs settled with an 11 ns time constant (14 ns at ss_cold), and it took half of every Newton iteration of the whole converter.
+     - blocks the span rule and the CPU budget
+     - A trim section from an inner node of each load to VDD: a base resistor and five binary branches switched by PMOS at their VDD end, 46 transistors a pair instead of 578. The time constant is within 9 % of pair_s34's with the same load at every corner, the step is at most 0.243 % and the range at least 3.04 % each way at tt, ss_cold and ff_hot.
+     - ``make pair-gain-trim`` and ``make pair-step`` (exist). The range below mid code is 2.96 % at ff, 85 C, 1.62 V and 2.98 % at ff, 85 C, 1.98 V with high passives (``make crossings``), listed.
+   * - M2
+     - The 33-stage tapped delay line of clockgen alone needed 8.5 timepoints a ns at 6.8 iterations each.
+     - blocks the CPU budget
+     - Nine RC-timed stages (res_high_po into cap_mim_m3_1, then a restoring inverter), 320 transistors instead of 642; the clockgen bench runs 2.7 to 3.3 times faster than with the old line.
+     - ``make sweep-clockgen`` and ``make crossings-clockgen`` (exist).
+   * - M3
+     - The stage-3 span was 0.36 V at tt.
+     - blocks the span rule
+     - Follows from M1: 0.46 to 0.49 V from stage 2 to stage 8 at tt on the convert bench. The stage-8 span is 0.37 V at ff_hot, under 0.4 V, listed.
+     - The convert bench prints every span (exists).
+   * - M4
+     - Comparator offset about 3 mV sigma at M and untrimmed pair offsets of 1.6 to 3.9 mV sigma exceed the boundary budgets from stage 3 on.
+     - blocks DNL
+     - Per-amplifier 5-bit trims in stages 2, 3 and 4. The first estimate of the decision-error table (decision-error note) leaves stage 5 at 5.7 mV sigma against 3.7 mV, so stage 5 needs trims; not built, listed.
+     - The clocked-chain bench and ``make chain-offset`` exist; its mismatch runs have not been made.
+   * - M5
+     - The 3-sigma offsets exceed the 4-bit trim ranges.
+     - blocks DNL
+     - 5-bit trims: stage 1 -8.7 to +8.2 mV, stage 2 -11.8 to +11.0 mV, stages 3 and 4 -19.4 to +18.2 mV at the amplifier input at tt. Stage 2 reaches only +9.3 mV at ff_hot, short of three sigma with the comparator at its strobe; listed.
+     - ``make trim-offset`` (exists).
+   * - M6
+     - One step of the first cut's stage-2 L trim moved L's output by 4.3 mV at 0.23 V of residue and 2.3 mV near zero, so the gain match broke.
+     - blocks gain_mismatch
+     - Differential injection, so no step moves the common mode. The step at 0.23 V of residue is within 0.5 % of the step near zero at every corner. A rerun of the first cut's cell in the same bench showed the two within 1 %, so the first cut's figure came from something that the bench does not reproduce. The zero-matching step of pair_trim now keeps its run only when the gain match gets no worse.
+     - ``make trim-offset`` prints both steps and their ratio (exists); tests of the matching step (exist).
+   * - M7
+     - The whole converter needed 1.8 s of CPU for each simulated ns at tt.
+     - blocks CI time and the ramp rows
+     - M1, M2 and offset trims of 54 transistors a cell. Device bypass gave a false operating point and a 1 ns maximum step lost the residues, so neither is used. The speed-up is below the five times asked for; listed (cpu_time).
+     - ``make speed-ratio`` (exists) runs the convert deck of the first cut and of this tree together at tt.
+   * - M8
+     - The benches searched the trims at each corner's own temperature and supply.
+     - blocks the trim rows as specified
+     - pair_trim and the ramp's block searches run at 27 C and 1.8 V, then the corner is restored and the same netlist and mismatch draw are measured.
+     - pair_trim (exists, in CI); the ramp bench (exists, not in CI).
+   * - T1
+     - The comparators strobed 4 ns into the hold, when M had reached only about half its value, so c counted as c / f_s.
+     - blocks ramp rows and DNL
+     - Strobes at f_s of at least 0.8 at every corner and crossing (0.815 to 0.877); the block-level searches drive each stage from a source that is zero in the previous stage's track phase and steps through 7 kohm at its hold.
+     - ``make sweep-clockgen`` prints f_s (exists); the clocked-chain bench prints c / f_s at 27 C and at the corner (exists, mismatch runs not made).
+   * - T2
+     - 4-bit trims with steps of up to 1.5 mV do not reach three sigma in stage 3, and stage 5 untrimmed needs 3.5 times its area.
+     - DNL and ramp on a few percent of dies
+     - 5-bit per-amplifier trims in stages 2 to 4; stage 5 is not trimmed yet and misses its budget in the first estimate; listed.
+     - Decision-error note (first estimate from block runs); the clocked-chain mismatch runs are not made.
+   * - T3
+     - Trim arrays of minimum MIM units pull alpha under 0.75.
+     - blocks the span rule
+     - Differential units with a ladder span of 6/22 of VREFP - VREFN, so the arrays stay at 24 fF (stage 2) and 41 fF (stages 3 and 4) a top plate; alpha 0.81 to 0.83 in stage 2 and 0.79 to 0.80 in stages 3 and 4 at the three corners.
+     - ``make trim-offset`` prints alpha with the real pair (exists).
+   * - T4
+     - A stage-1 gain mismatch leaves no step at the flash thresholds.
+     - blocks the pin-level trim of stage 1
+     - The production procedure reads it from the mean code widths on either side of code 128, solved together with stage 2's gain, which shows there too.
+     - Unit tests with planted gain mismatch of either sign (exist).
+   * - T5
+     - A code-density search through the pins on transistors would take days.
+     - the pin-level target never ends
+     - The procedure runs on behavioural transfers in its tests, and on the model's dies once the model exists.
+     - ``make trim-pins`` is not written; listed.

@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONVERTER_NETLISTS := $(NETLISTS) build/rtl/align_correct_cosim
 
-.PHONY: convert pair-trim ramp select-memory stage12-settling planted-offset-trim speed-ratio
+.PHONY: convert pair-trim ramp select-memory stage12-settling planted-offset-trim speed-ratio chain-offset
 
 # Convert 16 DC levels at one corner and list the codes
 convert: $(CONVERTER_NETLISTS)
@@ -42,3 +42,9 @@ speed-ratio: $(CONVERTER_NETLISTS)
 	wait
 	$(PYTHON) -m parzel speed-ratio $(SPEED_DIR)/base/build/signoff/parzel.sim.convert/spec/convert/tt/run.log \
 	  build/signoff/parzel.sim.convert/spec/convert/tt/run.log
+
+# Each stage's comparator behind the pair that drives it, with mismatch: 30 samples at tt, 10 at the extremes
+CHAIN_BENCHES := chain_s2 chain_s3 chain_s4 chain_s5 chain_s6 chain_s7 chain_s8
+chain-offset: $(NETLISTS)
+	signoff sim benches/chain.toml $(CHAIN_BENCHES) --corner tt --samples 30 -j 2 --out build/signoff/chain_tt
+	signoff sim benches/chain.toml $(CHAIN_BENCHES) --corner ss_cold,ff_hot --samples 10 -j 2 --out build/signoff/chain_corners

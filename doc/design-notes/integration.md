@@ -18,6 +18,9 @@ These notes cover the stage subcircuits in spice/, the top cell and the whole-co
 | With the residues read at their sampling edges, pair_trim at ss_cold left the offset difference at 1.28 mV (sample 3) and 1.22 mV (sample 8) against 1.2 mV (CI sign-off run after that change, stopped once these were seen). | The search sets each zero-crossing on the comparator threshold, so the two can end a whole offset step apart, and at ss_cold a step is about 1.28 mV at the sampling edge. | After the search, one more run moves the L offset code onto H's zero-crossing when they lie more than half a step apart, and keeps whichever run has the smaller difference (parzel/pair_trim.py, match_zeros, with tests). The ramp's search does not do this yet. |
 | After that step, pair_trim at tt, mismatch sample 6, ended at a gain mismatch of 0.67 % against 0.5 %, although its fifth run had reached 0.07 % (CI sign-off run of the commit that added the step). | Moving the L offset code by one moved L's output by 4.3 mV at the 0.23 V fit points and by 2.3 mV near zero, so the fitted L gain changed by 0.6 %: the offset trim's charge meets a top plate that includes the pair's gate capacitance, which changes with the signal, so offset and gain codes are not independent. The step kept its run on the offset difference alone. | Not fixed, and listed (gain_mismatch). The step should keep its run only when no figure of the search gets worse, and the trim's step should not depend on the signal (a larger fixed top-plate capacitance, or a joint search); neither is built or run yet. |
 | The stage-2 gain mismatch read from points within 30 mV of zero was 3 % off, and the search ran the gain code to its end. | A straight line through points 20 mV apart carries their 1 to 2 mV of offset error into the slope. | Each amplifier's gain comes from points up to 0.24 V in the configuration that sets its zero-crossing (d = 1 for H, d = 0 for L), and its zero from the points within 50 mV, moved back along that gain. |
+| With `bypass=1` in the sign-off settings, the stage-2 pair_trim bench read both amplifiers' outputs as zero through the hold (first try of the bench at 27 C and 1.8 V, tt, two samples). | ngspice's operating point with device bypass left the bias cell at VBN 0.20 V instead of 0.69 V after gmin stepping, so the pairs had no tail current for more than 100 ns. A scratch copy of the same deck without bypass found VBN 0.69 V at 1 ns. | Device bypass is not used. |
+| With a 1 ns maximum time step the convert bench gave codes 25 LSB (tt) and 57 LSB (ff_hot) off, and the span fell to 0.018 V at the stage-8 input at tt (`signoff sim signoff/parzel.toml convert --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/opt_convert`). The same deck with the 0.2 ns step gives 0 and 1 LSB. | Steps of up to 1 ns pass over the edges of the clock lines and the select and reset switches inside a phase, so later stages hold wrong residues. | The convert bench keeps `tran 0.2n`, which caps the step at 0.2 ns. |
+| The gated drive of the pair_trim bench (B sources that divide by the supply node) made gmin and source stepping fail at the operating point, and in one block search the first run did not finish (integration notes, Ramp searches). | Source stepping takes the supply node through zero, where the division has no value. | The drive divides by max(v(vdd), 0.5). |
 
 ## Simulation cost
 
