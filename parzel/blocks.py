@@ -10,9 +10,9 @@ import numpy
 from . import FULL_SCALE, MeasurementError
 from . import pair_trim
 from .ngspice import Session, SimulationError, signoff_files
-from .pair_trim import (CLOCK_OUTPUTS, COMMON_DROP, LEVEL_CHANGE, LOAD_FARADS, PHASE_LOADS, SEARCH_TEMP, SEARCH_VDD,
-                        SOURCE_OHMS, falling_edges, first_after)
-from .stages import PERIOD, SPAN, differential, dual_residue_points, fit_pair, logic
+from .pair_trim import (COMMON_DROP, LEVEL_CHANGE, LOAD_FARADS, SEARCH_TEMP, SEARCH_VDD, SOURCE_OHMS, falling_edges,
+                        first_after)
+from .stages import PERIOD, SPAN, bench_lines, differential, dual_residue_points, fit_pair, level_pwl, logic
 from .trim import GAIN_CODES, GAIN_MID, OFFSET_CODES, fit_residue, gain_mismatch, threshold, twos_complement, unsigned
 from .trim import search as trim_search
 
@@ -67,42 +67,6 @@ STAGE1_VECTORS = ["v(vinp)", "v(vinn)", "v(hp)", "v(hn)", "v(lp)", "v(ln)", "v(h
 GAIN_GROUPS = ("g",)
 
 
-def level_pwl(levels, change):
-    """PWL of a list of levels: level m holds from m periods plus change on, with 1 ns edges."""
-    points = [(0.0, levels[0])]
-    for index, value in enumerate(levels[1:], start=1):
-        time = index * PERIOD + change
-        points += [(time, levels[index - 1]), (time + 1e-9, value)]
-    return "pwl(" + " ".join(f"{time:.4e} {value:.7f}" for time, value in points) + ")"
-
-
-def common_lines(header, netlist, title, includes):
-    """Supplies, references, bias, ladder and clockgen, each following the altered supply node."""
-    return [
-        title,
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        *(f'.include "{path}"' for path in includes),
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        "vvrefp vrefp_src 0 {vrefp}",
-        "rrefp vrefp_src vrefp 10",
-        "vvrefn vrefn_src 0 {vrefn}",
-        "rrefn vrefn_src vrefn 10",
-        "ibias vdd ibias {ibias}",
-        "xbias ibias vbn vbc vtop vdd vss bias",
-        "xladder vrefp vrefn vcm vtl vth vdd vss ladder",
-        "vclk_unit clk_unit 0 pulse(0 1 0 1n 1n {0.5/fclk-1n} {1/fclk})",
-        "bclk clk_src 0 v = v(vdd) * v(clk_unit)",
-        "rclk clk_src clk 50",
-        "vrst_unit rst_unit 0 pwl(0 0 60n 0 61n 1)",
-        "brst rst_src 0 v = v(vdd) * v(rst_unit)",
-        "rrst rst_src rst_n 50",
-        "xclock clk rst_n " + " ".join(CLOCK_OUTPUTS) + " vdd vss clockgen",
-        *(f"c{name} {name} 0 {PHASE_LOADS.get(name, 0.3e-12):g}" for name in CLOCK_OUTPUTS),
-    ]
-
-
 def trim_sources(groups):
     return [f"vtrim_{name}{bit} {name}{bit} 0 dc 0" for name in groups for bit in range(5)]
 
@@ -116,7 +80,7 @@ def stage1_deck(root, header, netlist, levels=None):
     if levels is None:
         levels = STAGE1_WARM + STAGE1_FIT
     return "\n".join([
-        *common_lines(header, netlist, "* Stage 1 block trim bench", [Path(root) / "spice" / "stage_conv.sp"]),
+        *bench_lines(header, netlist, "* Stage 1 block trim bench", [Path(root) / "spice" / "stage_conv.sp"]),
         f"vlevel level 0 {level_pwl(levels, STAGE1_CHANGE)}",
         "binp inp_src 0 v = {vincm} + v(level) / 2",
         "binn inn_src 0 v = {vincm} - v(level) / 2",
@@ -152,7 +116,7 @@ def dual_deck(root, header, netlist, stage, positions=None):
     track = dual.track
     phases = f"{track} {track}b {track}e {track}eb {track}l {track}lb {dual.hold} {dual.hold}b {dual.strobe} {dual.deadline}"
     return "\n".join([
-        *common_lines(header, netlist, f"* Stage {stage} block trim bench",
+        *bench_lines(header, netlist, f"* Stage {stage} block trim bench",
                       [Path(root) / "spice" / "stage_dual_trim.sp"]),
         f"vposition position 0 {level_pwl(positions, dual.change())}",
         *drive,

@@ -18,7 +18,7 @@ import numpy
 from . import MeasurementError
 from .ngspice import Session, signoff_files
 from .pair_trim import falling_edges, first_after
-from .stages import PERIOD, SPAN, corner_vdd, logic
+from .stages import PERIOD, SPAN, bench_lines, corner_vdd, logic
 from .trim import threshold
 
 
@@ -65,8 +65,6 @@ SEARCH_VDD = 1.8
 SEARCH_TEMP = 27.0
 READ_AHEAD = 0.1e-9
 LEVEL_CHANGE = 15e-9
-CLOCK_OUTPUTS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "ft", "ftb", "fte", "fteb", "fh",
-                 "fhb", "fstb", "fdl", "stba", "dla", "stbb", "dlb", "ph1l", "ph1lb", "ph2l", "ph2lb"]
 
 
 def positions():
@@ -94,28 +92,8 @@ def deck(root, header, netlist, stage):
         points += [(time, levels[index - 1]), (time + 1e-9, value)]
     gains = " ".join(["vss", "vss", "vss", "vss", "vdd"]) + " " if chain.gain_pins else ""
     return "\n".join([
-        f"* Clocked-chain comparator bench, stage {stage}",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{root}/spice/{SPICE[chain.stage.split()[-1]]}"',
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        "vvrefp vrefp_src 0 {vrefp}",
-        "rrefp vrefp_src vrefp 10",
-        "vvrefn vrefn_src 0 {vrefn}",
-        "rrefn vrefn_src vrefn 10",
-        "ibias vdd ibias {ibias}",
-        "xbias ibias vbn vbc vtop vdd vss bias",
-        "xladder vrefp vrefn vcm vtl vth vdd vss ladder",
-        "vclk_unit clk_unit 0 pulse(0 1 0 1n 1n {0.5/fclk-1n} {1/fclk})",
-        "bclk clk_src 0 v = v(vdd) * v(clk_unit)",
-        "rclk clk_src clk 50",
-        "vrst_unit rst_unit 0 pwl(0 0 60n 0 61n 1)",
-        "brst rst_src 0 v = v(vdd) * v(rst_unit)",
-        "rrst rst_src rst_n 50",
-        "xclock clk rst_n " + " ".join(CLOCK_OUTPUTS) + " vdd vss clockgen",
-        *(f"c{name} {name} 0 {'1p' if name[:3] in ('ph1', 'ph2') and not name.endswith(('l', 'lb')) else '0.3p'}"
-          for name in CLOCK_OUTPUTS),
+        *bench_lines(header, netlist, f"* Clocked-chain comparator bench, stage {stage}",
+                     [f"{root}/spice/{SPICE[chain.stage.split()[-1]]}"]),
         "vposition position 0 pwl(" + " ".join(f"{time:.4e} {value:.7f}" for time, value in points) + ")",
         *drive,
         f"xprevious in_gate_hp in_gate_hn in_gate_lp in_gate_ln vbn vbc {gains}in_hp in_hn in_lp in_ln "

@@ -7,7 +7,7 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files
-from .stages import PERIOD, SPAN, corner_vdd, dual_residue_points, fit_pair, logic
+from .stages import PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, fit_pair, level_pwl, logic
 from .trim import GAIN_CODES, GAIN_MID, OFFSET_CODES, gain_mismatch, threshold, twos_complement, unsigned
 from .trim import search as trim_search
 
@@ -35,21 +35,8 @@ READ_AHEAD = 0.1e-9
 LEVEL_CHANGE = 15e-9
 
 TRIMS = ("osh", "osl", "g")
-PHASE_LOADS = {"ph1": 1e-12, "ph1b": 1e-12, "ph1e": 1e-12, "ph1eb": 1e-12, "ph2": 1e-12, "ph2b": 1e-12,
-               "ph2e": 1e-12, "ph2eb": 1e-12}
-CLOCK_OUTPUTS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "ft", "ftb", "fte", "fteb", "fh",
-                 "fhb", "fstb", "fdl", "stba", "dla", "stbb", "dlb", "ph1l", "ph1lb", "ph2l", "ph2lb"]
 VECTORS = ["v(h1p)", "v(h1n)", "v(l1p)", "v(l1n)", "v(h2p)", "v(h2n)", "v(l2p)", "v(l2n)", "v(d2)", "v(ph1e)",
            "v(ph2e)", "v(vdd)"]
-
-
-def level_pwl(positions):
-    """PWL of the residue positions, a unit a volt: position m holds from LEVEL_CHANGE into cycle m."""
-    points = [(0.0, positions[0])]
-    for index, value in enumerate(positions[1:], start=1):
-        time = index * PERIOD + LEVEL_CHANGE
-        points += [(time, positions[index - 1]), (time + 1e-9, value)]
-    return "pwl(" + " ".join(f"{time:.4e} {value:.7f}" for time, value in points) + ")"
 
 
 def planted_stage(root, folder, high_mv, low_mv):
@@ -84,30 +71,9 @@ def deck(root, header, netlist, positions=None, stage=None):
                   f"r{node} {node}_src {node} {SOURCE_OHMS:g}"]
     trims = [f"vtrim_{name}{bit} {name}{bit} 0 dc 0" for name in TRIMS for bit in range(5)]
     loads = [f"c{node} {node} 0 {LOAD_FARADS:g}" for node in ("h2p", "h2n", "l2p", "l2n")]
-    phase_loads = [f"c{name} {name} 0 {PHASE_LOADS.get(name, 0.3e-12):g}" for name in CLOCK_OUTPUTS]
     return "\n".join([
-        "* Stage 2 trim bench",
-        f'.include "{header}"',
-        f'.include "{netlist}"',
-        f'.include "{stage or Path(root) / "spice" / "stage_trim.sp"}"',
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        "vvrefp vrefp_src 0 {vrefp}",
-        "rrefp vrefp_src vrefp 10",
-        "vvrefn vrefn_src 0 {vrefn}",
-        "rrefn vrefn_src vrefn 10",
-        "ibias vdd ibias {ibias}",
-        "xbias ibias vbn vbc vtop vdd vss bias",
-        "xladder vrefp vrefn vcm vtl vth vdd vss ladder",
-        "vclk_unit clk_unit 0 pulse(0 1 0 1n 1n {0.5/fclk-1n} {1/fclk})",
-        "bclk clk_src 0 v = v(vdd) * v(clk_unit)",
-        "rclk clk_src clk 50",
-        "vrst_unit rst_unit 0 pwl(0 0 60n 0 61n 1)",
-        "brst rst_src 0 v = v(vdd) * v(rst_unit)",
-        "rrst rst_src rst_n 50",
-        "xclock clk rst_n " + " ".join(CLOCK_OUTPUTS) + " vdd vss clockgen",
-        *phase_loads,
-        f"vposition position 0 {level_pwl(positions)}",
+        *bench_lines(header, netlist, "* Stage 2 trim bench", [stage or Path(root) / "spice" / "stage_trim.sp"]),
+        f"vposition position 0 {level_pwl(positions, LEVEL_CHANGE)}",
         *drive, *trims,
         "xs2 h1p h1n l1p l1n vcm vtop vbn vbc vtl vth ph1 ph1b ph2 ph2b ph2e ph2eb ph2l ph2lb stbb dlb",
         "+ osh0 osh1 osh2 osh3 osh4 osl0 osl1 osl2 osl3 osl4 g0 g1 g2 g3 g4 h2p h2n l2p l2n d2 vdd vss stage_trim",

@@ -16,7 +16,7 @@ import numpy
 from . import MeasurementError
 from .ngspice import Session, signoff_files
 from .pair_trim import falling_edges, first_after
-from .stages import PERIOD, corner_vdd
+from .stages import PERIOD, corner_vdd, supply_lines
 from .trim import twos_complement, unsigned
 
 NORMAL_PERIODS = 4
@@ -55,15 +55,7 @@ def deck(root, header, netlist, vdd, vin, gain):
         f'.include "{netlist}"',
         f'.include "{root}/spice/stage_conv.sp"',
         f'.include "{root}/spice/stage_trim.sp"',
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        "vvrefp vrefp_src 0 {vrefp}",
-        "rrefp vrefp_src vrefp 10",
-        "vvrefn vrefn_src 0 {vrefn}",
-        "rrefn vrefn_src vrefn 10",
-        "ibias vdd ibias {ibias}",
-        "xbias ibias vbn vbc vtop vdd vss bias",
-        "xladder vrefp vrefn vcm vtl vth vdd vss ladder",
+        *supply_lines(),
         f"vclk clk_src 0 {clock_pwl(vdd)}",
         "rclk clk_src clk 50",
         "vrst rst_src 0 pwl(0 0 60n 0 61n {vdd})",

@@ -25,6 +25,51 @@ rrst rst_src rst_n 50
 """
 
 
+# clockgen's outputs, and the line loads that the stages put on them
+CLOCK_OUTPUTS = ["ph1", "ph1b", "ph1e", "ph1eb", "ph2", "ph2b", "ph2e", "ph2eb", "ft", "ftb", "fte", "fteb", "fh",
+                 "fhb", "fstb", "fdl", "stba", "dla", "stbb", "dlb", "ph1l", "ph1lb", "ph2l", "ph2lb"]
+PHASE_LOADS = {"ph1": 1e-12, "ph1b": 1e-12, "ph1e": 1e-12, "ph1eb": 1e-12, "ph2": 1e-12, "ph2b": 1e-12,
+               "ph2e": 1e-12, "ph2eb": 1e-12}
+
+
+def supply_lines():
+    """Supplies and references through their source impedance, the bias cell and the ladder."""
+    return ["vvdd vdd 0 {vdd}", "vvss vss 0 0",
+            "vvrefp vrefp_src 0 {vrefp}", "rrefp vrefp_src vrefp 10",
+            "vvrefn vrefn_src 0 {vrefn}", "rrefn vrefn_src vrefn 10",
+            "ibias vdd ibias {ibias}",
+            "xbias ibias vbn vbc vtop vdd vss bias",
+            "xladder vrefp vrefn vcm vtl vth vdd vss ladder"]
+
+
+def bench_lines(header, netlist, title, includes):
+    """Head of a stage bench: supplies, bias, ladder and clockgen with its line loads.
+
+    CLK and RST_N follow the supply node, because the benches alter the supply
+    between a trim search at 1.8 V and the measurement at the corner.
+    """
+    return [title, f'.include "{header}"', f'.include "{netlist}"',
+            *(f'.include "{path}"' for path in includes),
+            *supply_lines(),
+            "vclk_unit clk_unit 0 pulse(0 1 0 1n 1n {0.5/fclk-1n} {1/fclk})",
+            "bclk clk_src 0 v = v(vdd) * v(clk_unit)",
+            "rclk clk_src clk 50",
+            "vrst_unit rst_unit 0 pwl(0 0 60n 0 61n 1)",
+            "brst rst_src 0 v = v(vdd) * v(rst_unit)",
+            "rrst rst_src rst_n 50",
+            "xclock clk rst_n " + " ".join(CLOCK_OUTPUTS) + " vdd vss clockgen",
+            *(f"c{name} {name} 0 {PHASE_LOADS.get(name, 0.3e-12):g}" for name in CLOCK_OUTPUTS)]
+
+
+def level_pwl(levels, change):
+    """PWL of a list of levels: level m holds from m periods plus change on, with 1 ns edges."""
+    points = [(0.0, levels[0])]
+    for index, value in enumerate(levels[1:], start=1):
+        time = index * PERIOD + change
+        points += [(time, levels[index - 1]), (time + 1e-9, value)]
+    return "pwl(" + " ".join(f"{time:.4e} {value:.7f}" for time, value in points) + ")"
+
+
 # Delay of clockgen's standard-cell chains against tt, from its own testbench at each corner
 CLOCK_SCALE = {"tt": 1.0, "ss": 1.65, "ff": 0.77}
 

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from parzel import MeasurementError
-from parzel.pair_trim import (PERIOD, READ_AHEAD, deck, falling_edges, first_after, level_pwl, match_zeros,
+from parzel.pair_trim import (LEVEL_CHANGE, PERIOD, READ_AHEAD, deck, falling_edges, first_after, level_pwl, match_zeros,
                               sampling_reads)
 from parzel.trim import Residue
 from parzel.waveforms import Table
@@ -57,7 +57,7 @@ def test_sampling_reads_refuse_a_missing_column():
 
 
 def test_level_pwl_changes_inside_the_track_phase():
-    words = level_pwl([0.3, 0.02, 0.98]).removeprefix("pwl(").removesuffix(")").split()
+    words = level_pwl([0.3, 0.02, 0.98], LEVEL_CHANGE).removeprefix("pwl(").removesuffix(")").split()
     points = list(zip(map(float, words[0::2]), map(float, words[1::2])))
     assert points[0] == (0.0, 0.3)
     assert points[1] == pytest.approx((PERIOD + 15e-9, 0.3))
