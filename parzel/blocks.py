@@ -12,7 +12,8 @@ from . import pair_trim
 from .ngspice import Session, SimulationError, signoff_files
 from .pair_trim import (COMMON_DROP, LEVEL_CHANGE, LOAD_FARADS, SEARCH_TEMP, SEARCH_VDD, SOURCE_OHMS, falling_edges,
                         first_after)
-from .stages import PERIOD, SPAN, bench_lines, differential, dual_residue_points, fit_pair, level_pwl, logic
+from .stages import (PERIOD, SPAN, bench_lines, differential, dual_residue_points, fit_pair, level_pwl, logic,
+                     supply_commands)
 from .trim import GAIN_CODES, GAIN_MID, OFFSET_CODES, fit_residue, gain_mismatch, threshold, twos_complement, unsigned
 from .trim import search as trim_search
 
@@ -184,7 +185,8 @@ class Block:
 
     def search_conditions(self):
         self.session.command(f"option temp={SEARCH_TEMP:g}")
-        self.session.alter("vvdd", SEARCH_VDD)
+        for line in supply_commands(SEARCH_VDD):
+            self.session.command(line)
         self.vdd = SEARCH_VDD
 
     def set_codes(self, codes):

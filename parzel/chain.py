@@ -18,7 +18,7 @@ import numpy
 from . import MeasurementError
 from .ngspice import Session, signoff_files
 from .pair_trim import falling_edges, first_after
-from .stages import PERIOD, SPAN, bench_lines, corner_vdd, logic
+from .stages import PERIOD, SPAN, bench_lines, corner_vdd, logic, supply_commands
 from .trim import threshold
 
 
@@ -153,7 +153,8 @@ def main(stage):
         session.command("save " + " ".join(vectors))
         for name, (run_vdd, run_temp) in (("search", (SEARCH_VDD, SEARCH_TEMP)), ("corner", (vdd, temp))):
             session.command(f"option temp={run_temp:g}")
-            session.alter("vvdd", run_vdd)
+            for line in supply_commands(run_vdd):
+                session.command(line)
             print(f"chain: stage {stage} at {run_vdd:g} V and {run_temp:g} C", flush=True)
             stop = (len(positions()) + 1) * PERIOD + 30e-9
             table = session.run(f"tran 0.2n {stop:.4e}", vectors, f"chain_{name}")

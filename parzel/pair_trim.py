@@ -7,7 +7,7 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files
-from .stages import PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, fit_pair, level_pwl, logic
+from .stages import PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, fit_pair, level_pwl, logic, supply_commands
 from .trim import GAIN_CODES, GAIN_MID, OFFSET_CODES, gain_mismatch, threshold, twos_complement, unsigned
 from .trim import search as trim_search
 
@@ -139,7 +139,8 @@ class Stage2:
     def conditions(self, vdd, temp):
         """Supply and temperature of the runs that follow; the mismatch draw stays."""
         self.session.command(f"option temp={temp:g}")
-        self.session.alter("vvdd", vdd)
+        for line in supply_commands(vdd):
+            self.session.command(line)
         self.vdd = vdd
         if self.codes is not None:
             self.set_codes(*self.codes)

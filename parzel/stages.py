@@ -45,20 +45,24 @@ def supply_lines():
 def bench_lines(header, netlist, title, includes):
     """Head of a stage bench: supplies, bias, ladder and clockgen with its line loads.
 
-    CLK and RST_N follow the supply node, because the benches alter the supply
-    between a trim search at 1.8 V and the measurement at the corner.
+    A bench that alters the supply alters CLK and RST_N with it (supply_commands).
     """
     return [title, f'.include "{header}"', f'.include "{netlist}"',
             *(f'.include "{path}"' for path in includes),
             *supply_lines(),
-            "vclk_unit clk_unit 0 pulse(0 1 0 1n 1n {0.5/fclk-1n} {1/fclk})",
-            "bclk clk_src 0 v = v(vdd) * v(clk_unit)",
+            "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {0.5/fclk-1n} {1/fclk})",
             "rclk clk_src clk 50",
-            "vrst_unit rst_unit 0 pwl(0 0 60n 0 61n 1)",
-            "brst rst_src 0 v = v(vdd) * v(rst_unit)",
+            "vrst rst_src 0 pwl(0 0 60n 0 61n {vdd})",
             "rrst rst_src rst_n 50",
             "xclock clk rst_n " + " ".join(CLOCK_OUTPUTS) + " vdd vss clockgen",
             *(f"c{name} {name} 0 {PHASE_LOADS.get(name, 0.3e-12):g}" for name in CLOCK_OUTPUTS)]
+
+
+def supply_commands(vdd):
+    """ngspice commands that move the supply, CLK and RST_N of bench_lines to another supply."""
+    return [f"alter vvdd dc={vdd!r}",
+            f"alter @vclk[pulse] = [ 0 {vdd!r} 0 1e-09 1e-09 {PERIOD / 2 - 1e-9:.6e} {PERIOD:.6e} ]",
+            f"alter @vrst[pwl] = [ 0 0 6e-08 0 6.1e-08 {vdd!r} ]"]
 
 
 def level_pwl(levels, change):

@@ -91,7 +91,7 @@ def test_stage1_deck_drives_the_real_stage_through_200_ohm():
     assert "rinp inp_src vinp 200" in text and "rinn inn_src vinn 200" in text
     assert "+ ft ftb fte fteb fh fhb fstb fdl os0 os1 os2 os3 os4 g0 g1 g2 g3 g4 hp hn lp ln high low vdd vss " \
            "stage_conv" in text
-    assert "xclock clk rst_n" in text and "bclk clk_src 0 v = v(vdd) * v(clk_unit)" in text
+    assert "xclock clk rst_n" in text and "vclk clk_src 0 pulse(0 {vdd} 0 1n 1n" in text
     assert "vvdd vdd 0 {vdd}" in text
     assert "chp hp 0 6.6e-13" in text
 
@@ -347,8 +347,10 @@ def test_block_searches_at_27_c_and_1_8_v():
     print("conditions of the search")
     session = Recorder()
     Block(session, 3).search_conditions()
-    assert session.commands == ["option temp=27"]
-    assert session.altered == {"vvdd": 1.8}
+    assert session.commands[0] == "option temp=27"
+    assert session.commands[1:] == ["alter vvdd dc=1.8",
+                                    "alter @vclk[pulse] = [ 0 1.8 0 1e-09 1e-09 2.400000e-08 5.000000e-08 ]",
+                                    "alter @vrst[pwl] = [ 0 0 6e-08 0 6.1e-08 1.8 ]"]
 
 
 def test_figures_name_each_code_after_its_pin():

@@ -21,10 +21,11 @@ These notes cover the stage subcircuits in spice/, the top cell and the whole-co
 | With `bypass=1` in the sign-off settings, the stage-2 pair_trim bench read both amplifiers' outputs as zero through the hold (first try of the bench at 27 C and 1.8 V, tt, two samples). | ngspice's operating point with device bypass left the bias cell at VBN 0.20 V instead of 0.69 V after gmin stepping, so the pairs had no tail current for more than 100 ns. A scratch copy of the same deck without bypass found VBN 0.69 V at 1 ns. | Device bypass is not used. |
 | With a 1 ns maximum time step the convert bench gave codes 25 LSB (tt) and 57 LSB (ff_hot) off, and the span fell to 0.018 V at the stage-8 input at tt (`signoff sim signoff/parzel.toml convert --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/opt_convert`). The same deck with the 0.2 ns step gives 0 and 1 LSB. | Steps of up to 1 ns pass over the edges of the clock lines and the select and reset switches inside a phase, so later stages hold wrong residues. | The convert bench keeps `tran 0.2n`, which caps the step at 0.2 ns. |
 | The gated drive of the pair_trim bench (B sources that divide by the supply node) made gmin and source stepping fail at the operating point, and in one block search the first run did not finish (integration notes, Ramp searches). | Source stepping takes the supply node through zero, where the division has no value. | The drive divides by max(v(vdd), 0.5). |
+| With a 1 Tohm shunt on every node (`rshunt=1e12`), added because some codes of the pair_trim deck made gmin and source stepping fail, the convert bench gave a code 3 LSB off at ss_cold, the tt spans grew from 0.46 to 0.48 V to 0.51 to 0.66 V and the power from 5.08 to 5.70 mW, and pair_trim at ss_cold stopped on 9 of its 10 samples because the stage-2 decisions of its staircase did not rise with M (CI run of commit 6e335b9 in a fresh clone). | Not found. The shunt was the only change: the same tree without it gave the old spans and 5.08 mW at tt, and a scratch copy of the failing ss_cold deck with the shunt showed VCM drifting by 12 mV over the first 300 ns. | The shunt is not used. With the offset trims of 54 transistors the pair_trim deck that had failed at its operating point converges by true gmin stepping without it. |
 
 ## Simulation cost
 
-ngspice evaluates every BSIM4 device at every Newton iteration, so the cost of a transient grows with the transistor count. The whole converter has about 3000 MOS devices (clockgen 620, each trimmed pair with its tap selectors about 400, each stage from 2 to 7 about 200). On this machine a whole-converter transient runs at about 1.2 s of CPU for each ns simulated, after about 20 s of netlist expansion.
+ngspice evaluates every BSIM4 device at every Newton iteration, so the cost of a transient grows with the transistor count. The first cut had about 3000 MOS devices, of which clockgen took 620 and each trimmed pair with its tap selectors about 600. The gain trim at the VDD end of the loads (46 transistors a pair), clockgen's RC-timed stages (320) and offset trims of 54 transistors a cell bring the converter to about 13,900 circuit equations against the first cut's 21,400.
 
 The times below are ngspice's own elapsed times of single-threaded runs, or the CPU time that ps showed at the end, on an 8-core machine running four to six other simulations at once.
 
@@ -42,15 +43,30 @@ The times below are ngspice's own elapsed times of single-threaded runs, or the 
 
 At reltol 3e-3 the convert bench took about five times the 4 minutes of the architecture's CPU budget (section Budgets), and about nine times at reltol 1e-3, which the comparator decisions need; a whole ramp (about 9 us of simulated time with its trim search) would take about five hours, and has never run to its end, against the 15 minutes that the budget allows at ss_cold. The CI configuration gives the ramp bench those 15 minutes, so its rows are reported as not measured; `make ramp` runs it with a ten-hour limit.
 
+## Speed against the first cut
+
+`make speed-ratio` checks out the first cut (commit d1cfe6a) in build/speed/base, builds it, and starts its convert bench and this tree's together at tt, one ngspice process each, then prints ngspice's own rusage of both. It ran once, on the circuits of commit 6e335b9 and with a 1 Tohm shunt on every node that was later taken out again (failure table above), while other simulations, a CI run of that commit among them, shared the eight cores. The same convert run without the shunt, later and on a busier machine, needed 7585 timepoints and 40536 iterations, within 0.8 % of the run in the table, so the ratio holds for the settings in use.
+
+| Figure | First cut | This design | Ratio |
+|---|---|---|---|
+| analysis time (s) | 1489.5 | 626.1 | 2.38 |
+| accepted timepoints | 9035 | 7615 | 1.19 |
+| transient iterations | 60655 | 40878 | 1.48 |
+| circuit equations | 21401 | 13897 | 1.54 |
+
+The convert bench is 2.38 times faster, against the five times that the architecture asks (section Budgets) and the ten that a 2-core machine needs. The time step is still held at 0.2 ns by the bench's print step, and each iteration costs about 15 ms against 25 ms.
+
 ## Attempts at the CPU budget
 
-The architecture allows 4 minutes of CPU for the convert bench at tt and 15 for the ramp at ss_cold (section Budgets). Three attempts are recorded:
+The architecture allows 10 minutes of CPU for the convert bench and 45 minutes for a ramp at ss_cold, and asks for at least five times the first cut's speed. The attempts so far:
 
-1. KLU, `set xtrtol=7` against the XSPICE devices' trtol of 1, a 0.2 ns print step and reltol 3e-3: the convert bench at tt took 20.4 min (ngspice rusage, table above).
-2. clockgen rebuilt around one tapped delay line with multi-finger final drivers, from about 1100 to 620 transistor instances (clockgen notes); its own bench went from 2.7 min for 260 ns to a share of the whole converter's 1.2 s for each ns.
-3. reltol 3e-3 was then found to decide comparator inputs of a few mV wrongly (failure table above), so reltol is back at 1e-3: the convert bench took 36 min at tt.
+1. KLU, `set xtrtol=7`, a 0.2 ns print step and reltol 3e-3 (first cut): the convert bench at tt took 20.4 min, and reltol went back to 1e-3 after it decided comparator inputs of a few mV wrongly (failure table above).
+2. The gain trim as a trim section off the output node and clockgen with RC-timed stages (M1, M2): 861 s at tt (`signoff sim signoff/parzel.toml convert --corner tt`, six other simulations running), against 1997 s for the first cut in its CI run.
+3. `bypass=1`: 18 % less time on a 300 ns window of the convert deck, but a false operating point in the stage-2 bench (failure table above), so it is not used.
+4. A 1 ns maximum step: 19 % less time on the same window, and 36 % less with bypass, but the residues were lost from stage 6 on (failure table above), so it is not used.
+5. Offset trims of 54 transistors a cell instead of 152 (trims note): with attempt 2, the 2.38 times of the table above.
 
-The bench needs 23 clock periods (two warm-up samples, 16 levels and the 5-period latency), 1130 ns. At 4 minutes that is 0.21 s of CPU for each ns; the 3000-transistor converter took 1.1 s for each ns at reltol 3e-3 and 1.9 s at 1e-3, five to nine times more. Neither bench can meet its budget on the whole transistor-level converter in this simulator; the item stays open (cpu_time) with the figures above.
+The remaining cost is spread over the comparators (nine of about 50 transistors), the select arrays (six of about 100) and clockgen, and the step is set by their edges. The item stays open (cpu_time), and the ramp rows stay out of CI.
 
 ## Ramp searches
 
