@@ -12,7 +12,7 @@ convert: $(CONVERTER_NETLISTS)
 
 # Stage-2 trim search and pair figures, on the row's mismatch samples
 pair-trim: $(NETLISTS)
-	signoff sim signoff/parzel.toml pair_trim --corner $(CORNER)
+	signoff sim benches/converter.toml pair_trim --corner $(CORNER) -j 2
 
 # Block-level trim searches of stages 1 to 4, then the 128-sample ramp on the whole converter
 ramp: $(CONVERTER_NETLISTS)

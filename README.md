@@ -1,12 +1,13 @@
 # PARZEL
 
-PARZEL is an 8-bit, 20 MS/s pipelined ADC hard macro in SKY130 at 1.8 V, the baseband converter of a low-IF receiver. It is built on Mangelsdorf's dual-residue technique: each stage passes on a high residue that stays positive and a low residue that stays negative, and the code is the position of their zero-crossing, so no interstage gain has to be exact and only the two amplifiers of a stage must match. The first two amplifier pairs are trimmed once at 27 C and the codes then hold from 1.62 to 1.98 V and from -40 to 85 C.
+PARZEL is an 8-bit, 20 MS/s pipelined ADC hard macro in SKY130 at 1.8 V, the baseband converter of a low-IF receiver. It is built on Mangelsdorf's dual-residue technique: each stage passes on a high residue that stays positive and a low residue that stays negative, and the code is the position of their zero-crossing, so no interstage gain has to be exact and only the two amplifiers of a stage must match. The amplifiers of the first four stages are trimmed once at 27 C and 1.8 V, and the codes then hold from 1.62 to 1.98 V and from -40 to 85 C.
 
 ```
 VINP/VINN --+--> stage 1: sample_dac --> pair_s1 + trims -------------> H1, L1
             +--> 2 x (flash + comparator) at +-FS/8 ---> k (0, 1, 2)
 H1, L1 --> stage 2: interpolator + comparator -> d2 -> sample_select -> pair_s2 + trims --> H2, L2
-H2, L2 --> stages 3 to 7: the same, untrimmed pairs ----------------------------------> H7, L7
+H2, L2 --> stages 3 and 4: the same, offset trims on each amplifier ---------------------> H4, L4
+H4, L4 --> stages 5 to 7: the same, untrimmed pairs ----------------------------------> H7, L7
 H7, L7 --> stage 8: interpolator + comparator -> d8
 k, d2..d8 --> align_correct (SystemVerilog) --> D[7:0] = 64 k + d2 d3 ... d8
 IBIAS --> bias (cascoded mirror, VTOP replica)    VREFP/VREFN --> ladder (VCM, trim levels)
@@ -59,8 +60,19 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | spice/ | stage subcircuits and the top cell parzel |
 | rtl/ | align_correct and its co-simulation wrapper |
 | benches/ | ngspice testbenches and their configurations for `signoff sim` |
-| parzel/ | Python measurements, trim search and command testbenches |
-| signoff/ | sign-off configuration, the copy of the locked limits, open items |
-| tests/ | unit tests |
+| parzel/ | Python measurements, trim searches, the production trim through the pins, and command testbenches |
+| signoff/ | sign-off configuration, the copies of the locked limits, open items |
+| tests/ | unit tests, and tests/faults/ with the planted faults |
 | doc/ | datasheet, design review, design notes |
 | mk/ | make targets of each block family |
+
+## Make targets
+
+| Target | What it runs |
+|---|---|
+| `make convert` | the whole converter at one corner (`CORNER=tt` by default) |
+| `make pair-trim` | the stage-2 trim search at 27 C and 1.8 V and its measurement at one corner |
+| `make speed-ratio` | the convert bench of the first transistor cut and of this tree, started together at tt |
+| `make sweep-clockgen`, `make pair-gain-trim`, `make pair-step`, `make trim-offset` | the block benches at tt, ss_cold and ff_hot |
+| `make crossings` | each block's shortest bench at the four crossings |
+| `make stage12-settling`, `make planted-offset-trim`, `make chain-offset`, `make ramp` | the review checks and the long runs (design review) |

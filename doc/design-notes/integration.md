@@ -22,6 +22,7 @@ These notes cover the stage subcircuits in spice/, the top cell and the whole-co
 | With a 1 ns maximum time step the convert bench gave codes 25 LSB (tt) and 57 LSB (ff_hot) off, and the span fell to 0.018 V at the stage-8 input at tt (`signoff sim signoff/parzel.toml convert --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/opt_convert`). The same deck with the 0.2 ns step gives 0 and 1 LSB. | Steps of up to 1 ns pass over the edges of the clock lines and the select and reset switches inside a phase, so later stages hold wrong residues. | The convert bench keeps `tran 0.2n`, which caps the step at 0.2 ns. |
 | The gated drive of the pair_trim bench (B sources that divide by the supply node) made gmin and source stepping fail at the operating point, and in one block search the first run did not finish (integration notes, Ramp searches). | Source stepping takes the supply node through zero, where the division has no value. | The drive divides by max(v(vdd), 0.5). |
 | With a 1 Tohm shunt on every node (`rshunt=1e12`), added because some codes of the pair_trim deck made gmin and source stepping fail, the convert bench gave a code 3 LSB off at ss_cold, the tt spans grew from 0.46 to 0.48 V to 0.51 to 0.66 V and the power from 5.08 to 5.70 mW, and pair_trim at ss_cold stopped on 9 of its 10 samples because the stage-2 decisions of its staircase did not rise with M (CI run of commit 6e335b9 in a fresh clone). | Not found. The shunt was the only change: the same tree without it gave the old spans and 5.08 mW at tt, and a scratch copy of the failing ss_cold deck with the shunt showed VCM drifting by 12 mV over the first 300 ns. | The shunt is not used. With the offset trims of 54 transistors the pair_trim deck that had failed at its operating point converges by true gmin stepping without it. |
+| Without the shunt, the pair_trim bench of the sign-off run spent more than 20 min on the first run of each sample at tt (1.18 us of stage 2 behind clockgen), and two samples at ss_cold had not left their first run after 24 min (CI run of commit 6d08f25 in a fresh clone, stopped; `signoff sim signoff/parzel.toml pair_trim --corner ss_cold --samples 2 -j 2`). Its ngspice logs show dynamic and true gmin stepping failing before source stepping. | Not found. The whole converter and the first cut's stage-2 bench, with PWL phases and no gated drive, find their operating points at once. | Not fixed. pair_trim is out of the sign-off configuration (`make pair-trim` runs it), and its rows are listed. |
 
 ## Simulation cost
 
