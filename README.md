@@ -16,23 +16,24 @@ CLK --> clockgen (phases, strobes, deadlines)
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads, simulated in ngspice; none comes from an extracted layout or from the model, which are not built yet. Unless a row names another run, it comes from the sign-off run of CI (`signoff run signoff/parzel.toml`, reltol 1e-3) on 2026-12-21 at commit 4e73efa, and its mismatch rows from that run's 10 fixed seeds at each corner. The open rows and their reasons are in [signoff/pending](signoff/pending).
+Every figure below comes from the schematics with estimated wire loads, simulated in ngspice; none comes from an extracted layout or from the model, which are not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit b6b5dce in a fresh clone on 2026-12-21. The open rows and their reasons are in [signoff/pending](signoff/pending).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Worst code error, 16 DC levels, trims at mid code, nominal devices | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot) | 2 LSB | convert bench |
-| Span H - L at the stage-8 input, nominal devices | 0.463 V (tt), 0.851 V (ss_cold), 0.359 V (ff_hot) | at least 0.4 V at tt | convert bench |
-| Span H - L at the stage-3 input, nominal devices | 0.362 V (tt), 0.392 V (ss_cold), 0.376 V (ff_hot) | 0.5 V planned | convert bench |
-| Power from supply and references, without the alignment logic, which runs in Icarus | 4.99 mW (tt); 4.53 mW (ss_cold), 6.38 mW (ff_hot) | 8 mW at tt (stretch 5 mW) | convert bench |
-| Comparator decision for 1 mV at M | 1.58 ns (tt), 3.30 ns (ss_cold), 1.09 ns (ff_hot) | 5 ns | comparator bench |
-| Stage-2 gain mismatch after trim, worst of 10 samples | 0.67 % (tt, sample 6; the other nine at most 0.10 %), 0.19 % (ss_cold), 0.10 % (ff_hot) | 0.5 % | pair_trim bench; missed at tt, listed |
-| Stage-2 offset difference after trim, worst of 10 samples | 0.65 mV (tt), 0.61 mV (ss_cold), 0.54 mV (ff_hot) | 1.2 mV | pair_trim bench |
-| Stage-2 offset difference before trim, sigma of 10 samples | 2.87 mV (tt), 3.33 mV (ss_cold), 2.51 mV (ff_hot) | reported | pair_trim bench |
-| Stage-2 gain mismatch before trim, range of 10 samples | -0.27 to +1.76 % (tt), -0.69 to +1.67 % (ss_cold), -0.39 to +1.44 % (ff_hot) | reported | pair_trim bench |
-| Stage-2 outputs of one input after opposite decisions, nominal devices, ss_cold | at most 0.36 mV at the stage input (0.09 LSB) | none (design review S2) | `make select-memory CORNER=ss_cold` |
-| ngspice time of one convert run | 1997 s (tt), 2056 s (ss_cold), 2055 s (ff_hot), eight runs at once on eight cores | 4 min of CPU at tt | convert bench |
+| Worst code error, 16 DC levels, trims at mid code, nominal devices | 0 LSB (tt), 1 LSB (ss_cold), 1 LSB (ff_hot) | 2 LSB | convert bench |
+| Span H - L at the stage-3 input, nominal devices | 0.484 V (tt), 0.483 V (ss_cold), 0.475 V (ff_hot) | 0.45 to 0.5 V planned | convert bench |
+| Span H - L at the stage-8 input, nominal devices | 0.479 V (tt), 0.677 V (ss_cold), 0.373 V (ff_hot) | at least 0.4 V planned, missed at ff_hot and listed | convert bench |
+| Power from supply and references, without the alignment logic, which runs in Icarus | 5.08 mW (tt); 4.57 mW (ss_cold), 6.65 mW (ff_hot) | 8 mW at tt (stretch 5 mW) | convert bench |
+| Comparator decision for 1 mV at M | 1.60 ns (tt), 3.30 ns (ss_cold), 1.10 ns (ff_hot) | 5 ns | comparator bench |
+| Planted fault: latch restore pair at L = 3 um | caught by the comparator row | must fail | sign-off faults check |
+| Stage-2 gain mismatch and offset difference after trim | 0.08 % and 0.13 mV, 0.07 % and 0.30 mV (tt, two samples, with a node shunt) | 0.5 %, 1.2 mV | `signoff sim signoff/parzel.toml pair_trim --corner tt --samples 2`, before the bench left the sign-off run; not measured in sign-off, listed |
+| Gain trim, worst step and range about mid code | step at most 0.243 % (pair_s1) and 0.235 % (pair_s2); range at least 3.09 % below and 3.69 % above mid code (pair_s1), 3.04 % and 3.62 % (pair_s2); over tt, ss_cold and ff_hot | 0.25 %, 3 % | `make pair-gain-trim` |
+| Offset trim step, stage 2, 3 and 4, at the amplifier input | 0.734, 1.210 mV (tt); 0.852, 1.351 mV (ss_cold); 0.621, 1.070 mV (ff_hot) | at most 0.9, 1.5 mV | `make trim-offset` |
+| Strobe: fraction of M settled | 0.844 (tt), 0.862 (ss_cold), 0.861 (ff_hot), at least 0.815 at the crossings | at least 0.8 | `make sweep-clockgen`, `make crossings-clockgen` |
+| Convert bench, ngspice analysis time at tt, started together with the first cut's | 626 s against 1490 s, 2.38 times faster | at least 5 times, missed and listed | `make speed-ratio` |
+| Sign-off run, wall and CPU time | 1109 s wall, 39 min of CPU, on eight cores | CI within 100 min | `.ci/run` in a fresh clone |
 
-The pair_trim figures read each residue just before the edge that samples it; earlier runs read them at fixed times (integration notes). The ramp rows are not measured: the ramp bench stops at its 15-minute budget. ENOB, DNL and the model's agreement wait for the model.
+ENOB, DNL, the model's agreement, the ramp rows and the stage-2 pair rows are not measured; signoff/pending says why.
 
 ## Getting started
 
