@@ -56,7 +56,7 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - Planted faults on a ramp row would take about an hour each in CI.
      - costs CI time
      - Faults are to aim at the comparator and model rows.
-     - No fault is planted yet.
+     - One circuit fault is planted: the comparator's latch restore pair at L = 3 um, aimed at the comparator row, which catches it at ss_cold (5.44 ns against 5 ns).
    * - R10
      - Kind models runs no DRC, LVS or extraction, so the drawn core would never be checked.
      - blocks sign-off of the drawn core
@@ -126,7 +126,7 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - The benches searched the trims at each corner's own temperature and supply.
      - blocks the trim rows as specified
      - pair_trim and the ramp's block searches run at 27 C and 1.8 V, then the corner is restored and the same netlist and mismatch draw are measured.
-     - pair_trim (exists, in CI); the ramp bench (exists, not in CI).
+     - pair_trim and the ramp bench (exist, run by ``make pair-trim`` and ``make ramp``); both are out of the sign-off run and their rows are listed.
    * - T1
      - The comparators strobed 4 ns into the hold, when M had reached only about half its value, so c counted as c / f_s.
      - blocks ramp rows and DNL

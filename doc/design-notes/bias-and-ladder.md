@@ -26,7 +26,7 @@ The pairs' sources then sit at 0.21 V (ss_cold), 0.25 V (tt) and 0.29 V (ff_hot)
 
 ## Ladder
 
-Twenty res_high_po_1p41 units of 625 ohm (L 1.5) span VREFP to VREFN. Nine units lie above VTH, one between VTH and VCM, one between VCM and VTL and nine below VTL, so VCM is the midpoint and VTH - VTL is a tenth of VREFP - VREFN (50 mV). VCM has 8 pF and VTL and VTH 4 pF each. The ladder draws 40 uA at tt.
+Twenty-two res_high_po_1p41 units of 625 ohm (L 1.5) span VREFP to VREFN. Eight units lie above VTH, three between VTH and VCM, three between VCM and VTL and eight below VTL, so VCM is the midpoint and VTH - VTL is 6/22 of VREFP - VREFN (136 mV), which the 5-bit differential offset trims need to keep their arrays small (trims note). VCM has 8 pF and VTL and VTH 4 pF each. The ladder draws 36 uA at tt.
 
 ## Results
 
@@ -74,7 +74,7 @@ The crossings are ss_cold_1v98 (ss, -40 C, 1.98 V, high R and C), ff_hot_1v62 (f
 
 VTOP stays within the architecture's 0.95 to 1.1 V (section Levels), and the tails stay within 1.2 % of their 110 uA and 50 uA at every crossing. The replica follows the transistors, not the supply, so each crossing repeats the process corner that it shares. The pair sources sit at 0.21 to 0.22 V at ss and at 0.28 V at ff, as at ss_cold and ff_hot. The tail headroom that this leaves in each pair is in the residue-pair note (section Crossings).
 
-The ladder rows come from the ladder schematic as it stood at the time of the run, with twenty-two units and VTH - VTL at 6/22 of VREFP - VREFN (136 mV), not the twenty-unit ladder of section Ladder. They are printed as they came and not judged here.
+The ladder rows come from the twenty-two-unit ladder of section Ladder (VTH - VTL at 6/22 of VREFP - VREFN, 136 mV). They are printed as they came and not judged here.
 
 ## Failures met
 
