@@ -31,7 +31,7 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Offset trim step, stage 2, 3 and 4, at the amplifier input | 0.734, 1.210 mV (tt); 0.852, 1.351 mV (ss_cold); 0.621, 1.070 mV (ff_hot) | at most 0.9, 1.5 mV | `make trim-offset` |
 | Strobe: fraction of M settled | 0.844 (tt), 0.862 (ss_cold), 0.861 (ff_hot), at least 0.815 at the crossings | at least 0.8 | `make sweep-clockgen`, `make crossings-clockgen` |
 | Convert bench, ngspice analysis time at tt, started together with the first cut's | 626 s against 1490 s, 2.38 times faster | at least 5 times, missed and listed | `make speed-ratio` |
-| Sign-off run, wall and CPU time | 1109 s wall, 39 min of CPU, on eight cores | CI within 100 min | `.ci/run` in a fresh clone |
+| Whole CI run, wall and CPU time | 702 s wall, 33 min of CPU, on eight cores, ending SIGNOFF OPEN | CI within 100 min | `.ci/run` of commit a09f180 in a fresh clone with an empty HOME |
 
 ENOB, DNL, the model's agreement, the ramp rows and the stage-2 pair rows are not measured; signoff/pending says why.
 
