@@ -100,7 +100,7 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
    * - M3
      - The stage-3 span was 0.36 V at tt.
      - blocks the span rule
-     - Follows from M1: 0.46 to 0.49 V from stage 2 to stage 8 at tt on the convert bench. The stage-8 span is 0.37 V at ff_hot, under 0.4 V, listed.
+     - Follows from M1: 0.46 to 0.48 V from stage 2 to stage 8 at tt on the convert bench (CI run of commit a09f180). The stage-8 span is 0.37 V at ff_hot, under 0.4 V, listed.
      - The convert bench prints every span (exists).
    * - M4
      - Comparator offset about 3 mV sigma at M and untrimmed pair offsets of 1.6 to 3.9 mV sigma exceed the boundary budgets from stage 3 on.

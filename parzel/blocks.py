@@ -10,10 +10,9 @@ import numpy
 from . import FULL_SCALE, MeasurementError
 from . import pair_trim
 from .ngspice import Session, SimulationError, signoff_files
-from .pair_trim import (COMMON_DROP, LEVEL_CHANGE, LOAD_FARADS, SEARCH_TEMP, SEARCH_VDD, SOURCE_OHMS, falling_edges,
-                        first_after)
+from .pair_trim import COMMON_DROP, LEVEL_CHANGE, LOAD_FARADS, SEARCH_TEMP, SEARCH_VDD, SOURCE_OHMS
 from .stages import (PERIOD, SPAN, bench_lines, differential, dual_residue_points, fit_pair, level_pwl, logic,
-                     supply_commands)
+                     sampling_reads, supply_commands)
 from .trim import GAIN_CODES, GAIN_MID, OFFSET_CODES, fit_residue, gain_mismatch, threshold, twos_complement, unsigned
 from .trim import search as trim_search
 
@@ -33,10 +32,6 @@ STAGE1_GAIN_STEP = -0.002
 
 # Stage 5's input: three 60 fF halves, two 30 fF interpolator capacitors and wire
 SMALL_LOAD_FARADS = 260e-15
-
-# A residue is read this long before the edge that samples it
-READ_AHEAD = 0.1e-9
-
 
 @dataclasses.dataclass(frozen=True)
 class Dual:
@@ -127,16 +122,6 @@ def dual_deck(root, header, netlist, stage, positions=None):
         *(f"c{node} {node} 0 {dual.load:g}" for node in ("hp", "hn", "lp", "ln")),
         f".nodeset v(d)=0 v(xs{stage}.d_b)={{vdd}}",
         ".end", ""])
-
-
-def sampling_reads(table, starts, sample_phase, next_phase):
-    """Read times of each position: the stage's input at the first fall of sample_phase after its
-    start, its outputs at the next fall of next_phase, each READ_AHEAD early."""
-    time = table["time"]
-    half = table["v(vdd)"] / 2
-    sample_in = first_after(falling_edges(time, table[f"v({sample_phase})"] - half, 0.0), starts)
-    sample_out = first_after(falling_edges(time, table[f"v({next_phase})"] - half, 0.0), sample_in)
-    return sample_in - READ_AHEAD, sample_out - READ_AHEAD
 
 
 def stage1_points(table, positions):

@@ -17,8 +17,8 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files
-from .pair_trim import falling_edges, first_after
-from .stages import PERIOD, SPAN, bench_lines, corner_vdd, logic, supply_commands
+from .stages import (PERIOD, READ_AHEAD, SPAN, bench_lines, corner_vdd, falling_edges, first_after, level_pwl, logic,
+                     supply_commands)
 from .trim import threshold
 
 
@@ -63,7 +63,6 @@ PROBE = [0.9]
 STAIRCASE = [0.5 + millivolts * 1e-3 / SPAN for millivolts in range(-10, 11, 2)]
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27.0
-READ_AHEAD = 0.1e-9
 LEVEL_CHANGE = 15e-9
 
 
@@ -71,10 +70,14 @@ def positions():
     return WARM + PROBE + STAIRCASE
 
 
+def level_shift(stage):
+    """How far into its cycle each position is applied, while the previous pair is reset."""
+    return LEVEL_CHANGE + (0.0 if STAGES[stage].even else PERIOD / 2)
+
+
 def level_changes(stage):
-    """Times at which each position is applied, while the previous pair is reset."""
-    shift = LEVEL_CHANGE + (0.0 if STAGES[stage].even else PERIOD / 2)
-    return numpy.arange(len(positions())) * PERIOD + shift
+    """Times at which each position is applied."""
+    return numpy.arange(len(positions())) * PERIOD + level_shift(stage)
 
 
 def deck(root, header, netlist, stage):
@@ -87,14 +90,11 @@ def deck(root, header, netlist, stage):
     for pin, sign, shift in (("in_gate_hp", -1, 0.0), ("in_gate_hn", 1, 0.0), ("in_gate_lp", -1, -1.0),
                              ("in_gate_ln", 1, -1.0)):
         drive.append(f"b{pin} {pin} 0 v = v(vtop) + {sign * SPAN / 2 / NOMINAL_GAIN:g} * (v(position) + ({shift:g}))")
-    points = [(0.0, levels[0])]
-    for index, (time, value) in enumerate(zip(level_changes(stage)[1:], levels[1:]), start=1):
-        points += [(time, levels[index - 1]), (time + 1e-9, value)]
     gains = " ".join(["vss", "vss", "vss", "vss", "vdd"]) + " " if chain.gain_pins else ""
     return "\n".join([
         *bench_lines(header, netlist, f"* Clocked-chain comparator bench, stage {stage}",
                      [f"{root}/spice/{SPICE[chain.stage.split()[-1]]}"]),
-        "vposition position 0 pwl(" + " ".join(f"{time:.4e} {value:.7f}" for time, value in points) + ")",
+        f"vposition position 0 {level_pwl(levels, level_shift(stage))}",
         *drive,
         f"xprevious in_gate_hp in_gate_hn in_gate_lp in_gate_ln vbn vbc {gains}in_hp in_hn in_lp in_ln "
         f"{track[0]} {track[1]} vdd vss {chain.previous}",

@@ -7,7 +7,8 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files
-from .stages import PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, fit_pair, level_pwl, logic, supply_commands
+from .stages import (PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, falling_edges, first_after, fit_pair,
+                     level_pwl, logic, sampling_reads, supply_commands)
 from .trim import GAIN_CODES, GAIN_MID, OFFSET_CODES, gain_mismatch, threshold, twos_complement, unsigned
 from .trim import search as trim_search
 
@@ -29,8 +30,6 @@ GAIN_STEP = -0.0023
 SOURCE_OHMS = 7e3
 COMMON_DROP = 0.8
 
-# A residue is read this long before the edge that samples it
-READ_AHEAD = 0.1e-9
 # The level of a position changes this far into its cycle, while stage 1 is reset
 LEVEL_CHANGE = 15e-9
 
@@ -82,41 +81,10 @@ def deck(root, header, netlist, positions=None, stage=None):
         ".end", ""])
 
 
-def falling_edges(time, values, level):
-    """Times at which a waveform falls through level, linearly interpolated."""
-    time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
-    above = values > level
-    index = numpy.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (values[index] - level) / (values[index] - values[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def first_after(edges, times):
-    """The first edge after each of the given times."""
-    edges = numpy.asarray(edges, dtype=float)
-    found = []
-    for time in numpy.atleast_1d(times):
-        later = edges[edges > time]
-        if later.size == 0:
-            raise MeasurementError(f"no sampling edge after {time * 1e9:.1f} ns")
-        found.append(later[0])
-    return numpy.asarray(found)
-
-
-def sampling_reads(table, positions):
-    """Read times of each position: stage 2's input at PH2E's fall after the next CLK rise,
-    stage 2's outputs and decision at the PH1E fall after that, each READ_AHEAD early."""
-    time = table["time"]
-    half = table["v(vdd)"] / 2
-    start = (numpy.asarray(positions) + 1) * PERIOD
-    sample_in = first_after(falling_edges(time, table["v(ph2e)"] - half, 0.0), start)
-    sample_out = first_after(falling_edges(time, table["v(ph1e)"] - half, 0.0), sample_in)
-    return sample_in - READ_AHEAD, sample_out - READ_AHEAD
-
-
 def stage2_points(table, positions):
     """Stage 2's input residues, output residues and decision for each position of a run."""
-    read_in, read_out = sampling_reads(table, positions)
+    # Stage 2 samples a position after the next CLK rise, and stage 3 samples its outputs half a period later
+    read_in, read_out = sampling_reads(table, (numpy.asarray(positions) + 1) * PERIOD, "ph2e", "ph1e")
     vdd = float(table.at("v(vdd)", read_out[:1])[0])
 
     def differential(positive, negative, times):

@@ -15,13 +15,11 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files
-from .pair_trim import falling_edges, first_after
-from .stages import PERIOD, corner_vdd, supply_lines
+from .stages import PERIOD, READ_AHEAD, corner_vdd, falling_edges, first_after, supply_lines
 from .trim import twos_complement, unsigned
 
 NORMAL_PERIODS = 4
 STRETCH = 400e-9
-READ_AHEAD = 0.1e-9
 INPUTS = (0.03, -0.03)
 GAIN_CODES = (0, 31)
 VECTORS = ["v(h1p)", "v(h1n)", "v(l1p)", "v(l1n)", "v(ph2e)", "v(vdd)"]

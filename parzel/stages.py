@@ -74,109 +74,43 @@ def level_pwl(levels, change):
     return "pwl(" + " ".join(f"{time:.4e} {value:.7f}" for time, value in points) + ")"
 
 
-# Delay of clockgen's standard-cell chains against tt, from its own testbench at each corner
-CLOCK_SCALE = {"tt": 1.0, "ss": 1.65, "ff": 0.77}
-
-# clockgen's timing at tt (clockgen notes): a phase starts LEAD after its CLK edge and the
-# other phase GAP later; the early phases fall EARLY before their phase; the late phase,
-# strobe and deadline follow the phase's start. Each scales with CLOCK_SCALE.
-LEAD, GAP, EARLY = 4.2e-9, 0.66e-9, 0.2e-9
-LATE, STROBE, DEADLINE = 2.5e-9, 4.1e-9, 9.2e-9
-# A residue is read this long before the sampling edge that takes it
+# A residue is read this long before the edge that samples it
 READ_AHEAD = 0.1e-9
-# The stage-2 decision of a position is read this long after the next rising CLK edge,
-# while its latch holds it (the next strobe comes after the middle of the period)
-DECISION_READ = 20e-9
 
 
 def corner_vdd():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
-def clock_scale():
-    process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    if process not in CLOCK_SCALE:
-        raise MeasurementError(f"no clock timing for process {process}")
-    return CLOCK_SCALE[process]
+def falling_edges(time, values, level):
+    """Times at which a waveform falls through level, linearly interpolated."""
+    time, values = numpy.asarray(time, dtype=float), numpy.asarray(values, dtype=float)
+    above = values > level
+    index = numpy.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (values[index] - level) / (values[index] - values[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def phase_sources(cycles, vdd, scale):
-    """PWL sources of the phases that an even stage uses, timed as clockgen makes them.
-
-    CLK rises at 0 and falls at half the period. Each source drives its line
-    through 50 ohm with 0.2 ns edges.
-    """
-    edge = 0.2e-9
-    half = PERIOD / 2
-    lead, gap, early = LEAD * scale, GAP * scale, EARLY * scale
-    late, strobe, deadline = LATE * scale, STROBE * scale, DEADLINE * scale
-    events = {name: [] for name in ("ph1", "ph2", "ph2e", "ph2l", "stbb", "dlb")}
-    for cycle in range(cycles + 1):
-        start = cycle * PERIOD
-        # PH2 ends and PH1 starts after the rising CLK edge; PH1 ends after the falling one
-        events["ph2e"].append((start + lead - early, 0))
-        events["ph2"].append((start + lead, 0))
-        events["ph2l"].append((start + lead, 0))
-        events["stbb"].append((start + lead, 0))
-        events["dlb"].append((start + lead, 0))
-        events["ph1"].append((start + lead + gap, 1))
-        events["ph1"].append((start + half + lead, 0))
-        rise = start + half + lead + gap
-        for name in ("ph2", "ph2e"):
-            events[name].append((rise, 1))
-        events["ph2l"].append((rise + late, 1))
-        events["stbb"].append((rise + strobe, 1))
-        events["dlb"].append((rise + deadline, 1))
-    initial = {"ph1": 0, "ph2": 1, "ph2e": 1, "ph2l": 1, "stbb": 0, "dlb": 0}
-    lines = []
-    for name, changes in events.items():
-        for suffix, invert in (("", False), ("b", True)):
-            if suffix and name in ("stbb", "dlb"):
-                continue
-            level = initial[name] ^ invert
-            points = [(0.0, level)]
-            for time, value in changes:
-                value ^= invert
-                if value != level:
-                    points += [(time, level), (time + edge, value)]
-                    level = value
-            text = " ".join(f"{time:.4e} {vdd * value:g}" for time, value in points)
-            lines += [f"v{name}{suffix} {name}{suffix}_src 0 pwl({text})", f"r{name}{suffix} {name}{suffix}_src {name}{suffix} 50"]
-    return lines
+def first_after(edges, times):
+    """The first edge after each of the given times."""
+    edges = numpy.asarray(edges, dtype=float)
+    found = []
+    for time in numpy.atleast_1d(times):
+        later = edges[edges > time]
+        if later.size == 0:
+            raise MeasurementError(f"no sampling edge after {time * 1e9:.1f} ns")
+        found.append(later[0])
+    return numpy.asarray(found)
 
 
-def stage2_reads(positions, scale):
-    """Instants at which a position's residues are read: stage 2's input and its outputs.
-
-    Position m is held by stage 1 in the second half of cycle m. Stage 2 samples it
-    when PH2E falls after the next rising CLK edge, and stage 3 samples stage 2's
-    outputs when PH1E falls half a period later. Each is read READ_AHEAD before its edge.
-    """
-    start = (numpy.asarray(positions) + 1) * PERIOD
-    edge = (LEAD - EARLY) * scale - READ_AHEAD
-    return start + edge, start + PERIOD / 2 + edge
-
-
-def stage2_residues(table, positions, scale, vdd, prefix=""):
-    """Stage 2's input residues, output residues and decision for each position of a run."""
-    read_in, read_out = stage2_reads(positions, scale)
-    decision_at = (numpy.asarray(positions) + 1) * PERIOD + DECISION_READ
-    return (differential(table, f"{prefix}h1p", f"{prefix}h1n", read_in),
-            differential(table, f"{prefix}l1p", f"{prefix}l1n", read_in),
-            differential(table, f"{prefix}h2p", f"{prefix}h2n", read_out),
-            differential(table, f"{prefix}l2p", f"{prefix}l2n", read_out),
-            logic(table, f"{prefix}dec2" if prefix else "d2", decision_at, vdd))
-
-
-def pwl(levels, start, edge=1e-9, initial=None):
-    """A PWL source that takes levels[m] from start + m * PERIOD on."""
-    points = [(0.0, levels[0] if initial is None else initial)]
-    previous = points[0][1]
-    for index, level in enumerate(levels):
-        time = start + index * PERIOD
-        points += [(time, previous), (time + edge, level)]
-        previous = level
-    return "pwl(" + " ".join(f"{time:.4e} {value:.7f}" for time, value in points) + ")"
+def sampling_reads(table, starts, sample_phase, next_phase):
+    """Read times of each position: the stage's input at the first fall of sample_phase after its
+    start, its outputs at the next fall of next_phase, each READ_AHEAD early."""
+    time = table["time"]
+    half = table["v(vdd)"] / 2
+    sample_in = first_after(falling_edges(time, table[f"v({sample_phase})"] - half, 0.0), starts)
+    sample_out = first_after(falling_edges(time, table[f"v({next_phase})"] - half, 0.0), sample_in)
+    return sample_in - READ_AHEAD, sample_out - READ_AHEAD
 
 
 def differential(table, positive, negative, times):

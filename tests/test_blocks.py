@@ -10,10 +10,10 @@ import numpy
 import pytest
 
 from parzel import MeasurementError
-from parzel.blocks import (DUALS, READ_AHEAD, STAGE1_CHANGE, STAGE1_GAIN_STEP, STAGE1_OFFSET_STEP, Block, dual_deck,
-                           dual_figures, dual_points, level_pwl, offset_difference, sampling_reads, search_dual,
-                           search_stage1, stage1_deck, stage1_figures, stage1_pair, stage1_points, stage2_figures)
-from parzel.stages import PERIOD
+from parzel.blocks import (DUALS, STAGE1_CHANGE, STAGE1_GAIN_STEP, STAGE1_OFFSET_STEP, Block, dual_deck, dual_figures,
+                           dual_points, offset_difference, search_dual, search_stage1, stage1_deck, stage1_figures,
+                           stage1_pair, stage1_points, stage2_figures)
+from parzel.stages import PERIOD, READ_AHEAD, level_pwl, sampling_reads
 from parzel.trim import Residue
 from parzel.waveforms import Table
 

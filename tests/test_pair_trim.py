@@ -4,10 +4,15 @@ import numpy
 import pytest
 
 from parzel import MeasurementError
-from parzel.pair_trim import (LEVEL_CHANGE, PERIOD, READ_AHEAD, deck, falling_edges, first_after, level_pwl, match_zeros,
-                              sampling_reads)
+from parzel.pair_trim import LEVEL_CHANGE, PERIOD, deck, level_pwl, match_zeros
+from parzel.stages import READ_AHEAD, falling_edges, first_after, sampling_reads
 from parzel.trim import Residue
 from parzel.waveforms import Table
+
+
+def stage2_reads(table, positions):
+    """Stage 2's reads as pair_trim takes them: after the next CLK rise, on PH2E, then PH1E."""
+    return sampling_reads(table, (numpy.asarray(positions) + 1) * PERIOD, "ph2e", "ph1e")
 
 
 def square(time, start, width, vdd=1.8, edge=0.2e-9):
@@ -41,19 +46,19 @@ def test_sampling_reads_follow_the_phase_edges():
     ph2e = square(time, 29.5e-9, 24.5e-9, 1.62)
     ph1e = square(time, 4.5e-9, 24.5e-9, 1.62)
     table = Table(["time", "v(ph2e)", "v(ph1e)", "v(vdd)"], numpy.column_stack([time, ph2e, ph1e, vdd]), "test")
-    read_in, read_out = sampling_reads(table, [0, 2])
+    read_in, read_out = stage2_reads(table, [0, 2])
     assert read_in == pytest.approx(numpy.array([53.9e-9, 153.9e-9]) - READ_AHEAD, abs=0.05e-9)
     assert read_out == pytest.approx(numpy.array([78.9e-9, 178.9e-9]) - READ_AHEAD, abs=0.05e-9)
     # swapping the phases moves the input read half a period later, so a swapped edge shows
     swapped = Table(["time", "v(ph2e)", "v(ph1e)", "v(vdd)"], numpy.column_stack([time, ph1e, ph2e, vdd]), "test")
-    assert sampling_reads(swapped, [0])[0][0] == pytest.approx(78.9e-9 - READ_AHEAD, abs=0.05e-9)
+    assert stage2_reads(swapped, [0])[0][0] == pytest.approx(78.9e-9 - READ_AHEAD, abs=0.05e-9)
 
 
 def test_sampling_reads_refuse_a_missing_column():
     time = numpy.arange(0, 2 * PERIOD, 1e-9)
     table = Table(["time", "v(ph2e)", "v(vdd)"], numpy.column_stack([time, time * 0, time * 0 + 1.8]), "test")
     with pytest.raises(MeasurementError):
-        sampling_reads(table, [0])
+        stage2_reads(table, [0])
 
 
 def test_level_pwl_changes_inside_the_track_phase():

@@ -4,7 +4,7 @@ import numpy
 import pytest
 
 from parzel import MeasurementError
-from parzel.stages import dual_residue_points, pwl
+from parzel.stages import dual_residue_points
 from parzel.trim import (Residue, fit_residue, gain_mismatch, search, secant, solve, step, threshold, twos_complement,
                          unsigned)
 
@@ -127,12 +127,6 @@ def test_fit_residue_zero_ignores_compression():
     assert residue.gain == pytest.approx(2.5, rel=0.01)
     with pytest.raises(MeasurementError):
         fit_residue(x[2:], y[2:])
-
-
-def test_pwl_steps_at_each_period():
-    text = pwl([1.0, 2.0], 10e-9)
-    assert text.startswith("pwl(0.0000e+00 1.0000000 1.0000e-08 1.0000000 1.1000e-08 1.0000000")
-    assert "6.0000e-08 1.0000000 6.1000e-08 2.0000000" in text
 
 
 def test_search_corrects_a_wrong_design_step():

@@ -19,7 +19,7 @@ Every amplifier inverts: OUTHP is the drain side of the INHP device. Every sampl
 
 ## Clock phases
 
-clockgen makes every phase from CLK (20 MHz, 50 % duty) with standard cells, and every delay with one RC-timed stage (res_high_po into cap_mim_m3_1, then a restoring inverter). Odd stages track in PH1 and hold in PH2; even stages the reverse. Each phase used by a transmission gate comes with its complement (suffix B). Times are from the edge named, at tt; the clock generator's design notes list the simulated times at every corner and crossing. The strobes wait until M has reached at least 0.8 of its final value at every corner (0.84 at tt, 0.86 at ss_cold and ff_hot).
+clockgen makes every phase from CLK (20 MHz, 50 % duty) with standard cells, and every delay with one RC-timed stage (res_high_po into cap_mim_m3_1, then a restoring inverter). Odd stages track in PH1 and hold in PH2; even stages the reverse. Each phase used by a transmission gate comes with its complement (suffix B). Times are from the edge named, at tt, from the schematic (`make sweep-clockgen`); the clock generator's design notes list the simulated times at every corner and crossing. The strobes wait until M has reached at least 0.8 of its final value at every corner (0.84 at tt, 0.86 at ss_cold and ff_hot, same run).
 
 | Signal | High while | Rises | Falls |
 |---|---|---|---|
@@ -53,7 +53,7 @@ Every cell has VDD and VSS as its last two ports.
 | sample_select, sample_select_small | HP HN LP LN DP DN VTOP VCM PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN | dual-residue selection: DN gives (H, M), DP gives (M, L), on the tops inverted; stages 2-4 and 5-7 |
 | pair_s1, pair_s2 | INHP INHN INLP INLN VBN VBC G0 G1 G2 G3 G4 OUTHP OUTHN OUTLP OUTLN RST RSTB | trimmed residue pair; G[4:0] switches the branches of the trim section at the VDD end of each H load (the gain falls by about 0.2 % a code), the L sections sit at mid code; RST shorts each output pair through the stage's track phase |
 | pair_s34, pair_s57 | INHP INHN INLP INLN VBN VBC OUTHP OUTHN OUTLP OUTLN RST RSTB | untrimmed residue pair, 110 uA and 50 uA a branch; RST as above |
-| offset_trim_s1, offset_trim_s2, offset_trim_s34 | TOPP TOPN B0 B1 B2 B3 B4 VTL VTH VCM HOLD HOLDB | charge-domain offset trim with differential injection, two's complement code B[4:0] from -16 to +15; steps at tt of 0.55, 0.74 and 1.21 mV at the amplifier input (stage 1, stage 2, stages 3 and 4) |
+| offset_trim_s1, offset_trim_s2, offset_trim_s34 | TOPP TOPN B0 B1 B2 B3 B4 VTL VTH VCM HOLD HOLDB | charge-domain offset trim with differential injection, two's complement code B[4:0] from -16 to +15; steps at tt of 0.55, 0.74 and 1.21 mV at the amplifier input (stage 1, stage 2, stages 3 and 4; `make trim-offset`, schematic) |
 | bias | IBIAS VBN VBC VTOP | cascoded mirror from the 20 uA that flows into IBIAS, and the VTOP replica |
 | ladder | VREFP VREFN VCM VTL VTH | res_high_po divider with MIM decoupling; VTH and VTL 3/22 of VREFP - VREFN above and below VCM |
 | clockgen | CLK RST_N PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB FT FTB FTE FTEB FH FHB FSTB FDL STBA DLA STBB DLB PH1L PH1LB PH2L PH2LB | standard cells at transistor level and nine RC-timed delay stages |

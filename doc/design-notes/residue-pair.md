@@ -13,7 +13,7 @@ The input common mode is VTOP from the bias cell. The replica there copies the i
 | pair_s34 | 24/0.5, nf 4 | 110 uA | 7.45 kohm (2p85, L 64.08) | 1p41, L 14.77 (3.7 kohm) | 88/2 nf 11, 44/0.5 nf 11 |
 | pair_s57 | 11/0.5, nf 2 | 50 uA | 16.4 kohm (1p41, L 69.95) | 1p41, L 33.4 (8.0 kohm) | 40/2 nf 5, 20/0.5 nf 5 |
 
-Iq times the whole load is 0.82 V at tt. This is slightly above the 0.8 V of the architecture (section Levels). Compression at full residue goes roughly as the gain over the cube of Iq*RL, and ff_hot, where res_high_po is 12 % low, needs the extra drop. The tails are multiples of the bias unit (10 uA: bottom 8/2, cascode 4/0.5).
+Iq times the whole load is 0.82 V at tt in pair_s34 and pair_s57, and 0.79 V in pair_s1 and pair_s2 at code 16, whose first cut had 0.82 V across its whole tap string (gain-trim benches, schematic). This is slightly above the 0.8 V of the architecture (section Levels). Compression at full residue goes roughly as the gain over the cube of Iq*RL, and ff_hot, where res_high_po is 12 % low, needs the extra drop. The tails are multiples of the bias unit (10 uA: bottom 8/2, cascode 4/0.5).
 
 Stage 1 uses longer input devices for matching (48/1). Their Vgs is about 30 mV below the replica's, so the stage-1 sources sit that much higher than the others.
 
