@@ -16,7 +16,7 @@ CLK --> clockgen (phases, strobes, deadlines)
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads, simulated in ngspice; none comes from an extracted layout or from the model, which are not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit b6b5dce in a fresh clone on 2026-12-21. The open rows and their reasons are in [signoff/pending](signoff/pending).
+Every figure below comes from the schematics with estimated wire loads, simulated in ngspice; none comes from an extracted layout or from the model, which are not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit b6b5dce in a fresh clone on 2026-12-21; the runs of a09f180 and 32effa4 printed the same convert, comparator and power figures. The open rows and their reasons are in [signoff/pending](signoff/pending).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Offset trim step, stage 2, 3 and 4, at the amplifier input | 0.734, 1.210 mV (tt); 0.852, 1.351 mV (ss_cold); 0.621, 1.070 mV (ff_hot) | at most 0.9, 1.5 mV | `make trim-offset` |
 | Strobe: fraction of M settled | 0.844 (tt), 0.862 (ss_cold), 0.861 (ff_hot), at least 0.815 at the crossings | at least 0.8 | `make sweep-clockgen`, `make crossings-clockgen` |
 | Convert bench, ngspice analysis time at tt, started together with the first cut's | 626 s against 1490 s, 2.38 times faster | at least 5 times, missed and listed | `make speed-ratio` |
-| Whole CI run, wall and CPU time | 702 s wall, 33 min of CPU, on eight cores, ending SIGNOFF OPEN | CI within 100 min | `.ci/run` of commit a09f180 in a fresh clone with an empty HOME |
+| Whole CI run, wall and CPU time | 702 s wall and 33 min of CPU (a09f180, machine shared with other runs); 362 s and 17 min (32effa4, machine otherwise idle); eight cores, both ending SIGNOFF OPEN | CI within 100 min | `.ci/run` in a fresh clone with an empty HOME |
 
 ENOB, DNL, the model's agreement, the ramp rows and the stage-2 pair rows are not measured; signoff/pending says why.
 

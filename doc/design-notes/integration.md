@@ -67,7 +67,7 @@ The architecture allows 10 minutes of CPU for the convert bench and 45 minutes f
 4. A 1 ns maximum step: 19 % less time on the same window, and 36 % less with bypass, but the residues were lost from stage 6 on (failure table above), so it is not used.
 5. Offset trims of 54 transistors a cell instead of 152 (trims note): with attempt 2, the 2.38 times of the table above.
 
-The remaining cost is spread over the comparators (nine of about 50 transistors), the select arrays (six of about 100) and clockgen, and the step is set by their edges. The item stays open (cpu_time), and the ramp rows stay out of CI. The whole CI run of commit a09f180 (build, unit tests, and the sign-off run of convert and comparator at three corners and the planted fault) took 702 s of wall time and 33 min of CPU on eight cores in a fresh clone.
+The remaining cost is spread over the comparators (nine of about 50 transistors), the select arrays (six of about 100) and clockgen, and the step is set by their edges. The item stays open (cpu_time), and the ramp rows stay out of CI. The whole CI run of commit a09f180 (build, unit tests, and the sign-off run of convert and comparator at three corners and the planted fault) took 702 s of wall time and 33 min of CPU on eight cores in a fresh clone. The run of commit 32effa4, on an otherwise idle machine, took 362 s and 17 min of CPU.
 
 ## Ramp searches
 
