@@ -31,11 +31,11 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - One output of a pair carries three halves and the other one after the select, and a tap selector on one load only shifts one time constant.
      - blocks ramp missing codes, DNL
      - Two dummy halves a side take the other output at the select, selectable halves and dummies wait on VCM, and both amplifiers carry the same tap selector. The select arrays also short their bottoms for 2.5 ns at the start of each track phase, because their tops otherwise carried the last sample into the previous stage (see the integration notes).
-     - ``make stage12-settling`` (stage 1 and 2 transient at ss_cold with both gain trims at either end code) is written and has not been run.
+     - ``make stage12-settling`` (stage 1 and 2 transient at ss_cold with both gain trims at either end code) ran once on nominal devices (schematic) and fails the review's test. At the sampling instant H1 and L1 hold only 0.780 to 0.813 of their settled values, against 0.9985 asked, and the two fractions differ by up to 1.86 %, with a sign that follows the stage-2 decision (H 0.794 and L 0.789 after DP, 0.780 and 0.795 after DN, gain code 0). The cause is the select. In a scratch copy of the gain-code-0 run that also saved DP and the stage-1 top plates, DP rose 8.3 ns before PH2E fell, the select switched 1.5 ns later, the selected halves (reset to VCM) took 133 mV off H1 within 1 ns while the pair's input moved by 3 mV, and pair_s1 recovered only to 265 mV of its 333 mV by the sampling edge. Open, and listed.
    * - R5
      - Standard-cell delays are 1.9 times slower at ss_cold, so the planned deadline fell after the sampling instant.
      - blocks function and ramp at ss_cold
-     - Every delay is one RC-timed stage (M2). At ss_cold the strobes come 12.2 ns and the deadlines 17.5 ns into the phase, and 4.7 ns remain before the sampling edge; the deadline is later than the plan's 15 ns, listed.
+     - Every delay is one timed stage (M2). The strobes are RC-timed and the deadlines follow them through a starved PMOS that tracks the comparator, 1.20 to 1.72 times its decision time at every corner and crossing. At ss_cold the strobes come 12.4 ns and the deadlines 17.6 ns into the phase, and 4.5 ns remain before the sampling edge; the deadline is later than the plan's 15 ns, listed.
      - ``make sweep-clockgen`` and ``make crossings-clockgen`` (exist).
    * - R6
      - Each amplifier's own offset clips the zero-crossing at every interval edge from stage 2 on.

@@ -26,34 +26,39 @@ from .trim import threshold
 class Chain:
     previous: str
     gain_pins: bool
-    stage: str
     even: bool
 
 
-ZEROS = " ".join(["vss"] * 10)
-MID_GAIN = "vss vss vss vss vdd"
-STAGES = {
-    2: Chain("pair_s1", True, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc vtl vth ph1 ph1b ph2 ph2b ph2e ph2eb ph2l ph2lb "
-             f"stbb dlb {ZEROS} {MID_GAIN} out_hp out_hn out_lp out_ln d vdd vss stage_trim", True),
-    3: Chain("pair_s2", True, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc vtl vth ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b "
-             f"stba dla {ZEROS} out_hp out_hn out_lp out_ln d vdd vss stage_dual_trim", False),
-    4: Chain("pair_s34", False, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc vtl vth ph2 ph2b ph2e ph2eb ph2l ph2lb ph1 ph1b "
-             f"stbb dlb {ZEROS} out_hp out_hn out_lp out_ln d vdd vss stage_dual_trim", True),
-    5: Chain("pair_s34", False, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b "
-             "stba dla out_hp out_hn out_lp out_ln d vdd vss stage_dual_small", False),
-    6: Chain("pair_s57", False, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc ph2 ph2b ph2e ph2eb ph2l ph2lb ph1 ph1b "
-             "stbb dlb out_hp out_hn out_lp out_ln d vdd vss stage_dual_small", True),
-    7: Chain("pair_s57", False, "xs in_hp in_hn in_lp in_ln vcm vtop vbn vbc ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b "
-             "stba dla out_hp out_hn out_lp out_ln d vdd vss stage_dual_small", False),
-    8: Chain("pair_s57", False, "xs in_hp in_hn in_lp in_ln vcm vtop ph2 ph2b ph1 ph1b stbb dlb d vdd vss stage_last", True),
-}
-SPICE = {"stage_trim": "stage_trim.sp", "stage_dual_trim": "stage_dual_trim.sp",
-         "stage_dual_small": "stage_dual_small.sp", "stage_last": "stage_last.sp"}
-CELLS = {2: ["pair_s1", "offset_trim_s2", "sample_select", "pair_s2"],
-         3: ["pair_s2", "offset_trim_s34", "sample_select", "pair_s34"],
-         4: ["pair_s34", "offset_trim_s34", "sample_select", "pair_s34"],
-         5: ["pair_s34", "sample_select_small", "pair_s57"],
-         6: ["pair_s57", "sample_select_small"], 7: ["pair_s57", "sample_select_small"], 8: ["pair_s57"]}
+STAGES = {2: Chain("pair_s1", True, True), 3: Chain("pair_s2", True, False), 4: Chain("pair_s34", False, True),
+          5: Chain("pair_s34", False, False), 6: Chain("pair_s57", False, True), 7: Chain("pair_s57", False, False),
+          8: Chain("pair_s57", False, True)}
+
+
+def top_instance(root, stage):
+    """The stage's instance line from the top cell, as node names and the subcircuit."""
+    text = (Path(root) / "spice" / "parzel.sp").read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == f"xs{stage}":
+            return [node.lower() for node in fields[1:-1]], fields[-1]
+    raise MeasurementError(f"the top cell has no instance xs{stage}")
+
+
+def stage_instance(root, stage):
+    """The stage as the top cell places it, with its ports renamed for the bench.
+
+    Inputs become in_*, outputs out_* and the decision d. Trims rest at mid code:
+    offsets at zero and gains at 16, which is bit 4 alone.
+    """
+    nodes, subcircuit = top_instance(root, stage)
+    names = dict(zip(nodes[:4], ("in_hp", "in_hn", "in_lp", "in_ln")))
+    names.update({f"h{stage}p": "out_hp", f"h{stage}n": "out_hn", f"l{stage}p": "out_lp", f"l{stage}n": "out_ln",
+                  f"dec{stage}": "d"})
+    for node in nodes:
+        if node.startswith("trim_"):
+            names[node] = "vdd" if node.startswith("trim_g") and node.endswith("_4") else "vss"
+    return "xs " + " ".join(names.get(node, node) for node in nodes) + " " + subcircuit, subcircuit
+
 
 # Positions f of the span at the previous pair's outputs: two to warm up, one large M for f_s,
 # then a staircase of M around zero
@@ -83,6 +88,7 @@ def level_changes(stage):
 def deck(root, header, netlist, stage):
     """The previous pair driven at its gates, resetting in its track phase, into the stage."""
     chain = STAGES[stage]
+    instance, subcircuit = stage_instance(root, stage)
     levels = positions()
     track = ("ph1", "ph1b") if chain.even else ("ph2", "ph2b")
     # Each amplifier inverts, so a gate drive of -H / G gives H at its output
@@ -93,12 +99,12 @@ def deck(root, header, netlist, stage):
     gains = " ".join(["vss", "vss", "vss", "vss", "vdd"]) + " " if chain.gain_pins else ""
     return "\n".join([
         *bench_lines(header, netlist, f"* Clocked-chain comparator bench, stage {stage}",
-                     [f"{root}/spice/{SPICE[chain.stage.split()[-1]]}"]),
+                     [f"{root}/spice/{subcircuit}.sp"]),
         f"vposition position 0 {level_pwl(levels, level_shift(stage))}",
         *drive,
         f"xprevious in_gate_hp in_gate_hn in_gate_lp in_gate_ln vbn vbc {gains}in_hp in_hn in_lp in_ln "
         f"{track[0]} {track[1]} vdd vss {chain.previous}",
-        chain.stage,
+        instance,
         *(f"c{node} {node} 0 300f" for node in ("out_hp", "out_hn", "out_lp", "out_ln") if stage < 8),
         ".nodeset v(d)=0 v(xs.d_b)={vdd}",
         ".end", ""])

@@ -1,11 +1,16 @@
 # Clocked-chain comparator bench tests
 
+from pathlib import Path
+
 import numpy
 import pytest
 
 from parzel import MeasurementError
-from parzel.chain import (PERIOD, PROBE, STAGES, STAIRCASE, WARM, deck, figures, level_changes, positions)
+from parzel.chain import (PERIOD, PROBE, STAGES, STAIRCASE, WARM, deck, figures, level_changes, positions,
+                          stage_instance)
 from parzel.waveforms import Table
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def test_levels_change_while_the_previous_pair_is_reset():
@@ -15,13 +20,32 @@ def test_levels_change_while_the_previous_pair_is_reset():
 
 
 def test_deck_drives_the_previous_pair_with_the_right_sign():
-    text = deck("/root", "h", "n", 3)
+    text = deck(ROOT, "h", "n", 3)
     assert "xprevious in_gate_hp in_gate_hn in_gate_lp in_gate_ln vbn vbc vss vss vss vss vdd in_hp" in text
     assert "ph2 ph2b vdd vss pair_s2" in text
     assert "stage_dual_trim" in text and 'spice/stage_dual_trim.sp"' in text
     # H = f S comes from a negative gate difference, since every amplifier inverts
     assert "bin_gate_hp in_gate_hp 0 v = v(vtop) + -0.1 * (v(position) + (0))" in text
-    assert "pair_s57" in deck("/root", "h", "n", 8) and "ph1 ph1b vdd vss pair_s57" in deck("/root", "h", "n", 8)
+    assert "pair_s57" in deck(ROOT, "h", "n", 8) and "ph1 ph1b vdd vss pair_s57" in deck(ROOT, "h", "n", 8)
+
+
+def test_stage_comes_from_the_top_cell_with_its_ports_renamed():
+    line, subcircuit = stage_instance(ROOT, 2)
+    assert subcircuit == "stage_trim"
+    fields = line.split()
+    assert fields[:5] == ["xs", "in_hp", "in_hn", "in_lp", "in_ln"]
+    assert fields[-8:] == ["out_hp", "out_hn", "out_lp", "out_ln", "d", "vdd", "vss", "stage_trim"]
+    # offsets at zero and the gain at 16, bit 4 alone
+    assert fields.count("vdd") == 2 and not any(field.startswith("trim_") for field in fields)
+    last, _ = stage_instance(ROOT, 8)
+    assert last.split()[-4:] == ["d", "vdd", "vss", "stage_last"]
+
+
+def test_stage_missing_from_the_top_cell_fails(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "parzel.sp").write_text("* top\nxs2 a b c d stage_trim\n")
+    with pytest.raises(MeasurementError):
+        stage_instance(tmp_path, 3)
 
 
 def chain_record(stage, fraction, offset, rise=None):

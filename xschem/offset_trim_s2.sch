@@ -20,43 +20,43 @@ C {ipin.sym} 1760 -60 0 0 {name=p12 lab=HOLDB}
 C {iopin.sym} 1920 -60 0 0 {name=p13 lab=VDD}
 C {iopin.sym} 2080 -60 0 0 {name=p14 lab=VSS}
 T {trim capacitors} 0 50 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 160 0 0 {name=C0P W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 160 0 0 {name=C0P W=1.22 L=1.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 80 130 0 0 {name=l1 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 80 190 0 0 {name=l2 sig_type=std_logic lab=BP0}
-T {smallest MIM unit (2.6 fF), swings VCM to VTH (68 mV), one step of 0.74 mV on 490 fF} 150 200 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 160 0 0 {name=CXP W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {1.22 um unit (3.8 fF), swings VCM to VTH (68 mV), one step of 1.02 mV on 500 fF at tt, so that code +15 still reaches 12.5 mV at ff_hot} 150 200 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 160 0 0 {name=CXP W=1.22 L=1.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 130 0 0 {name=l3 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 640 190 0 0 {name=l4 sig_type=std_logic lab=PHALF0}
 T {extra one-step unit, sits on the negative half rail, so it moves down at every negative code} 710 200 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 160 0 0 {name=C1P W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 160 0 0 {name=C1P W=1.22 L=1.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 130 0 0 {name=l5 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 1200 190 0 0 {name=l6 sig_type=std_logic lab=BP1}
 T {one unit over the full VTL to VTH swing, two steps} 1270 200 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 160 0 0 {name=C2P W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 160 0 0 {name=C2P W=1.22 L=1.22 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1760 130 0 0 {name=l7 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 1760 190 0 0 {name=l8 sig_type=std_logic lab=BP2}
 T {two units, four steps} 1830 200 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 420 0 0 {name=C3P W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 420 0 0 {name=C3P W=1.22 L=1.22 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 80 390 0 0 {name=l9 sig_type=std_logic lab=TOPP}
 C {lab_pin.sym} 80 450 0 0 {name=l10 sig_type=std_logic lab=BP3}
 T {four units, eight steps} 150 460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 420 0 0 {name=C0N W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 420 0 0 {name=C0N W=1.22 L=1.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 390 0 0 {name=l11 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 640 450 0 0 {name=l12 sig_type=std_logic lab=BN0}
 T {twin of C0P, moves the other way} 710 460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 420 0 0 {name=CXN W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 420 0 0 {name=CXN W=1.22 L=1.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1200 390 0 0 {name=l13 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 1200 450 0 0 {name=l14 sig_type=std_logic lab=NHALF0}
 T {twin of CXP} 1270 460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 420 0 0 {name=C1N W=1 L=1 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 420 0 0 {name=C1N W=1.22 L=1.22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1760 390 0 0 {name=l15 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 1760 450 0 0 {name=l16 sig_type=std_logic lab=BN1}
 T {twin of C1P} 1830 460 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 80 680 0 0 {name=C2N W=1 L=1 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 80 680 0 0 {name=C2N W=1.22 L=1.22 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 80 650 0 0 {name=l17 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 80 710 0 0 {name=l18 sig_type=std_logic lab=BN2}
 T {twin of C2P} 150 720 0 0 0.2 0.2 {layer=8}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 680 0 0 {name=C3N W=1 L=1 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 680 0 0 {name=C3N W=1.22 L=1.22 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 650 0 0 {name=l19 sig_type=std_logic lab=TOPN}
 C {lab_pin.sym} 640 710 0 0 {name=l20 sig_type=std_logic lab=BN3}
 T {twin of C3P} 710 720 0 0 0.2 0.2 {layer=8}

@@ -11,11 +11,11 @@ CLK passes two inverters (clk_n, clk_p). Every delay of the block is then one ti
 | delayed clock (RD, CD) | clk_p, both edges | 38 kohm, 100 fF | main phases, about 3.4 ns after clk_p |
 | late (RL1, RL2) | PH1 or PH2 start | 18 kohm, 135 fF | PH1L and PH2L, about 2.4 ns into the phase |
 | strobe (RSA, RSB) | PH1 or PH2 start | 53 kohm, 205 fF | STBA and STBB, about 1.9 pair time constants into the phase |
-| deadline (RDA, RDB) | PH1 or PH2 start | 79 kohm, 205 fF | DLA and DLB, about 4.4 ns after the strobe |
+| deadline (MDA, MDB) | strobe (STBA or STBB) | pfet_01v8 8/0.8 with its gate on VSS, 205 fF | DLA and DLB, about 2.4 ns after the strobe at tt |
 | flash strobe (RFS) | FH start | 13 kohm, 53 fF | FSTB, about 0.95 ns after FH |
 | flash deadline (RFD) | FH start | 15 kohm, 100 fF | FDL, about 3.5 ns after CLK falls |
 
-The delayed clock stage drives its resistor from both transistors, so both clock edges are delayed. Every other stage charges its ramp only while its phase is high and empties it through an NMOS as soon as the phase falls, so each strobe, deadline and late phase rises late and falls about 0.3 ns after its phase line. The strobe, deadline and flash stages have a second PMOS in series and a second NMOS across the ramp, both driven by the inverted RST_N, so they stay low in reset. The stage inputs come from their own inverters (ph1_stage_n, ph2_stage_n, fh_stage_n) so that the stage gates do not load the complement predrivers.
+The delayed clock stage drives its resistor from both transistors, so both clock edges are delayed. The deadline stage charges its ramp through a long PMOS instead of a resistor, and only once its strobe is high, so the decision room follows transistor speed and supply as the comparator's decision does. Every other stage charges its ramp only while its phase is high and empties it through an NMOS as soon as the phase falls, so each strobe, deadline and late phase rises late and falls about 0.3 ns after its phase line. The strobe, deadline and flash stages have a second PMOS in series and a second NMOS across the ramp, both driven by the inverted RST_N, so they stay low in reset. The stage inputs come from their own inverters (ph1_stage_n, ph2_stage_n, fh_stage_n) so that the stage gates do not load the complement predrivers.
 
 The restoring inverters have a PMOS four times the NMOS width. With this ratio the strobe time in pair time constants spread least over the seven corners (1.21 times) in a scratch prototype deck that tried 1/1, 2/1, 4/1, 4/0.5 and 8/0.5 widths. The delayed clock uses a 2/1 inverter, whose threshold near mid-supply keeps the two sampling edges within 0.1 ns of each other at tt and within 0.55 ns at the other corners.
 
@@ -36,28 +36,31 @@ The figures come from the schematic with `signoff sim benches/timing.toml clockg
 | Figure | tt | ss_cold | ff_hot | ss_cold_1v98 | ff_hot_1v62 | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|---|
 | pair_tau_ns, pair B to 63 % | 4.96 | 5.97 | 3.95 | 6.09 | 3.91 | 3.64 | 6.56 |
-| strobe_a_ns, after PH1 rises | 9.38 | 12.17 | 7.85 | 10.53 | 8.26 | 7.54 | 13.18 |
-| settled_at_strobe_a (f_s) | 0.844 | 0.862 | 0.861 | 0.815 | 0.877 | 0.869 | 0.860 |
-| settled_at_strobe_b (f_s) | 0.844 | 0.862 | 0.861 | 0.815 | 0.877 | 0.869 | 0.860 |
-| deadline_a_ns | 13.73 | 17.45 | 11.54 | 15.45 | 12.06 | 10.73 | 19.49 |
-| decision_room_a_ns, deadline minus strobe | 4.35 | 5.28 | 3.68 | 4.92 | 3.80 | 3.18 | 6.31 |
+| strobe_a_ns, after PH1 rises | 9.45 | 12.41 | 7.89 | 10.62 | 8.32 | 7.71 | 13.22 |
+| settled_at_strobe_a (f_s) | 0.846 | 0.867 | 0.862 | 0.817 | 0.879 | 0.875 | 0.860 |
+| settled_at_strobe_b (f_s) | 0.846 | 0.867 | 0.862 | 0.817 | 0.879 | 0.875 | 0.860 |
+| deadline_a_ns | 11.89 | 17.60 | 9.39 | 12.96 | 10.88 | 11.93 | 15.04 |
+| decision_room_a_ns, deadline minus strobe | 2.44 | 5.19 | 1.50 | 2.34 | 2.56 | 4.22 | 1.82 |
+| comparator decision for 1 mV (comparator note) | 1.58 | 3.30 | 1.10 | 1.41 | 1.84 | 3.51 | 1.06 |
 | sample_a_ns, PH1E fall after CLK fall | 4.31 | 6.14 | 3.35 | 4.81 | 3.84 | 4.35 | 5.04 |
 | sample_b_ns, PH2E fall after CLK rise | 4.22 | 6.60 | 3.15 | 5.24 | 3.31 | 4.50 | 4.84 |
-| window_a_ns, deadline to sampling edge | 9.96 | 4.66 | 12.62 | 7.70 | 12.07 | 11.70 | 4.66 |
-| window_b_ns | 9.79 | 5.61 | 12.24 | 8.55 | 11.01 | 11.99 | 4.27 |
-| late_a_ns, PH1L rise after PH1 rise | 2.35 | 3.27 | 1.93 | 2.66 | 2.07 | 2.06 | 3.20 |
-| late_lag_a_ns, PH1L fall after PH1 fall | 0.25 | 0.41 | 0.17 | 0.27 | 0.23 | 0.34 | 0.21 |
-| strobe_lag_a_ns, STBA fall after PH1 fall | 0.29 | 0.45 | 0.21 | 0.29 | 0.28 | 0.44 | 0.20 |
+| window_a_ns, deadline to sampling edge | 11.80 | 4.52 | 14.77 | 10.19 | 13.24 | 10.49 | 9.12 |
+| window_b_ns | 11.63 | 5.47 | 14.39 | 11.04 | 12.19 | 10.79 | 8.73 |
+| late_a_ns, PH1L rise after PH1 rise | 2.34 | 3.26 | 1.92 | 2.64 | 2.06 | 2.04 | 3.19 |
+| late_lag_a_ns, PH1L fall after PH1 fall | 0.22 | 0.36 | 0.15 | 0.24 | 0.20 | 0.29 | 0.19 |
+| strobe_lag_a_ns, STBA fall after PH1 fall | 0.28 | 0.43 | 0.20 | 0.28 | 0.27 | 0.41 | 0.19 |
 | flash_lead_ns, PH1E fall minus FTE fall | 3.58 | 5.10 | 2.78 | 4.06 | 3.12 | 3.32 | 4.47 |
 | flash_hold_ns, FH rise after CLK fall | 1.77 | 2.80 | 1.36 | 1.82 | 1.76 | 2.80 | 1.36 |
 | flash_strobe_ns, FSTB rise after FH rise | 0.95 | 1.38 | 0.75 | 1.07 | 0.84 | 0.94 | 1.18 |
 | flash_deadline_ns, FDL rise after CLK fall | 3.53 | 5.31 | 2.78 | 3.78 | 3.32 | 4.46 | 3.63 |
 | flash_margin_ns, PH2E rise minus FDL rise | 2.02 | 2.84 | 1.50 | 2.28 | 1.76 | 1.90 | 2.35 |
-| nonoverlap_12_ns | 0.666 | 1.002 | 0.522 | 0.625 | 0.713 | 1.002 | 0.522 |
-| nonoverlap_21_ns | 0.667 | 1.002 | 0.523 | 0.624 | 0.714 | 1.002 | 0.528 |
+| nonoverlap_12_ns | 0.666 | 1.002 | 0.521 | 0.625 | 0.714 | 1.002 | 0.522 |
+| nonoverlap_21_ns | 0.666 | 1.002 | 0.523 | 0.624 | 0.714 | 1.002 | 0.528 |
 | nonoverlap_flash_ns | 0.733 | 1.215 | 0.549 | 0.742 | 0.730 | 1.215 | 0.547 |
 | reset_strobe_v, highest strobe or deadline in reset | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0001 | 0.0000 | 0.0001 |
-| power_uw, with the line loads | 1035 | 809 | 1422 | 1234 | 862 | 798 | 1525 |
+| power_uw, with the line loads | 1028 | 819 | 1341 | 1240 | 844 | 803 | 1435 |
+
+The decision room is 1.20 (ss_rclow) to 1.72 (ff_rchigh) times the comparator's decision time for 1 mV at every corner and crossing, against 0.91 to 5.9 times with the RC deadline that started at the phase. These figures come from the schematic with `signoff sim benches/timing.toml clockgen_timing --corner tt,ss_cold,ff_hot -j 4` and `signoff sim benches/crossings.toml clockgen_timing --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 4` on this schematic.
 
 The strobe waits for f_s of at least 0.8 at every corner and crossing. The lowest is 0.815 at ss_cold_1v98, where the higher supply makes the restoring inverters switch earlier on the ramp while the pair is as slow as at ss_cold. The strobe moves between 1.73 and 2.07 pair time constants over the seven corners. Most of the spread comes from the supply. At ss and -40 C the strobe takes 1.73 time constants at 1.98 V and 2.04 at 1.62 V, because at the lower supply the restoring inverter switches at a higher fraction of the ramp and the gates are slower. The tapped line, measured with the same bench, strobed at f_s = 0.56 to 0.68 (next section).
 
@@ -84,10 +87,11 @@ The bench runs 2.7 to 3.3 times faster. The deck steps at most 0.05 ns, so both 
 | Driving the timed stages from ph1_int_n and ph2_int_n made PH1L and STBA fall 0.78 ns and 0.84 ns after PH1 at tt. | Three stages put about 30 fF of gate on a nor2_1 output that also feeds the PH1B predriver. | Each phase feeds its stages through its own inv_2. The lag is now 0.25 to 0.29 ns at tt. |
 | The first sizing gave f_s = 0.799 at ss_cold_1v98. | The strobe resistor was sized for tt, ss_cold and ff_hot only. | RSA and RSB from 105 um to 111 um long. f_s is now 0.815 there. |
 | The delayed clock stage with a 4/1 restoring inverter made phase A 1.3 ns longer than phase B at tt. | Its high threshold delays the rising ramp more than the falling one. | A 2/1 inverter. The two sampling edges now differ by 0.09 ns at tt. |
+| The RC deadline, started with the phase, left the comparator 3.18 ns after the strobe at ss_rclow, where DP and DN cross mid-supply 2.91 ns after it for 1 mV, and came 19.5 ns into the phase at ff_rchigh, 4.3 ns before the sampling edge. | Its delay followed the resistor and capacitor corners, while the comparator's decision follows the transistors and the supply. | The deadline ramp now starts with the strobe and charges through a long PMOS (MDA, MDB). A 3/2 device gave 8.7 ns of room at tt, and 3/0.8 gave 8.5 ns at ss_cold with a window of 1.2 ns, so it was widened to 8/0.8: 1.20 to 1.72 times the decision time at every corner and crossing. |
 
 ## Open items
 
-- The deadline comes 17.45 ns into the phase at ss_cold and 19.5 ns at ff_rchigh, against about 15 ns in the architecture (section Timing), and 13.7 ns at tt against about 13 ns. The deadline keeps at least 3.2 ns after the strobe (ss_rclow), which the comparator's decision needs at slow transistors. Because the strobe must sit at 2.0 pair time constants at ss_cold to hold 1.73 at ss_cold_1v98, the deadline cannot be earlier without less decision time at ss_rclow. The window from the deadline to the sampling edge falls to 4.3 to 4.7 ns at ss_cold and ff_rchigh (7.2 ns before at ss_cold). Whether the select settles in that window has not been checked. A deadline timed from the strobe by a stage that tracks the transistors, not the RC, would serve both ends.
+- The deadline comes 17.6 ns into the phase at ss_cold, against about 15 ns in the architecture (section Timing). The strobe there sits at 12.4 ns (2.1 pair time constants, so that ss_cold_1v98 keeps f_s above 0.8) and the comparator needs 3.3 ns for 1 mV, so no deadline at 15 ns leaves the comparator its decision at ss_cold. The window from the deadline to the sampling edge is 4.5 ns there and at least 8.7 ns elsewhere. Whether the select settles in that window has not been checked.
 - The block draws 1035 uW at tt (957 uW before) and 1525 uW at ff_rchigh, against the 0.4 mW that the architecture (section Budgets) gives clocks and drivers. About 750 uW is the assumed line load. The increase is crowbar current in the restoring inverters while the ramps cross their thresholds, so smaller restoring inverters are the first thing to try.
 - FSTB comes 0.95 ns after FH at tt (0.85 ns before) and FDL 3.53 ns after CLK falls (3.47 ns before). FDL minus FSTB is 0.82 ns at tt and 1.13 ns at ss_cold.
 - The comparator benches have not been rerun with this clock generator, and nothing was run with mismatch.

@@ -13,10 +13,10 @@ The table combines figures from separate runs at tt on the schematic, not one cl
 
 | Boundary (stage) | Allowed sigma (mV) | c / f_s (mV) | H own (mV) | L own (mV) | Worse side, untrimmed (mV) | Trim step at M (mV) | After trim (mV) | Worse side, 3 sigma, at the amplifier input (mV) | Trim range at the amplifier input (mV) |
 |---|---|---|---|---|---|---|---|---|---|
-| 2 | 0.46 | 3.52 | 1.96 | 2.72 | 4.45 | 0.90 | 0.26 | 10.9 | -11.75 to +11.02 |
+| 2 | 0.46 | 3.52 | 2.00 | 2.77 | 4.48 | 1.27 | 0.37 | 10.8 | -16.34 to +15.32 |
 | 3 | 0.9 | 3.52 | 2.26 | 3.33 | 4.85 | 1.52 | 0.44 | 11.6 | -19.37 to +18.16 |
 | 4 | 1.8 | 3.52 | 2.26 | 3.33 | 4.85 | 1.52 | 0.44 | 11.6 | -19.37 to +18.16 |
-| 5 | 3.7 | 2.96 | 3.34 | 4.85 | 5.68 | untrimmed | 5.68 | | |
+| 5 | 3.7 | 2.96 | 3.44 | 5.00 | 5.81 | 3.15 | 0.91 | 13.5 | -19.55 to +17.11 |
 | 6 | 7.3 | 2.96 | 3.34 | 4.85 | 5.68 | untrimmed | 5.68 | | |
 | 7 | 15 | 2.96 | 3.34 | 4.85 | 5.68 | untrimmed | 5.68 | | |
 | 8 | 29 | 2.96 | | | 2.96 | untrimmed | 2.96 | | |

@@ -2,7 +2,7 @@
 
 ## Offset trim
 
-offset_trim_s1, offset_trim_s2 and offset_trim_s34 are 5-bit MIM arrays on the amplifier-input top plates TOPP and TOPN. Every unit on TOPP has a twin on TOPN, and when HOLD rises the two bottoms move by the same amount in opposite directions. Each step therefore puts equal and opposite charge on the two plates and leaves their common mode where the hold network put it. The bottoms switch between three ladder levels, VTL, VCM and VTH, so the step is a ratio of VREFP - VREFN and of MIM capacitors and holds over supply and temperature.
+offset_trim_s1, offset_trim_s2 and offset_trim_s34 are 5-bit MIM arrays on the amplifier-input top plates TOPP and TOPN. offset_trim_s5 is the 4-bit version for stage 5, described in section Stage 5. Every unit on TOPP has a twin on TOPN, and when HOLD rises the two bottoms move by the same amount in opposite directions. Each step therefore puts equal and opposite charge on the two plates and leaves their common mode where the hold network put it. The bottoms switch between three ladder levels, VTL, VCM and VTH, so the step is a ratio of VREFP - VREFN and of MIM capacitors and holds over supply and temperature.
 
 The code B[4:0] is two's complement from -16 to +15, with B4 the sign. A positive code raises TOPP against TOPN, and the amplifier inverts it at its output.
 
@@ -58,7 +58,7 @@ The one-step units swing half of VTH - VTL, from the midpoint VCM. This halves t
 | Cell | Unit | Array on each top plate | Step at the amplifier input, tt | Range, tt |
 |---|---|---|---|---|
 | offset_trim_s1 | 1.16 um square (3.4 fF) | 31 fF, and 40 fF fixed to VSS | 0.545 mV | -8.7 to +8.2 mV |
-| offset_trim_s2 | 1.0 um square (2.6 fF), the smallest MIM | 24 fF | 0.734 mV | -11.7 to +11.0 mV |
+| offset_trim_s2 | 1.22 um square (3.8 fF) | 34 fF | 1.021 mV | -16.3 to +15.3 mV |
 | offset_trim_s34 | 1.35 um square (4.5 fF) | 41 fF | 1.21 mV | -19.4 to +18.2 mV |
 
 Each cell also carries 3 fF of estimated wire on each top plate. The fixed 40 fF in offset_trim_s1 keeps the stage-1 trim at the 71 fF a side of the earlier cell, so that alpha1 and the stage-1 gain do not move. The stage-1 trim sits on L, and H carries an equal array at code 0.
@@ -66,10 +66,10 @@ Each cell also carries 3 fF of estimated wire on each top plate. The fixed 40 fF
 The ranges are sized to three sigma of what each trim absorbs, at the amplifier input:
 
 - Stage 1 absorbs the offset difference of pair_s1, about 2.7 mV sigma from the amplifiers' 1.56 and 2.25 mV in the 12-sample run of the residue-pair note, so 8.2 mV at three sigma. A step of exactly 0.5 mV reaches only +7.5 mV, so the step is 0.55 mV. Its residual of a quarter step is far inside the 1.2 mV offset-difference row.
-- Stage 2 absorbs the own offset of each amplifier (2.56 mV sigma for L of pair_s2) and the comparator's 3 mV sigma at M, which appears at the amplifier input multiplied by alpha. That is 3.55 mV sigma, or 10.6 mV at three sigma, and 12.0 mV if the comparator acts as c/f_s with f_s = 0.8. The step must stay at or below 0.9 mV at ss_cold, where the small units gain most from the MIM edge. The smallest MIM unit then gives 0.734 mV at tt and a range of plus 11.0 mV, which covers the first figure and not the second.
+- Stage 2 absorbs the own offset of each amplifier (2.56 mV sigma for L of pair_s2) and the comparator's 3 mV sigma at M, which appears at the amplifier input multiplied by alpha. That is 3.55 mV sigma, or 10.6 mV at three sigma, and 12.0 mV if the comparator acts as c/f_s with f_s = 0.8. The range must cover 12.5 mV at every corner, and ff_hot, where the small units lose most from the MIM edge, sets the unit. Section Stage-2 range gives the sizing.
 - Stages 3 and 4 absorb the same quantities with pair_s34 (2.65 mV sigma), 10.7 mV at three sigma, 12 mV with f_s = 0.8, and up to 16 mV for the 6.6 mV sigma at M of design review T2. A step of 1.21 mV covers all three and stays under the stage-3 limit of 1.5 mV at ss_cold. Stage 4 uses the same cell, well inside its 2.5 mV.
 
-Referred to the stage input, a step is the step at the amplifier input over alpha, 0.90 mV in stage 2 and 1.52 mV in stages 3 and 4 at tt.
+Referred to the stage input, a step is the step at the amplifier input over alpha, 1.27 mV in stage 2 and 1.52 mV in stages 3 and 4 at tt.
 
 ### Benches
 
@@ -91,7 +91,7 @@ Each bench runs codes -16, 0 and +15, once with the trimmed amplifier near zero 
 
 ### Results
 
-Figures printed by `make trim-offset`, which runs `signoff sim benches/trims.toml -j 2 trim_offset_s1 trim_offset_s2 trim_offset_s34 --corner CORNER` at tt, ss_cold and ff_hot, schematic (transistors, estimated wire loads). The earlier columns come from the same command and benches with the earlier cells (152 transistors), run just before the change.
+Figures printed by `make trim-offset`, which then ran `signoff sim benches/trims.toml -j 2 trim_offset_s1 trim_offset_s2 trim_offset_s34 --corner CORNER` (it now runs trim_offset_s5 as well) at tt, ss_cold and ff_hot, schematic (transistors, estimated wire loads). The earlier columns come from the same command and benches with the earlier cells (152 transistors), run just before the change. Both sets of offset_trim_s2 rows were run with its 1.0 um units, before the resize of section Stage-2 range.
 
 | Figure | tt, earlier | tt | ss_cold, earlier | ss_cold | ff_hot, earlier | ff_hot |
 |---|---|---|---|---|---|---|
@@ -141,6 +141,89 @@ At ss_cold the gating adds about 0.8 ns, and the largest bottom (four units) is 
 
 At code 0 the set rails still move at every hold edge with nothing on them, and the clear units rest at VTH on TOPP and at VTL or VCM on TOPN. The ladder kick from the rails therefore reaches the top plates differentially while the taps recover. In the same one-off setup at code 0, the top-plate differential peaks at 47 uV (tt), 33 uV (ss_cold) and 61 uV (ff_hot) against 32, 47 and 31 uV with the earlier cells, and is 1.2 to 1.3 uV 21 ns after the edge against under 0.01 uV. That is about 0.1 % of the step of offset_trim_s34.
 
+### Stage-2 range
+
+With 1.0 um units, offset_trim_s2 reached +11.0 mV at tt and +9.3 mV at ff_hot, short of the 12 mV that three sigma of its offsets needs with the comparator at its strobe (decision-errors note). The pins stay 5-bit, so the step had to grow. Every unit is now 1.22 um square (3.8 fF), and the array on each top plate grows from 24 to 34 fF. The unit is set by two corners. Code +15 must reach 12.5 mV at ff_hot, where the units lose most from the MIM edge, and the residual of one step at the stage input (step / sqrt(12), over alpha) must stay under the 0.46 mV allowed at boundary 2 at ss_cold, where the step is largest.
+
+Figures printed by `make trim-offset` (trim_offset_s2, schematic). The residual is worked out by hand from the printed step and alpha. The 1.0 um columns are the present-cell columns of section Results.
+
+| Figure | tt, 1.0 um | tt | ss_cold, 1.0 um | ss_cold | ff_hot, 1.0 um | ff_hot | Limit |
+|---|---|---|---|---|---|---|---|
+| step_mv | 0.734 | 1.021 | 0.852 | 1.154 | 0.621 | 0.890 | |
+| shift at -16 / +15 (mV) | -11.75 / +11.01 | -16.34 / +15.32 | -13.63 / +12.77 | -18.47 / +17.30 | -9.93 / +9.31 | -14.24 / +13.35 | beyond -12.5 / +12.5 |
+| output step H, zero / residue (mV) | 1.932 / 1.924 | 2.686 / 2.675 | 2.413 / 2.407 | 3.271 / 3.264 | 1.533 / 1.526 | 2.195 / 2.185 | |
+| output step L, zero / residue (mV) | 1.932 / 1.923 | 2.686 / 2.675 | 2.413 / 2.405 | 3.270 / 3.261 | 1.533 / 1.525 | 2.195 / 2.185 | |
+| step_ratio H / L | 0.996 / 0.996 | 0.996 / 0.996 | 0.998 / 0.997 | 0.998 / 0.997 | 0.995 / 0.995 | 0.995 / 0.995 | 0.9 to 1.1 |
+| residue H / L (mV) | 230.8 / -230.7 | 226.1 / -226.0 | 250.5 / -250.3 | 245.2 / -245.1 | 213.7 / -213.6 | 209.6 / -209.5 | |
+| alpha H / L | 0.820 / 0.820 | 0.804 / 0.804 | 0.826 / 0.826 | 0.809 / 0.809 | 0.810 / 0.810 | 0.795 / 0.795 | at least 0.75 |
+| kick at code 0, H / L (nV) | 0.7 / 14.2 | 0.8 / 14.8 | -2.0 / -0.6 | -2.8 / -1.2 | 1.6 / 28.3 | 2.4 / 35.0 | |
+| common-mode kick at code 0, H / L (uV) | 5.57 / 5.24 | 5.74 / 5.75 | 0.69 / 0.73 | 0.76 / 0.76 | 10.92 / 10.88 | 12.67 / 12.63 | |
+| step at the stage input (mV) | 0.90 | 1.27 | 1.03 | 1.43 | 0.77 | 1.12 | |
+| residual, step / sqrt(12) at the stage input (mV) | 0.26 | 0.37 | 0.30 | 0.41 | 0.22 | 0.32 | under 0.46 |
+
+Every limit is met at the three corners. The range at ff_hot has 7 % of margin and the residual at ss_cold 10 %. alpha falls by 0.016 against the 1.0 um units and stays at least 0.795. The stage-2 search should start from a design step of 1.27 mV at the stage input (tt), where it used 0.90 mV.
+
+The step at ss_cold is 1.154 mV at the amplifier input and 1.43 mV at the stage input, so it is above the 0.9 mV that the architecture expects for the stage-2 trims (section Blocks) wherever that figure applies. The step moves by a factor of 1.30 from ff_hot to ss_cold, so a range of 12.5 mV at ff_hot with 15 positive codes needs at least 0.83 mV there and about 1.08 mV at ss_cold. No unit size gives both that range and 0.9 mV with 5 bits.
+
+The trim benches have no crossings in mk/crossings.mk, so no offset trim was run at the crossings.
+
+### Stage 5
+
+offset_trim_s5 gives each amplifier of stage 5 a 4-bit trim (pins TRIM_OSH5[3:0] and TRIM_OSL5[3:0]). The code B[3:0] is two's complement from -8 to +7, with B3 the sign, and the drive is that of the 5-bit cells with one bit fewer: four rails a side moved by POS and NEG, a static pfet pair for each unit, and the extra one-step unit X on the negative half rail. A positive code raises TOPP against TOPN.
+
+Two things differ, both because the stage-5 top plates are small. Each carries about 145 fF (two 60 fF halves and the input of pair_s57), and without trims the hold gives alpha of only 0.777 at ff_hot and 0.803 at tt (a one-off copy of trim_offset_s5 without the trims, not kept), so the whole trim may add about 4.5 fF to a plate. Three sigma of the stage-5 offsets needs about 1 fC on each plate at ff_hot, which over the 136 mV from VTL to VTH would take at least 7.6 fF even with every unit swinging fully. The bottoms therefore swing between VREFN, VCM and VREFP (250 mV for a one-step unit, 500 mV for the others), and the step is a ratio of VREFP - VREFN directly. Over 250 mV even the smallest MIM unit would make a step of about 8 mV, so the units sit on a bridge node (XP, XN) behind one series capacitor on each plate, which passes 0.28 of their charge.
+
+| Port | Use |
+|---|---|
+| TOPP, TOPN | amplifier-input top plates |
+| B0 to B3 | trim code, static, B3 the sign |
+| VREFN, VREFP | the ends of every swing |
+| VCM | the other end of the one-step swing, and the level that the bridge nodes rest on while the stage tracks |
+| HOLDB | the complement of the stage's hold phase. It gates the rails, and while it is high the bridge nodes are held on VCM |
+| HOLD | not used inside the cell |
+| VDD, VSS | supplies |
+
+| Part, each side | Size | Use |
+|---|---|---|
+| CBP, CBN | 1.55 um square (5.8 fF) | bridge from the top plate to the bridge node |
+| unit 0, unit X, unit 1 | 1.0 um square (2.6 fF), the smallest MIM | one step (VCM to VREFP), the extra negative step, two steps (VREFN to VREFP) |
+| unit 2 | two 1.0 um units | four steps |
+| MRP, MRN | lvt nfet, 0.42/0.15 um | hold the bridge node on VCM while HOLDB is high |
+| rail and unit switches | lvt pfet, 2/0.35 um | as in the 5-bit cells. A rail carries at most three units, so no rail is 4 um |
+| wire | 1 fF on each top plate and 1 fF on each bridge node | estimates |
+
+The bridge node has no DC path in hold. MRP and MRN hold it on VCM while the stage tracks and open as HOLDB falls, a gate delay before POS or NEG moves a rail. The smallest device keeps the charge that they leave small, and it is alike on both sides. The 1 fF of wire on each top plate assumes that the bridge capacitor is placed on the route from the select array to the pair, which already carries 3 fF of estimated wire in sample_select_small. A longer route costs alpha at ff_hot, where 0.003 is left. The cell has 28 lvt pfets, 2 lvt nfets, 6 inv_1 and 2 nor2_1, 50 transistors against the 54 of offset_trim_s34, and 10 MIM capacitors.
+
+spice/stage_dual_trim5.sp holds the stage (stage_dual_trim5). It is stage_dual_small with one offset_trim_s5 on each pair of top plates, driven by the stage's own HLD and HLDB, with VREFN and VREFP as two more ports after VBC and the eight trim bits before HP.
+
+The bench benches/trim_offset_s5.sp is trim_offset_s34 with sample_select_small, pair_s57 and the stage-6 load (three 60 fF halves, two 30 fF interpolator capacitors and 20 fF of wire). It runs codes -8, 0 and +7, and its input X = 114 mV puts the held amplifier near 0.23 V of residue. It prints the figures of the other trim benches, with shift_code_minus8_mv and shift_code_plus7_mv for the end codes, steps over 15 codes, and vrefp_minus_vrefn_mv in place of the ladder figure.
+
+Figures printed by `make trim-offset` (trim_offset_s5, schematic). The figures at the stage input are worked out by hand from the printed step, shifts and alpha.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| step_mv | 2.444 | 2.775 | 2.108 | |
+| shift at -8 / +7 (mV) | -19.55 / +17.11 | -22.20 / +19.42 | -16.86 / +14.76 | |
+| output step H, zero / residue (mV) | 6.396 / 6.373 | 7.746 / 7.717 | 5.225 / 5.200 | |
+| output step L, zero / residue (mV) | 6.396 / 6.374 | 7.746 / 7.719 | 5.224 / 5.202 | |
+| step_ratio H / L | 0.996 / 0.997 | 0.996 / 0.997 | 0.995 / 0.996 | 0.9 to 1.1 |
+| residue H / L (mV) | 231.6 / -231.6 | 252.6 / -252.6 | 212.5 / -212.5 | |
+| alpha H / L | 0.776 / 0.776 | 0.794 / 0.794 | 0.753 / 0.753 | at least 0.75 |
+| vrefp_minus_vrefn_mv | 496.4 | 496.7 | 495.9 | |
+| kick at code 0, H / L (mV) | -0.047 / 1.013 | 0.006 / 0.721 | -0.050 / 0.891 | |
+| common-mode kick at code 0, H / L (mV) | -1.71 / -1.71 | -0.72 / -0.80 | -3.75 / -3.72 | |
+| step at the stage input (mV) | 3.15 | 3.50 | 2.80 | |
+| residual, step / sqrt(12) at the stage input (mV) | 0.91 | 1.01 | 0.81 | with the rest under 3.7 |
+| range +7 at the stage input (mV) | 22.0 | 24.5 | 19.6 | |
+
+At the amplifier input, three sigma of the worse side (L of pair_s57, 3.88 mV, with the comparator's 2.96 mV at M times alpha) is 13.5 mV with f_s = 1 and 14.5 mV with f_s = 0.8 at tt, and 14.3 mV at ff_hot with f_s = 0.8. Code +7 covers it at every corner (14.76 mV at ff_hot). At the stage input the range is at least 19.6 mV, beyond the 17.0 mV that is three times the untrimmed worse side of the decision-errors note. Code +7 reaches 17 mV at the amplifier input at tt and ss_cold, and not at ff_hot. The step at the residue and near zero agree within 0.5 %, and alpha is at least 0.753.
+
+The kick figures of this bench are not a charge alone. With the trims held at rest the bridge nodes stay on VCM through the hold, so the whole bridge loads the top plates and alpha differs between the two runs. At zero residue (H) the differential kick is under 0.05 mV. At the residue (L) it is 0.7 to 1.0 mV, about 1 % of the 88 mV on the top plates, which is what the 1.6 fF between the bridge alone and the bridge in series with its units does to alpha. The common-mode kick of -0.7 to -3.8 mV is the channel charge of MRP and MRN when they open, passed to both plates alike through the bridges.
+
+A one-off copy of trim_offset_s5 (not kept) ran codes 0, -8 and +7 with DP, so that H is at zero, and found the time after the middle of the hold edge from which the H top-plate differential stays within 1 % of the code's shift of its final value: 7.0 and 6.8 ns at tt, and 6.7 and 8.3 ns at ss_cold. That includes the settling of the hold network itself. The stage-6 comparator strobes at about 8 ns (tt) and 10 ns (ss_cold), so the trim charge is within about 1 % at the strobe, with little margin. This was not run in the clocked chain, and the 0.1 % time was not measured.
+
+With the four benches, `make trim-offset` took 13 min 37 s of wall time for the three corners, on this machine while other jobs shared it.
+
 ### Failures met
 
 | What failed | Cause | Fix |
@@ -151,6 +234,11 @@ At code 0 the set rails still move at every hold edge with nothing on them, and 
 | first rail design, 1 % settling in 5.6 ns at tt and 9.9 ns at ss_cold against 0.7 and 2.3 ns (58 transistors: four rails on HOLD and HOLDB, a static sign select behind them, then the unit switches; one-off run as in Settling) | three switches in series, and the rails' transmission-gate nfets carry almost nothing at ss_cold | sign moved into the gating of the rails (POS, NEG), two switches in series, 4.1 and 5.4 ns |
 | common-mode kick at code 0 up to 13.4 uV in stages 2 to 4 (0.6 uV before), and a differential kick of up to 37.7 nV (17.6 nV before), both larger than with the earlier cells | the set rails move at every hold edge even at code 0, and their channel and junction charge kicks the ladder, while the clear units rest on different levels on TOPP and TOPN | not fixed. Full rails of 2 um halve the VTH kick and the peak at the top plates (one-off run at ff_hot: 30 uV), at the cost of slower settling, and transmission-gate rails would cancel part of the channel charge for 8 more transistors. Neither has been run in the benches |
 | trim charge within 1 % only after 3.9 to 5.5 ns, against 0.5 to 2.6 ns with the earlier cells | the gate delay of the rail gating, two switches in series, and a larger ladder kick | not fixed. The charge is within 0.1 % before the next stage samples. Not run in the clocked chain |
+| stage-2 range +11.0 mV at tt and +9.3 mV at ff_hot, against about 12 mV at three sigma with the comparator at its strobe (`make trim-offset`) | the smallest MIM unit, chosen to keep the step under 0.9 mV at ss_cold | 1.22 um units, +13.35 mV at ff_hot (section Stage-2 range) |
+| stage-2 step 1.154 mV at ss_cold at the amplifier input (1.43 mV at the stage input), above the 0.9 mV that the architecture expects | a range of 12.5 mV at ff_hot needs at least 0.83 mV a step there, and the step grows by 1.30 from ff_hot to ss_cold | not fixed, open. The residual of one step meets boundary 2 at every corner (0.41 mV against 0.46) |
+| stage 5 with the 5-bit scheme on VTL and VTH: about 13 fF on each top plate and alpha near 0.73 (hand estimate from the capacitances, not run) | 145 fF top plates, and a charge of about 1 fC over a 136 mV swing | bottoms on VREFN, VCM and VREFP behind a bridge capacitor |
+| stage 5, first bridge of 7.6 fF with 2 fF of wire on each top plate: alpha 0.743 at ff_hot (`signoff sim benches/trims.toml trim_offset_s5 --corner ff_hot -j 1`; step 2.53 mV, +7 at 17.7 mV) | without trims the hold gives only 0.777 at ff_hot, so a plate can take about 4.5 fF | bridge of 5.8 fF and 1 fF of wire, with the bridge placed on the top-plate route. alpha 0.753, +7 at 14.8 mV |
+| stage-5 range +14.8 mV at ff_hot at the amplifier input, against about 17 mV | alpha at ff_hot leaves no room for a larger bridge | not fixed. It covers three sigma at the amplifier input (14.3 mV with f_s = 0.8) and 17 mV at the stage input (19.6 mV). More range needs more hold capacitance in stage 5 |
 
 ## Gain trim
 
@@ -208,8 +296,9 @@ No small fix was found. The range and the largest step both scale with the unit 
 ## Open items
 
 - The signal dependence of finding M6 (4.3 mV a step at 0.23 V of residue against 2.3 mV near zero) was not reproduced at block level. The same one-off copy of trim_offset_s2 with the earlier single-sided cell gave output steps of 2.485 and 2.500 mV (tt) and 2.858 and 2.880 mV (ss_cold) at the residue and near zero, within 1 %. Where the first cut's figure came from, for example from reading an unsettled pair at the sampling edge in the clocked chain, has not been found.
-- The stage-2 range covers three sigma with the comparator at f_s = 1 (10.6 mV) at tt and ss_cold, and not with f_s = 0.8 (12.0 mV). At ff_hot it reaches only +9.3 mV, and the stage-1 range +7.0 mV, about 2.6 sigma. More range at the same step needs a sixth bit, and a larger step breaks the 0.9 mV limit at ss_cold. The ranges rest on the 12-sample mismatch run and the first cut's comparator figure, not on the clocked-chain mismatch runs that the architecture asks for.
-- Whether the step limits of the architecture (0.9, 1.5 and 2.5 mV) apply at the amplifier input, as assumed here, or at the stage input, where the steps are larger by 1/alpha (0.90 mV in stage 2 at tt), must be settled. At the stage input, stage 2 would have to drop to about 0.65 mV at the amplifier input and a range of plus 9.8 mV.
-- Not run: the step code by code (only the mean over the 31 steps is measured), mismatch, the crossings, phases from clockgen, and the kick of the trim bottoms on VCM, VTL and VTH in the whole converter.
+- At ff_hot the stage-1 range reaches only +7.0 mV, about 2.6 sigma. The ranges rest on the 12-sample mismatch run and the first cut's comparator figure, not on the clocked-chain mismatch runs that the architecture asks for.
+- Whether the steps of the architecture (0.9, 1.5 and 2.5 mV) are limits, and whether they apply at the amplifier input or at the stage input, must be settled. The resized stage-2 step is above 0.9 mV at ss_cold at both (1.154 and 1.43 mV), and with 5 bits no step meets 0.9 mV at ss_cold and a range of 12.5 mV at ff_hot.
+- Not run: the step code by code (only the mean over the 31 or 15 steps is measured), mismatch, the crossings, phases from clockgen, the kick of the trim bottoms on VCM, VTL and VTH in the whole converter, and the kick of offset_trim_s5 on VREFP, VREFN and VCM while stage 1 holds in the same phase.
+- offset_trim_s5 and stage_dual_trim5 are not yet in the top cell, the whole-converter benches or the cell list of the signoff configuration, and offset_trim_s5 has no xschem symbol.
 - The ladder now puts VTH and VTL 136 mV apart. The bias-and-ladder note and the vth_minus_vtl_mv figure of bias_op still describe the 50 mV ladder.
 - The settling of the trimmed pairs depends on the gain code (residue-pair note).
