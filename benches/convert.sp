@@ -70,6 +70,8 @@ xdut vdd vss vinp vinn vrefp vrefn ibias clk rst_n
 + trim_low trim_low trim_low trim_low trim_low
 + trim_low trim_low trim_low trim_low trim_low
 + trim_low trim_low trim_low trim_low trim_low
++ trim_low trim_low trim_low trim_low
++ trim_low trim_low trim_low trim_low
 + d0 d1 d2 d3 d4 d5 d6 d7 parzel
 
 * Start every comparator latch at Q = 0, since the operating point may leave it metastable

@@ -14,7 +14,7 @@ convert: $(CONVERTER_NETLISTS)
 pair-trim: $(NETLISTS)
 	signoff sim benches/converter.toml pair_trim --corner $(CORNER) -j 2
 
-# Block-level trim searches of stages 1 to 4, then the 128-sample ramp on the whole converter
+# Trim search of stages 1 to 4 and the 128-sample ramp, both on the whole converter of each sample
 ramp: $(CONVERTER_NETLISTS)
 	signoff sim benches/converter.toml ramp --corner $(CORNER)
 
@@ -28,7 +28,7 @@ stage12-settling: $(NETLISTS)
 
 # Stage 2 with offsets planted either way round, trimmed at 27 C and 1.8 V, measured at the extreme corners
 planted-offset-trim: $(NETLISTS)
-	signoff sim benches/converter.toml pair_trim_planted_high pair_trim_planted_low --corner ss_cold,ff_hot -j 4
+	signoff sim benches/converter.toml pair_trim_planted_high pair_trim_planted_low --corner ss_cold,ff_hot -j 2
 
 # Convert deck of the first transistor cut and of this tree at tt, started together
 SPEED_BASE ?= d1cfe6a

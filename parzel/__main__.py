@@ -61,7 +61,7 @@ def main(argv=None):
     command.set_defaults(run=lambda arguments: chain.main(arguments.stage))
 
     # Ramp bench
-    command = commands.add_parser("ramp", help="block-level trim searches of stages 1 to 4, then the ramp, under signoff")
+    command = commands.add_parser("ramp", help="trim searches of stages 1 to 4 on the whole converter, then the ramp, under signoff")
     command.set_defaults(run=lambda arguments: ramp.main())
 
     # Simulation cost of two runs

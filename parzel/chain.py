@@ -17,6 +17,7 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files
+from .pair_trim import POSITION_OHMS
 from .stages import (PERIOD, READ_AHEAD, SPAN, bench_lines, corner_vdd, falling_edges, first_after, level_pwl, logic,
                      supply_commands)
 from .trim import threshold
@@ -101,6 +102,7 @@ def deck(root, header, netlist, stage):
         *bench_lines(header, netlist, f"* Clocked-chain comparator bench, stage {stage}",
                      [f"{root}/spice/{subcircuit}.sp"]),
         f"vposition position 0 {level_pwl(levels, level_shift(stage))}",
+        f"rposition position 0 {POSITION_OHMS:g}",
         *drive,
         f"xprevious in_gate_hp in_gate_hn in_gate_lp in_gate_ln vbn vbc {gains}in_hp in_hn in_lp in_ln "
         f"{track[0]} {track[1]} vdd vss {chain.previous}",

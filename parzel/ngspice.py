@@ -12,6 +12,16 @@ class SimulationError(Exception):
     """ngspice failed, stopped or reported an error."""
 
 
+# A second transient in one process leaves the logic's co-simulation without inputs, and ngspice only warns
+REFUSED_WARNINGS = ("timestep too small", "mismatched xspice/co-simulator")
+
+
+def refused(text):
+    """Whether a line of ngspice's output voids the command."""
+    lowered = text.strip().lower()
+    return lowered.startswith(("error", "fatal")) or any(warning in lowered for warning in REFUSED_WARNINGS)
+
+
 class Session:
     """One ngspice process in pipe mode, so that one mismatch draw serves a whole trim search.
 
@@ -45,8 +55,7 @@ class Session:
             output.append(text)
         else:
             raise SimulationError(f"no end of '{line}' after {self.steps_limit} lines")
-        errors = [text.strip() for text in output if text.lstrip().lower().startswith(("error", "fatal"))
-                  or "timestep too small" in text.lower()]
+        errors = [text.strip() for text in output if refused(text)]
         if errors:
             raise SimulationError(f"'{line}': {errors[0]}")
         return output

@@ -7,10 +7,10 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files
-from .stages import (PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, falling_edges, first_after, fit_pair,
-                     level_pwl, logic, sampling_reads, supply_commands)
-from .trim import GAIN_CODES, GAIN_MID, OFFSET_CODES, gain_mismatch, threshold, twos_complement, unsigned
-from .trim import search as trim_search
+from .stages import (PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, fit_pair, level_pwl, logic,
+                     sampling_reads, supply_commands)
+from .trim import (GAIN_CODES, GAIN_MID, OFFSET_CODES, SEARCH_RUNS, gain_mismatch, secant, solve, threshold,
+                   twos_complement, unsigned)
 
 WARM = [0.3]
 FIT = [0.02, 0.06, 0.52, 0.56, 0.48, 0.44, 0.98, 0.94]
@@ -21,10 +21,13 @@ LOAD_FARADS = 660e-15
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27.0
 
-# One offset code moves either zero-crossing by about 0.9 mV of M at the stage input, and one
-# gain code lowers the gain ratio by about 0.23 %, because H's trim section lowers its load
-OFFSET_STEP = 0.9e-3
+# One offset code moves either zero-crossing by about 1.27 mV of M at the stage input (offset_trim_s2
+# with 1.22 um units, tt), and one gain code lowers the gain ratio by about 0.23 %, because H's trim
+# section lowers its load
+OFFSET_STEP = 1.27e-3
 GAIN_STEP = -0.0023
+DESIGN_STEPS = (GAIN_STEP, OFFSET_STEP, OFFSET_STEP)
+MID_CODES = (GAIN_MID, 0, 0)
 
 # Stage 1's output resistance and common mode below VDD
 SOURCE_OHMS = 7e3
@@ -32,6 +35,9 @@ COMMON_DROP = 0.8
 
 # The level of a position changes this far into its cycle, while stage 1 is reset
 LEVEL_CHANGE = 15e-9
+
+# Load on the position node, which only its source holds
+POSITION_OHMS = 1e3
 
 TRIMS = ("osh", "osl", "g")
 VECTORS = ["v(h1p)", "v(h1n)", "v(l1p)", "v(l1n)", "v(h2p)", "v(h2n)", "v(l2p)", "v(l2n)", "v(d2)", "v(ph1e)",
@@ -60,6 +66,11 @@ def deck(root, header, netlist, positions=None, stage=None):
     resistance into stage 2's input, so the comparator sees M rise as in the chain.
     Clock, reset and drive follow the supply node, because the supply is altered
     between the search and the measurement.
+
+    The position node carries a resistor to ground. Without it the node has no
+    conductance of its own, and with KLU every timepoint took about 16 Newton
+    iterations instead of 4, and the operating point could fall back to ngspice's
+    10 us transient.
     """
     if positions is None:
         positions = WARM + FIT + STAIRCASE
@@ -73,6 +84,7 @@ def deck(root, header, netlist, positions=None, stage=None):
     return "\n".join([
         *bench_lines(header, netlist, "* Stage 2 trim bench", [stage or Path(root) / "spice" / "stage_trim.sp"]),
         f"vposition position 0 {level_pwl(positions, LEVEL_CHANGE)}",
+        f"rposition position 0 {POSITION_OHMS:g}",
         *drive, *trims,
         "xs2 h1p h1n l1p l1n vcm vtop vbn vbc vtl vth ph1 ph1b ph2 ph2b ph2e ph2eb ph2l ph2lb stbb dlb",
         "+ osh0 osh1 osh2 osh3 osh4 osl0 osl1 osl2 osl3 osl4 g0 g1 g2 g3 g4 h2p h2n l2p l2n d2 vdd vss stage_trim",
@@ -95,6 +107,15 @@ def stage2_points(table, positions):
             logic(table, "d2", read_out, vdd))
 
 
+def cpu_seconds(process):
+    """CPU time that a running child process has used so far."""
+    try:
+        fields = Path(f"/proc/{process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError as error:
+        raise MeasurementError(f"no CPU time for process {process.pid}: {error}") from None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
 class Stage2:
     def __init__(self, session, corner_vdd, corner_temp):
         self.session = session
@@ -103,6 +124,7 @@ class Stage2:
         self.codes = None
         self.runs = 0
         self.level = None
+        self.simulated = 0.0
 
     def conditions(self, vdd, temp):
         """Supply and temperature of the runs that follow; the mismatch draw stays."""
@@ -126,9 +148,14 @@ class Stage2:
         """Fit both residues at the given codes; the staircase also gives the comparator threshold."""
         self.set_codes(*codes)
         cycles = len(WARM) + len(FIT) + (len(STAIRCASE) if with_staircase else 0)
+        stop = (cycles + 1) * PERIOD + 30e-9
         self.runs += 1
         print(f"pair_trim: run {self.runs}, codes gain {codes[0]} offsets {codes[1]} {codes[2]}", flush=True)
-        table = self.session.run(f"tran 0.2n {(cycles + 1) * PERIOD + 30e-9:.4e}", VECTORS, f"run{self.runs}")
+        before = cpu_seconds(self.session.process)
+        table = self.session.run(f"tran 0.2n {stop:.4e}", VECTORS, f"run{self.runs}")
+        self.simulated += stop
+        print(f"pair_trim: run {self.runs} simulated {stop * 1e6:.2f} us in "
+              f"{cpu_seconds(self.session.process) - before:.0f} s of CPU", flush=True)
         h_in, l_in, h_out, l_out, decisions = stage2_points(table, numpy.arange(len(WARM), cycles))
         fitted = slice(0, len(FIT))
         high, low = fit_pair(*dual_residue_points(h_in[fitted], l_in[fitted], h_out[fitted], l_out[fitted],
@@ -140,40 +167,72 @@ class Stage2:
         return high, low, found
 
 
-def search(stage):
-    """Trim search from the mid codes, with the design steps for the first move."""
-
-    def measure(codes, first):
-        high, low, level = stage.measure(codes, with_staircase=first)
-        if first:
-            stage.level = level
-        return (gain_mismatch(high, low), high.zero, low.zero), (0.0, stage.level, stage.level), (high, low)
-
-    raw, trimmed, codes = trim_search(measure, (GAIN_MID, 0, 0), (GAIN_STEP, OFFSET_STEP, OFFSET_STEP),
-                                      (GAIN_CODES, OFFSET_CODES, OFFSET_CODES))
-    trimmed, codes = match_zeros(lambda new_codes: stage.measure(new_codes)[:2], codes, trimmed)
-    return raw, trimmed, stage.level, codes
-
-
-def match_zeros(measure, codes, pair):
-    """Move L's offset code onto H's zero-crossing when they lie more than half a step apart.
-
-    The search sets each zero on the comparator threshold, which can leave a whole
-    step between them; the specification bounds their difference. One more run tries
-    the L code nearest H's zero, and it is kept only when the zeros come closer and
-    the gain mismatch gets no worse.
-    """
+def steered(pair):
+    """The figures that the three codes steer: gain mismatch, H's zero and L's zero."""
     high, low = pair
-    gain, code_h, code_l = codes
-    moved = max(OFFSET_CODES[0], min(OFFSET_CODES[1], code_l + round((high.zero - low.zero) / OFFSET_STEP)))
-    if moved == code_l:
-        return pair, codes
-    new_pair = measure((gain, code_h, moved))
-    closer = abs(new_pair[0].zero - new_pair[1].zero) < abs(high.zero - low.zero)
-    no_worse = abs(gain_mismatch(*new_pair)) <= max(abs(gain_mismatch(high, low)), abs(GAIN_STEP) / 2)
-    if closer and no_worse:
-        return new_pair, (gain, code_h, moved)
-    return pair, codes
+    return gain_mismatch(high, low), high.zero, low.zero
+
+
+def solve_codes(codes, pair, level, steps):
+    """Codes that bring the gain mismatch to zero, H's zero onto the threshold and L's zero onto H's.
+
+    L aims at the zero that H is expected to reach, not at the threshold, because
+    their difference is what counts, and two zeros each rounded onto the threshold
+    can end a whole step apart.
+    """
+    mismatch, zero_high, zero_low = steered(pair)
+    if not numpy.all(numpy.isfinite([mismatch, zero_high, zero_low, level])):
+        raise MeasurementError(f"a steered figure is not a number: {mismatch}, {zero_high}, {zero_low}, {level}")
+    gain = solve(codes[0], mismatch, 0.0, steps[0], GAIN_CODES)
+    high = solve(codes[1], zero_high, level, steps[1], OFFSET_CODES)
+    expected = zero_high + (high - codes[1]) * steps[1]
+    low = solve(codes[2], zero_low, expected, steps[2], OFFSET_CODES)
+    return gain, high, low
+
+
+def pair_error(pair, level):
+    """Distance of a run from its targets, in design steps of the worst figure."""
+    mismatch, zero_high, zero_low = steered(pair)
+    return max(abs(mismatch / GAIN_STEP), abs(zero_high - level) / OFFSET_STEP,
+               abs(zero_high - zero_low) / OFFSET_STEP)
+
+
+def search(stage, runs=SEARCH_RUNS):
+    """Trim codes from one run at the mid codes and a joint solve, then secant corrections.
+
+    The first run also takes the comparator threshold from its staircase. The
+    first solve uses the design steps and each later one the step seen between the
+    last two runs. The search stops when it solves for codes it has already run, or
+    after runs runs, and keeps the run nearest its targets. Returns the mid-code
+    pair, the kept pair, the threshold and the kept codes.
+    """
+    high, low, level = stage.measure(MID_CODES, with_staircase=True)
+    stage.level = level
+    history = [(MID_CODES, (high, low))]
+    steps = DESIGN_STEPS
+    codes = solve_codes(MID_CODES, (high, low), level, steps)
+    while len(history) < runs and all(codes != done for done, _ in history):
+        pair = stage.measure(codes)[:2]
+        last_codes, last_pair = history[-1]
+        steps = tuple(secant(*row) for row in zip(last_codes, steered(last_pair), codes, steered(pair), DESIGN_STEPS))
+        history.append((codes, pair))
+        codes = solve_codes(codes, pair, level, steps)
+    best_codes, best = min(history, key=lambda run: pair_error(run[1], level))
+    return history[0][1], best, level, best_codes
+
+
+def corner_pairs(stage, vdd, temp, searched):
+    """Untrimmed and trimmed pairs at the corner's own supply and temperature.
+
+    Where the corner is the search's own condition (tt), the search's runs at the
+    mid codes and at the kept codes are the same simulations, so they are used.
+    """
+    raw, trimmed, _, codes = searched
+    if (vdd, temp) == (SEARCH_VDD, SEARCH_TEMP):
+        print("pair_trim: the corner is the search condition, so its runs are reused", flush=True)
+        return raw, trimmed
+    stage.conditions(vdd, temp)
+    return stage.measure(MID_CODES)[:2], stage.measure(codes)[:2]
 
 
 def main(plant=None):
@@ -191,20 +250,24 @@ def main(plant=None):
 
         # Search at 27 C and 1.8 V
         stage.conditions(SEARCH_VDD, SEARCH_TEMP)
-        _, _, search_level, codes = search(stage)
+        searched = search(stage)
 
         # Measure at the corner, untrimmed and with the frozen codes
-        stage.conditions(vdd, temp)
-        raw_high, raw_low, _ = stage.measure((GAIN_MID, 0, 0))
-        high, low, level = stage.measure(codes, with_staircase=True)
+        (raw_high, raw_low), (high, low) = corner_pairs(stage, vdd, temp, searched)
+        cpu = cpu_seconds(session.process)
+    print(f"pair_trim: {stage.runs} runs, {stage.simulated * 1e6:.2f} us simulated in {cpu:.0f} s of CPU",
+          flush=True)
 
+    start, found, level, codes = searched
     figures = {
-        "search_threshold_mv": search_level * 1e3,
-        "threshold_mv": level * 1e3,
+        "search_threshold_mv": level * 1e3,
+        "search_gain_mismatch_raw": gain_mismatch(*start),
+        "search_offset_diff_raw_mv": (start[0].zero - start[1].zero) * 1e3,
+        "search_gain_mismatch": gain_mismatch(*found),
+        "search_offset_h_mv": (found[0].zero - level) * 1e3,
+        "search_offset_l_mv": (found[1].zero - level) * 1e3,
         "gain_mismatch_raw": gain_mismatch(raw_high, raw_low),
         "offset_diff_raw_mv": (raw_high.zero - raw_low.zero) * 1e3,
-        "offset_h_raw_mv": (raw_high.zero - level) * 1e3,
-        "offset_l_raw_mv": (raw_low.zero - level) * 1e3,
         "gain_code": codes[0],
         "offset_h_code": codes[1],
         "offset_l_code": codes[2],
@@ -212,8 +275,6 @@ def main(plant=None):
         "gain_l": low.gain,
         "gain_mismatch": abs(gain_mismatch(high, low)),
         "offset_diff_mv": abs(high.zero - low.zero) * 1e3,
-        "offset_h_mv": (high.zero - level) * 1e3,
-        "offset_l_mv": (low.zero - level) * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -25,12 +25,16 @@ TRIMS = (
     Trim("osh2", -16, 15, 0), Trim("osl2", -16, 15, 0), Trim("g2", 0, 31, 16),
     Trim("osh3", -16, 15, 0), Trim("osl3", -16, 15, 0),
     Trim("osh4", -16, 15, 0), Trim("osl4", -16, 15, 0),
+    Trim("osh5", -8, 7, 0), Trim("osl5", -8, 7, 0),
 )
 
 # Codes where stage 1 changes interval and where stages 2 to 4 decide
 FLASH_CODES = (96, 160)
-BOUNDARIES = {2: (64, 128, 192), 3: (32, 224), 4: tuple(range(16, 256, 32))}
+BOUNDARIES = {2: (64, 128, 192), 3: (32, 224), 4: tuple(range(16, 256, 32)), 5: tuple(range(8, 256, 16))}
 SIDE_CODES = 15
+
+# Stage 5's boundaries are 16 codes apart, so its lines stop short of the next one
+SIDE_CODES_S5 = 7
 
 # Jacobian step in codes, and the largest number of corrections
 PROBE = 4
@@ -106,15 +110,15 @@ def width_difference(level, lsb, first, second):
     return 32 * (_line(level, second)[0] - _line(level, first)[0]) / lsb
 
 
-def high_error(level, lsb, boundary):
+def high_error(level, lsb, boundary, side=SIDE_CODES):
     """H's error at a boundary: the codes above it start late (positive) or early, in LSB."""
-    above = _line(level, range(boundary + 1, boundary + SIDE_CODES + 1))
+    above = _line(level, range(boundary + 1, boundary + side + 1))
     return (level[boundary] - _at(above, boundary)) / lsb
 
 
-def low_error(level, lsb, boundary):
+def low_error(level, lsb, boundary, side=SIDE_CODES):
     """L's error at a boundary: the codes below it end early (positive) or late, in LSB."""
-    below = _line(level, range(boundary - SIDE_CODES, boundary))
+    below = _line(level, range(boundary - side, boundary))
     return (level[boundary] - _at(below, boundary)) / lsb
 
 
@@ -125,7 +129,8 @@ def features(level):
         raise TrimError("the transfer does not rise from code 32 to code 224")
 
     def mean(function, stage):
-        return float(numpy.mean([function(level, lsb, boundary) for boundary in BOUNDARIES[stage]]))
+        side = SIDE_CODES_S5 if stage == 5 else SIDE_CODES
+        return float(numpy.mean([function(level, lsb, boundary, side) for boundary in BOUNDARIES[stage]]))
 
     return numpy.array([
         flash_step(level, lsb),
@@ -135,7 +140,27 @@ def features(level):
          + width_difference(level, lsb, range(194, 223), range(226, 255))) / 2,
         mean(high_error, 3), mean(low_error, 3),
         mean(high_error, 4), mean(low_error, 4),
+        mean(high_error, 5), mean(low_error, 5),
     ])
+
+
+def solve_codes(trims, codes, matrix, errors, clamp=False):
+    """Codes that bring every figure onto its target to first order, solved together.
+
+    errors holds each figure less its target, one figure for each trim, and
+    matrix[i, j] the change of figure i for one code of trim j. A code beyond
+    its trim's range is refused with the trim's name, or with clamp set to the
+    end of the range.
+    """
+    errors = numpy.asarray(errors, dtype=float)
+    if not numpy.all(numpy.isfinite(errors)):
+        raise TrimError("a figure to be trimmed is not a number")
+    wanted = numpy.asarray(codes, dtype=float) - numpy.linalg.solve(numpy.asarray(matrix, dtype=float), errors)
+    rounded = numpy.round(wanted).astype(int)
+    for trim, value in zip(trims, rounded):
+        if not clamp and not trim.low - 0.5 <= value <= trim.high + 0.5:
+            raise TrimError(f"{trim.name} needs code {value}, outside its range {trim.low} to {trim.high}")
+    return numpy.array([min(trim.high, max(trim.low, value)) for trim, value in zip(trims, rounded)])
 
 
 def evaluate(pins, codes):
@@ -169,12 +194,7 @@ def procedure(pins, corrections=CORRECTIONS):
         dead = [trim.name for trim, column in zip(TRIMS, matrix.T) if not numpy.any(column)]
         raise TrimError(f"the features do not respond to every trim{': ' + ', '.join(dead) if dead else ''}")
     for count in range(corrections):
-        wanted = codes - numpy.linalg.solve(matrix, base)
-        rounded = numpy.round(wanted).astype(int)
-        for trim, value in zip(TRIMS, rounded):
-            if not trim.low - 0.5 <= value <= trim.high + 0.5:
-                raise TrimError(f"{trim.name} needs code {value}, outside its range {trim.low} to {trim.high}")
-        rounded = numpy.array([min(trim.high, max(trim.low, value)) for trim, value in zip(TRIMS, rounded)])
+        rounded = solve_codes(TRIMS, codes, matrix, base)
         print(f"trim-pins: correction {count + 1}, codes {dict(zip((trim.name for trim in TRIMS), rounded))}",
               flush=True)
         if numpy.array_equal(rounded, codes):

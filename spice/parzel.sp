@@ -3,6 +3,7 @@
 .include stage_conv.sp
 .include stage_trim.sp
 .include stage_dual_trim.sp
+.include stage_dual_trim5.sp
 .include stage_dual_small.sp
 .include stage_last.sp
 
@@ -17,6 +18,8 @@
 + TRIM_OSL3_0 TRIM_OSL3_1 TRIM_OSL3_2 TRIM_OSL3_3 TRIM_OSL3_4
 + TRIM_OSH4_0 TRIM_OSH4_1 TRIM_OSH4_2 TRIM_OSH4_3 TRIM_OSH4_4
 + TRIM_OSL4_0 TRIM_OSL4_1 TRIM_OSL4_2 TRIM_OSL4_3 TRIM_OSL4_4
++ TRIM_OSH5_0 TRIM_OSH5_1 TRIM_OSH5_2 TRIM_OSH5_3
++ TRIM_OSL5_0 TRIM_OSL5_1 TRIM_OSL5_2 TRIM_OSL5_3
 + D0 D1 D2 D3 D4 D5 D6 D7
 
 * Bias, references and clocks
@@ -45,8 +48,12 @@ xs4 h3p h3n l3p l3n vcm vtop vbn vbc vtl vth ph2 ph2b ph2e ph2eb ph2l ph2lb ph1 
 + TRIM_OSH4_0 TRIM_OSH4_1 TRIM_OSH4_2 TRIM_OSH4_3 TRIM_OSH4_4 TRIM_OSL4_0 TRIM_OSL4_1 TRIM_OSL4_2 TRIM_OSL4_3 TRIM_OSL4_4
 + h4p h4n l4p l4n dec4 VDD VSS stage_dual_trim
 
-* Stages 5 to 7
-xs5 h4p h4n l4p l4n vcm vtop vbn vbc ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b stba dla h5p h5n l5p l5n dec5 VDD VSS stage_dual_small
+* Stage 5
+xs5 h4p h4n l4p l4n vcm vtop vbn vbc VREFN VREFP ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b stba dla
++ TRIM_OSH5_0 TRIM_OSH5_1 TRIM_OSH5_2 TRIM_OSH5_3 TRIM_OSL5_0 TRIM_OSL5_1 TRIM_OSL5_2 TRIM_OSL5_3
++ h5p h5n l5p l5n dec5 VDD VSS stage_dual_trim5
+
+* Stages 6 and 7
 xs6 h5p h5n l5p l5n vcm vtop vbn vbc ph2 ph2b ph2e ph2eb ph2l ph2lb ph1 ph1b stbb dlb h6p h6n l6p l6n dec6 VDD VSS stage_dual_small
 xs7 h6p h6n l6p l6n vcm vtop vbn vbc ph1 ph1b ph1e ph1eb ph1l ph1lb ph2 ph2b stba dla h7p h7n l7p l7n dec7 VDD VSS stage_dual_small
 

@@ -1,10 +1,13 @@
 # Stage-2 pair trim bench tests
 
+import os
+
 import numpy
 import pytest
 
 from parzel import MeasurementError
-from parzel.pair_trim import LEVEL_CHANGE, PERIOD, deck, level_pwl, match_zeros
+from parzel.pair_trim import (GAIN_STEP, LEVEL_CHANGE, MID_CODES, OFFSET_STEP, PERIOD, corner_pairs, cpu_seconds, deck,
+                              level_pwl, pair_error, search, solve_codes)
 from parzel.stages import READ_AHEAD, falling_edges, first_after, sampling_reads
 from parzel.trim import Residue
 from parzel.waveforms import Table
@@ -81,54 +84,144 @@ def test_deck_gates_the_drive_with_the_hold_phase_of_stage_1():
     assert "xclock clk rst_n" in text and "stage_trim" in text
 
 
-def test_match_zeros_moves_low_onto_high():
-    runs = []
-
-    def measure(codes):
-        runs.append(codes)
-        return Residue(1.7, -0.70e-3), Residue(1.7, 0.58e-3 + 1.25e-3 * (codes[2] - 1))
-
-    # H at -0.70 mV and L at +0.58 mV: L moves one code down, onto H
-    pair, codes = match_zeros(measure, (15, 2, 1), (Residue(1.7, -0.70e-3), Residue(1.7, 0.58e-3)))
-    assert runs == [(15, 2, 0)]
-    assert codes == (15, 2, 0)
-    assert pair[1].zero == pytest.approx(-0.67e-3)
-    # the same gap the other way round moves L one code up
-    runs.clear()
-    match_zeros(measure, (15, 2, 1), (Residue(1.7, 0.58e-3), Residue(1.7, -0.70e-3)))
-    assert runs == [(15, 2, 2)]
+def test_deck_loads_the_position_node():
+    lines = deck("/root", "header.spice", "netlist.spice", positions=[0.3, 0.5]).splitlines()
+    assert [line for line in lines if line.startswith("rposition")] == ["rposition position 0 1000"]
+    assert sum(line.startswith("vposition position 0 pwl(") for line in lines) == 1
 
 
-def test_match_zeros_refuses_a_move_that_spoils_the_gain():
-    def spoiled(codes):
-        return Residue(1.7, -0.70e-3), Residue(1.7 / 1.006, -0.69e-3)
+class FakeStage:
+    """A stage whose figures move linearly with its codes.
 
-    start = (Residue(1.7, -0.70e-3), Residue(1.7 / 1.0007, 0.58e-3))
-    pair, codes = match_zeros(spoiled, (15, 2, 1), start)
-    assert codes == (15, 2, 1) and pair == start
+    The gain mismatch is mismatch + gain_step (g - 16), H's zero is zero_high +
+    offset_step * code_h plus coupling (g - 16), and L's zero is zero_low +
+    offset_step * code_l. The staircase gives level.
+    """
 
-    # the same move with the gain kept is taken
-    def kept(codes):
-        return Residue(1.7, -0.70e-3), Residue(1.7 / 1.0007, -0.69e-3)
+    def __init__(self, mismatch, zero_high, zero_low, level=1e-3, gain_step=GAIN_STEP, offset_step=OFFSET_STEP,
+                 coupling=0.0):
+        self.mismatch, self.zero_high, self.zero_low, self.level = mismatch, zero_high, zero_low, level
+        self.gain_step, self.offset_step, self.coupling = gain_step, offset_step, coupling
+        self.runs = []
+        self.conditions_set = []
 
-    pair, codes = match_zeros(kept, (15, 2, 1), start)
-    assert codes == (15, 2, 0)
+    def conditions(self, vdd, temp):
+        self.conditions_set.append((vdd, temp))
+
+    def measure(self, codes, with_staircase=False):
+        self.runs.append((tuple(codes), with_staircase))
+        gain, code_high, code_low = codes
+        ratio = 1 + self.mismatch + self.gain_step * (gain - 16)
+        high = Residue(2.0 * ratio, self.zero_high + self.offset_step * code_high + self.coupling * (gain - 16))
+        low = Residue(2.0, self.zero_low + self.offset_step * code_low)
+        return high, low, self.level if with_staircase else None
 
 
-def test_match_zeros_keeps_the_better_run_and_skips_a_close_pair():
-    runs = []
+def test_solve_codes_puts_low_on_the_expected_zero_of_high():
+    # From +1.05 %, -6.1 mV and +3.3 mV against a 1 mV threshold, with steps of -0.23 % and
+    # 1.27 mV: gain code +5, H +6 codes (to +1.52 mV) and L -1 code (to +2.03 mV), not -2
+    # (to +0.76 mV, nearer the threshold but 0.76 mV from H)
+    steps = (-0.0023, 1.27e-3, 1.27e-3)
+    pair = (Residue(2.0 * 1.0105, -6.1e-3), Residue(2.0, 3.3e-3))
+    assert solve_codes(MID_CODES, pair, 1e-3, steps) == (21, 6, -1)
+    # the same stage the other way round
+    mirrored = (Residue(2.0 * 0.9895, 8.1e-3), Residue(2.0, -3.3e-3))
+    assert solve_codes(MID_CODES, mirrored, 1e-3, steps) == (11, -6, 3)
+    # from codes already away from the middle, the moves are the same
+    assert solve_codes((18, 2, -4), pair, 1e-3, steps) == (23, 8, -5)
 
-    def worse(codes):
-        runs.append(codes)
-        return Residue(1.7, -0.70e-3), Residue(1.7, -2.5e-3)
 
-    start = (Residue(1.7, -0.70e-3), Residue(1.7, 0.58e-3))
-    pair, codes = match_zeros(worse, (15, 2, 1), start)
-    assert codes == (15, 2, 1) and pair == start
-    runs.clear()
-    close = (Residue(1.7, -0.20e-3), Residue(1.7, 0.20e-3))
-    pair, codes = match_zeros(worse, (15, 2, 1), close)
-    assert runs == [] and codes == (15, 2, 1)
+def test_solve_codes_refuses_a_figure_that_is_not_a_number():
+    pair = (Residue(2.0, float("nan")), Residue(2.0, 0.0))
+    with pytest.raises(MeasurementError):
+        solve_codes(MID_CODES, pair, 0.0, (GAIN_STEP, OFFSET_STEP, OFFSET_STEP))
+
+
+def test_search_confirms_the_design_steps_in_one_run():
+    # The same stage as above in design steps: 4.57 gain steps, H 5.59 offset steps under the
+    # threshold and L 1.81 over it
+    level = 1e-3
+    stage = FakeStage(-4.565 * GAIN_STEP, level - 5.59 * OFFSET_STEP, level + 1.81 * OFFSET_STEP, level=level)
+    raw, trimmed, found, codes = search(stage)
+    assert stage.runs == [(MID_CODES, True), ((21, 6, -1), False)]
+    assert codes == (21, 6, -1)
+    assert found == level
+    assert raw[0].zero == pytest.approx(level - 5.59 * OFFSET_STEP)
+    assert trimmed[1].zero - trimmed[0].zero == pytest.approx(0.40 * OFFSET_STEP)
+    assert abs(trimmed[0].gain / trimmed[1].gain - 1) <= abs(GAIN_STEP) / 2
+
+    mirrored = FakeStage(4.565 * GAIN_STEP, level + 5.59 * OFFSET_STEP, level - 1.81 * OFFSET_STEP, level=level)
+    assert search(mirrored)[3] == (11, -6, 1)
+    assert len(mirrored.runs) == 2
+
+
+@pytest.mark.parametrize("scale", [0.6, 1.6])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_search_corrects_a_wrong_offset_step(scale, sign):
+    # The true offset step is 0.6 or 1.6 times the design step, and a gain code also moves
+    # H's zero by 0.1 mV; the secant corrections must still bring every figure within half a step.
+    step = OFFSET_STEP * scale
+    stage = FakeStage(sign * 0.0071, sign * -9.3e-3, sign * 4.4e-3, level=sign * 0.7e-3, offset_step=step,
+                      coupling=0.1e-3)
+    _, trimmed, level, codes = search(stage)
+    high, low = trimmed
+    assert len(stage.runs) <= 5
+    assert stage.runs[0] == (MID_CODES, True) and all(not staircase for _, staircase in stage.runs[1:])
+    assert abs(high.zero - level) <= step / 2 + 1e-9
+    assert abs(high.zero - low.zero) <= step / 2 + 1e-9
+    assert abs(high.gain / low.gain - 1) <= abs(GAIN_STEP) / 2 + 1e-9
+
+
+def test_search_keeps_its_best_run_and_stops_at_its_limit():
+    # A gain trim 3.5 times as strong as designed: the measured step is refused as unsafe, every
+    # move overshoots further, and after five runs the search keeps its start, the run nearest zero.
+    stage = FakeStage(0.0105, 1e-3, 1e-3, gain_step=3.5 * GAIN_STEP)
+    raw, trimmed, level, codes = search(stage)
+    assert [run_codes[0] for run_codes, _ in stage.runs] == [16, 21, 8, 31, 0]
+    assert codes == MID_CODES
+    assert trimmed == raw
+    assert pair_error(trimmed, level) == pytest.approx(0.0105 / abs(GAIN_STEP))
+
+
+def test_pair_error_takes_the_worst_figure_either_way_round():
+    on_target = (Residue(2.0, 1e-3), Residue(2.0, 1e-3))
+    assert pair_error(on_target, 1e-3) == pytest.approx(0.0)
+    gain_off = (Residue(2.0 * (1 - 2 * GAIN_STEP), 1e-3), Residue(2.0, 1e-3))
+    assert pair_error(gain_off, 1e-3) == pytest.approx(2.0)
+    apart = (Residue(2.0, 1e-3), Residue(2.0, 1e-3 - 3 * OFFSET_STEP))
+    swapped = (Residue(2.0, 1e-3 - 3 * OFFSET_STEP), Residue(2.0, 1e-3))
+    assert pair_error(apart, 1e-3) == pytest.approx(3.0)
+    assert pair_error(swapped, 1e-3) == pytest.approx(3.0)
+
+
+def test_corner_pairs_reuse_the_search_runs_only_at_the_search_condition():
+    searched = ((Residue(2.0, 0.0), Residue(2.0, 1e-3)), (Residue(2.0, 2e-3), Residue(2.0, 2e-3)), 1e-3, (17, 2, -3))
+    stage = FakeStage(0.01, 0.0, 0.0)
+    raw, trimmed = corner_pairs(stage, 1.8, 27.0, searched)
+    assert (raw, trimmed) == searched[:2]
+    assert stage.runs == [] and stage.conditions_set == []
+
+    raw, trimmed = corner_pairs(stage, 1.62, -40.0, searched)
+    assert stage.conditions_set == [(1.62, -40.0)]
+    assert stage.runs == [(MID_CODES, False), ((17, 2, -3), False)]
+    assert raw[0].zero == pytest.approx(0.0)
+    assert trimmed[0].zero == pytest.approx(2 * OFFSET_STEP)
+    assert trimmed[1].zero == pytest.approx(-3 * OFFSET_STEP)
+
+
+def test_cpu_seconds_reads_a_running_process_and_refuses_a_missing_one():
+    class Process:
+        pid = os.getpid()
+
+    before = cpu_seconds(Process())
+    sum(range(3_000_000))
+    assert cpu_seconds(Process()) > before >= 0
+
+    class Gone:
+        pid = "none"
+
+    with pytest.raises(MeasurementError):
+        cpu_seconds(Gone())
 
 
 def test_planted_stage_puts_a_source_in_each_amplifier_input(tmp_path):

@@ -3,11 +3,11 @@
 import numpy
 import pytest
 
-from parzel.production import TRIMS, TrimError, procedure, transition
+from parzel.production import TRIMS, TrimError, procedure, solve_codes, transition
 
 # Trim steps of the transfer below: offsets in volts at the stage input, gains as a ratio
 OFFSET_STEPS = {"os1": 1.0e-3, "osh2": 1.0e-3, "osl2": 1.0e-3, "osh3": 1.6e-3, "osl3": 1.6e-3,
-                "osh4": 2.8e-3, "osl4": 2.8e-3}
+                "osh4": 2.8e-3, "osl4": 2.8e-3, "osh5": 3.2e-3, "osl5": 3.2e-3}
 GAIN_STEP = -0.0023
 
 
@@ -51,7 +51,7 @@ class Transfer:
                 break
             upper, lower = (middle, low) if decision else (high, middle)
             offset_h = offset_l = 0.0
-            if stage <= 4:
+            if stage <= 5:
                 offset_h = self.offsets[f"osh{stage}"] + OFFSET_STEPS[f"osh{stage}"] * trims[f"osh{stage}"]
                 offset_l = self.offsets[f"osl{stage}"] + OFFSET_STEPS[f"osl{stage}"] * trims[f"osl{stage}"]
             gain = 2.0 * (1 + GAIN_STEP * (trims["g2"] - 16) + self.gains["g2"]) if stage == 2 else 2.0
@@ -76,7 +76,8 @@ def test_transition_of_a_known_transfer():
 @pytest.mark.parametrize("sign", [1, -1])
 def test_procedure_finds_planted_codes_of_either_sign(sign):
     planted = {"os1": 5 * sign, "g1": 16 + 3 * sign, "osh2": -4 * sign, "osl2": 6 * sign, "g2": 16 - 4 * sign,
-               "osh3": 3 * sign, "osl3": -5 * sign, "osh4": -2 * sign, "osl4": 4 * sign}
+               "osh3": 3 * sign, "osl3": -5 * sign, "osh4": -2 * sign, "osl4": 4 * sign, "osh5": 3 * sign,
+               "osl5": -2 * sign}
     print(f"planted {planted}")
     codes, residual = procedure(Transfer(planted))
     for name, value in planted.items():
@@ -114,3 +115,24 @@ def test_dead_trim_is_named():
 
     with pytest.raises(TrimError, match="osh4"):
         procedure(Dead({}))
+
+
+def test_solve_codes_cancels_coupled_figures_together():
+    print("solve: two coupled figures")
+    trims = TRIMS[:2]
+    # figure 0 moves 1 mV a code of trim 0 and 0.2 mV a code of trim 1; figure 1 only with trim 1
+    matrix = numpy.array([[1.0e-3, 0.2e-3], [0.0, -0.002]])
+    errors = matrix @ numpy.array([-3, 2])
+    assert list(solve_codes(trims, [0, 16], matrix, errors)) == [3, 14]
+    assert list(solve_codes(trims, [0, 16], matrix, -errors)) == [-3, 18]
+
+
+def test_solve_codes_refuses_or_clamps_a_code_beyond_its_range():
+    print("solve: out of range")
+    trims = TRIMS[:1]
+    with pytest.raises(TrimError, match="os1"):
+        solve_codes(trims, [0], [[1.0e-3]], [20e-3])
+    assert list(solve_codes(trims, [0], [[1.0e-3]], [20e-3], clamp=True)) == [-16]
+    assert list(solve_codes(trims, [0], [[1.0e-3]], [-20e-3], clamp=True)) == [15]
+    with pytest.raises(TrimError):
+        solve_codes(trims, [0], [[1.0e-3]], [numpy.nan], clamp=True)

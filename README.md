@@ -1,13 +1,14 @@
 # PARZEL
 
-PARZEL is an 8-bit, 20 MS/s pipelined ADC hard macro in SKY130 at 1.8 V, the baseband converter of a low-IF receiver. It is built on Mangelsdorf's dual-residue technique: each stage passes on a high residue that stays positive and a low residue that stays negative, and the code is the position of their zero-crossing, so no interstage gain has to be exact and only the two amplifiers of a stage must match. The amplifiers of the first four stages are trimmed once at 27 C and 1.8 V, and the codes then hold from 1.62 to 1.98 V and from -40 to 85 C.
+PARZEL is an 8-bit, 20 MS/s pipelined ADC hard macro in SKY130 at 1.8 V, the baseband converter of a low-IF receiver. It is built on Mangelsdorf's dual-residue technique: each stage passes on a high residue that stays positive and a low residue that stays negative, and the code is the position of their zero-crossing, so no interstage gain has to be exact and only the two amplifiers of a stage must match. The amplifiers of the first five stages are trimmed once at 27 C and 1.8 V, and the codes then hold from 1.62 to 1.98 V and from -40 to 85 C.
 
 ```
 VINP/VINN --+--> stage 1: sample_dac --> pair_s1 + trims -------------> H1, L1
             +--> 2 x (flash + comparator) at +-FS/8 ---> k (0, 1, 2)
 H1, L1 --> stage 2: interpolator + comparator -> d2 -> sample_select -> pair_s2 + trims --> H2, L2
 H2, L2 --> stages 3 and 4: the same, offset trims on each amplifier ---------------------> H4, L4
-H4, L4 --> stages 5 to 7: the same, untrimmed pairs ----------------------------------> H7, L7
+H4, L4 --> stage 5: the same at half current, 4-bit offset trims on each amplifier ----> H5, L5
+H5, L5 --> stages 6 and 7: the same, untrimmed pairs ---------------------------------> H7, L7
 H7, L7 --> stage 8: interpolator + comparator -> d8
 k, d2..d8 --> align_correct (SystemVerilog) --> D[7:0] = 64 k + d2 d3 ... d8
 IBIAS --> bias (cascoded mirror, VTOP replica)    VREFP/VREFN --> ladder (VCM, trim levels)

@@ -23,4 +23,18 @@ The table combines figures from separate runs at tt on the schematic, not one cl
 
 Stages 2 to 4 meet their allowance after trim at tt, with the residual of one step and no drift. Stage 5 misses it untrimmed (5.7 mV against 3.7 mV), so it needs the 4-bit trims that the architecture holds in reserve. Stage 6 meets it with 1.6 mV to spare. The stage-2 range covers three sigma of the worse side only just at tt, and not at ff_hot, where the step is smaller (+9.3 mV).
 
-Not yet in the table: the drift of c / f_s and of the own offsets from 27 C, where the codes are found, to each corner; each stage's own f_s behind its own previous pair; and the spread at ss_cold and ff_hot. The clocked-chain bench (`python3 -m parzel chain --stage N`, benches/chain.toml) prints f_s, c / f_s at 27 C and at the corner, and the drift, for each stage behind the pair that drives it, but its mismatch runs (30 samples at tt, 10 at ss_cold and ff_hot) have not been run.
+Not yet in the table: the drift of c / f_s and of the own offsets from 27 C, where the codes are found, to each corner; each stage's own f_s behind its own previous pair; and the spread at ss_cold and ff_hot. The clocked-chain bench (`python3 -m parzel chain --stage N`, benches/chain.toml) prints f_s, c / f_s at 27 C and at the corner, and the drift, for each stage behind the pair that drives it, and its full mismatch runs (30 samples at tt, 10 at ss_cold and ff_hot) have not been run.
+
+## Clocked chain at tt, ten samples
+
+Stages 2, 3 and 4 ran at tt with ten samples each (`signoff sim benches/chain.toml chain_s2 chain_s3 chain_s4 --corner tt --samples 10 -j 3`, schematic, with the resized stage-2 trim cell, the strobe-timed deadline and a 1 kohm load on the bench's position node). The threshold is read in terms of M as sampled at the next stage's sampling edge, so it is c / f_s with the stage's real interpolator, strobe and previous pair.
+
+| Stage | Samples that finished | c / f_s, mean (mV) | c / f_s, sigma (mV) | f_s at the probe |
+|---|---|---|---|---|
+| 2 | 9 | +0.33 | 3.79 | 1.01 to 1.04 |
+| 3 | 10 | +0.32 | 4.72 | 1.01 to 1.04 |
+| 4 | 10 | +1.02 | 3.72 | 1.02 to 1.04 |
+
+Stages 2 and 4 agree with the 3.52 mV of the table within the spread of ten samples, and stage 3 is a third higher, which the trim ranges of stages 3 and 4 cover (trims note) but which the table's stage-3 row does not yet carry. f_s comes out above 1 because the select takes M down after the strobe (design review R4), so the comparator sees a little more than the sample. An earlier run of the same command without the load on the position node gave thresholds up to 9.7 mV apart for one die between two runs at the same supply and temperature, and is not used.
+
+In stage-2 sample 7 the staircase decided 0 below -4 mV, 1 from -3.3 to +3.1 mV and 0 again from +3.8 mV, which no single threshold explains, and the bench stopped. It did so in both runs. The pair_trim bench showed the same kind of staircase on two of ten dies at ss_cold (trims note). The cause is not found, and it is listed.

@@ -22,7 +22,7 @@ These notes cover the stage subcircuits in spice/, the top cell and the whole-co
 | With a 1 ns maximum time step the convert bench gave codes 25 LSB (tt) and 57 LSB (ff_hot) off, and the span fell to 0.018 V at the stage-8 input at tt (`signoff sim signoff/parzel.toml convert --corner tt,ss_cold,ff_hot -j 3 --out build/signoff/opt_convert`). The same deck with the 0.2 ns step gives 0 and 1 LSB. | Steps of up to 1 ns pass over the edges of the clock lines and the select and reset switches inside a phase, so later stages hold wrong residues. | The convert bench keeps `tran 0.2n`, which caps the step at 0.2 ns. |
 | The gated drive of the pair_trim bench (B sources that divide by the supply node) made gmin and source stepping fail at the operating point, and in one block search the first run did not finish (integration notes, Ramp searches). | Source stepping takes the supply node through zero, where the division has no value. | The drive divides by max(v(vdd), 0.5). |
 | With a 1 Tohm shunt on every node (`rshunt=1e12`), added because some codes of the pair_trim deck made gmin and source stepping fail, the convert bench gave a code 3 LSB off at ss_cold, the tt spans grew from 0.46 to 0.48 V to 0.51 to 0.66 V and the power from 5.08 to 5.70 mW, and pair_trim at ss_cold stopped on 9 of its 10 samples because the stage-2 decisions of its staircase did not rise with M (CI run of commit 6e335b9 in a fresh clone). | Not found. The shunt was the only change: the same tree without it gave the old spans and 5.08 mW at tt, and a scratch copy of the failing ss_cold deck with the shunt showed VCM drifting by 12 mV over the first 300 ns. | The shunt is not used. With the offset trims of 54 transistors the pair_trim deck that had failed at its operating point converges by true gmin stepping without it. |
-| Without the shunt, the pair_trim bench of the sign-off run spent more than 20 min on the first run of each sample at tt (1.18 us of stage 2 behind clockgen), and two samples at ss_cold had not left their first run after 24 min (CI run of commit 6d08f25 in a fresh clone, stopped; `signoff sim signoff/parzel.toml pair_trim --corner ss_cold --samples 2 -j 2`). Its ngspice logs show dynamic and true gmin stepping failing before source stepping. | Not found. The whole converter and the first cut's stage-2 bench, with PWL phases and no gated drive, find their operating points at once. | Not fixed. pair_trim is out of the sign-off configuration (`make pair-trim` runs it), and its rows are listed. |
+| Without the shunt, the pair_trim bench of the sign-off run spent more than 20 min on the first run of each sample at tt (1.18 us of stage 2 behind clockgen), and two samples at ss_cold had not left their first run after 24 min (CI run of commit 6d08f25 in a fresh clone, stopped; `signoff sim signoff/parzel.toml pair_trim --corner ss_cold --samples 2 -j 2`). Its ngspice logs show dynamic and true gmin stepping failing before source stepping. | The node that carries the drive level (position) had no conductance of its own besides its source, which made KLU's Newton iterations slow (16.6 iterations a timepoint against 4.0) and the operating point fail, falling back to a 10 us transient one at ss_cold. | A 1 kohm load on that node in the pair_trim, select_memory, ramp-search and chain decks (trims note, section Stage-2 trim bench). A sample now takes about 2 to 4 min of CPU, and pair_trim is back in the sign-off configuration. |
 
 ## Simulation cost
 
@@ -36,7 +36,8 @@ The times below are ngspice's own elapsed times of single-threaded runs, or the 
 | convert bench, tt | 1130 ns | about 24 min | ps, before the output reset |
 | convert bench, ss_cold | 1130 ns | 30.7 min | ngspice rusage, before the output reset |
 | convert bench, tt | 1130 ns | 20.4 min | ngspice rusage |
-| pair_trim bench, one sample, tt | three or four runs of stage 2, 1.1 to 1.2 us in all | about 12 min | wall time of the command |
+| pair_trim bench, one sample, tt | three or four runs of stage 2, 1.1 to 1.2 us in all | about 12 min | wall time of the command, before the position node got its load |
+| pair_trim bench, one sample, tt, ss_cold, ff_hot | three to five runs, 2.2 to 3.3 us in all | 105, 124 to 128, 210 to 240 s | CPU printed by the bench, two samples a corner (trims note) |
 | convert bench, tt, ss_cold, ff_hot, reltol 1e-3 | 1130 ns | 35.8, 37.0 and 36.4 min | ngspice rusage, CI sign-off run of 2026-12-20, eight runs at once |
 | convert bench, tt, ss_cold, ff_hot, reltol 1e-3 | 1130 ns | 33.3, 34.3 and 34.2 min | ngspice rusage, CI sign-off run at commit 4e73efa, eight runs at once |
 | convert bench, ff_hot, reltol 3e-3 | 1130 ns | 21.8 min | ngspice rusage, the CI sign-off run before it |
@@ -66,39 +67,120 @@ The architecture allows 10 minutes of CPU for the convert bench and 45 minutes f
 3. `bypass=1`: 18 % less time on a 300 ns window of the convert deck, but a false operating point in the stage-2 bench (failure table above), so it is not used.
 4. A 1 ns maximum step: 19 % less time on the same window, and 36 % less with bypass, but the residues were lost from stage 6 on (failure table above), so it is not used.
 5. Offset trims of 54 transistors a cell instead of 152 (trims note): with attempt 2, the 2.38 times of the table above.
+6. Settings on the whole convert deck of commit 53fa130 at tt, all started together so that each run shared the machine alike (deck made by `signoff sim signoff/parzel.toml convert --corner tt`, each copy run by ngspice in its own folder). A copy with reltol=1e-4, run afterwards while other simulations shared the machine, is the reference. Codes compare the last 15 of the 16 levels, and the residues of stages 2, 4, 6 and 7 are compared 0.1 ns before the edge on which the next stage samples them, over every cycle after the first three (rms over the cycles, worse of H and L).
+
+| Setting | Analysis time (s) | Accepted points | Iterations | Codes against the reference | Residue error at the reads, stages 2 / 4 / 6 / 7 (mV rms) |
+|---|---|---|---|---|---|
+| reltol=1e-4 (reference, run later) | 1476 | | | | |
+| as in sign-off (reltol=1e-3) | 868 | 7585 | 40536 | equal | 0.59 / 0.90 / 1.55 / 2.35 |
+| abstol=1e-10 vntol=1e-5 | 867 | 7582 | 40028 | equal | 0.61 / 0.90 / 1.58 / 2.80 |
+| bypass=1 | 597 | 7571 | 40390 | three levels 1 LSB off | 2.4 / 112 / 185 / 356 |
+| 0.4 ns maximum step | 825 | 5284 | 38551 | eleven levels up to 9 LSB off | 188 / 308 / 687 / 879 |
+
+The errors of 112 mV and more are residues of the other decision. A 300 ns window of the same deck gave 10674 iterations and 202 s as it stands, 10547 and 197 s with the logic's co-simulation replaced by resistors on D, and 10674 and 204 s with itl4=30, so neither the event-driven logic nor Newton failures set the count. Of the 7585 points, 4062 sit at the 0.2 ns cap and the rest cluster at the clock edges (0 to 2, 4 to 6, 8, 15, 25 to 27, 28 to 31, 33 and 40 ns into each period), at about 5 iterations each, and 79 % of the time is device evaluation. The cost therefore follows the count of MOS devices, about 2540 of them (1266 drawn and 1276 inside standard cells, where an inv_4 counts eight), times about 36 iterations a ns. Device bypass is the only setting that saves much, and it changes decisions from stage 3 on, so it is not used. Note that the sign-off setting itself leaves about 0.6 mV rms of numerical error on the stage-2 residues, about 0.3 mV referred to the stage-2 input, against the 0.46 mV sigma that boundary 2 allows; benches that trim to a fraction of a millivolt should tighten reltol in their own sessions.
 
 The remaining cost is spread over the comparators (nine of about 50 transistors), the select arrays (six of about 100) and clockgen, and the step is set by their edges. The item stays open (cpu_time), and the ramp rows stay out of CI. The whole CI run of commit a09f180 (build, unit tests, and the sign-off run of convert and comparator at three corners and the planted fault) took 702 s of wall time and 33 min of CPU on eight cores in a fresh clone. The run of commit 32effa4, on an otherwise idle machine, took 362 s and 17 min of CPU.
 
 ## Ramp searches
 
-The ramp testbench (`python3 -m parzel ramp`, bench ramp) finds every trim code with block-level searches at 27 C and 1.8 V, one stage at a time, and then converts a 128-sample ramp over codes 96 to 159 on the whole converter at the corner's own supply and temperature with the codes frozen. Each search is its own ngspice session on a deck that holds only its stage, with bias, ladder and clockgen, so a search costs minutes where a run of the whole converter costs an hour. Every deck includes the bench's netlist, sets `option temp=27` and alters the supply to 1.8 V before the first run. Clock, reset, drive and trim levels follow the supply node.
+The ramp testbench (`python3 -m parzel ramp`, bench ramp) finds every trim code on the whole converter and then converts a 128-sample ramp over codes 96 to 159 on the same converter. The search runs in one ngspice session on the bench's deck, after `option temp=27` and with the supply, clock and reset altered to 1.8 V. The ramp then runs in a second ngspice process on the same deck file, at the corner's own temperature and supply, with the trim sources at the chosen codes. The logic's co-simulation (d_cosim) answers only in the first analysis of an ngspice process, which is why the ramp cannot follow the search in the same session. The same deck, seed and netlist order give the same mismatch draw, so the codes trim the die that the ramp measures, as the architecture's trim procedure assumes (section Trim). The bench refuses a ramp whose output codes do not rise by 0.6 to 1.4 codes an LSB of input.
 
-Each stage is driven as the chain drives it. Stage 1 takes VINP and VINN through 200 ohm, with each level starting 40 ns into the cycle before the one that samples it, as in the convert bench. Stages 2 to 4 take H = f S and L = (f - 1) S (S = 0.5 V) from sources gated by the previous stage's hold phase, so the drive is zero while the previous stage tracks and its outputs are reset, and steps to the level when its hold starts. The sources reach the stage through 7 kohm, the previous pair's output resistance, so the comparator sees M rise as it does in the chain and its threshold includes c/f_s.
+### Search runs
 
-Every residue is read 0.1 ns before the falling edge of the early phase on which the next stage samples it, and every input 0.1 ns before the stage's own sampling edge. Both edges are taken from the run's own PH1E and PH2E waveforms. Stage 1's k is read at the same instant as its residues, while the DAC still holds it.
+Each search run drives VINP and VINN through 200 ohm with a short list of DC levels, one a cycle, each starting 40 ns into the cycle before the one that samples it, as in the convert bench. For every level the bench reads the input at stage 1's sampling edge, then stage 1's k and residues and each later stage's residues and decision (xdut.dec2 to xdut.dec4) at the edge on which the next stage samples them. Every edge comes from the run's own PH1E and PH2E waveforms, and every read is taken 0.1 ns before it. Every run starts with one warm level at 0 V and then the four end levels, so that stages 1 and 2 are fitted at the same instants in every run. This matters because each run starts from the operating point and the residue span then drifts for microseconds (Results below). The staircases come last, the deepest reads first, and a run stops 40 ns after the last level's deepest read should have started.
 
-| Stage | Deck | Drive gated by | Output load | Figures steered, and their targets | Design step a code |
-|---|---|---|---|---|---|
-| 1 | stage_conv | none (200 ohm from the input) | 660 fF | L's zero at k = 2 less H's zero at k = 0 less 1 V, to 0 (TRIM_OS1); H/L gain - 1, to 0 (TRIM_G1) | 1.05 mV of input; -0.2 % |
-| 2 | stage_trim, the pair_trim testbench's deck and search | PH2 | 660 fF | H/L gain - 1, to 0 (TRIM_G2); each zero, to the comparator threshold (TRIM_OSH2, TRIM_OSL2) | those of the pair_trim testbench |
-| 3 | stage_dual_trim | PH1 | 660 fF | each zero, to the comparator threshold (TRIM_OSH3, TRIM_OSL3) | 1.5 mV of M |
-| 4 | stage_dual_trim | PH2 | 260 fF | each zero, to the comparator threshold (TRIM_OSH4, TRIM_OSL4) | 1.5 mV of M |
+| Levels (VINP - VINN) | Runs | What they give |
+|---|---|---|
+| -0.49 and +0.49 V | every run | stage 1 next to its zero-crossings (H at k = 0, L at k = 2), stages 2 to 4 at about 0.23 V of M on either side |
+| -0.28 and +0.28 V | every run | stage 1 at 0.22 V from its zero-crossings, stage 2 at about 30 mV of M, stage 3 at about 0.2 V |
+| 0.345 to 0.405 V, 15 mV apart | first | stage 3 around M = 0 (k = 2, d2 = 1), about 30 mV of M apart |
+| 0.044 to 0.081 V, 7.5 mV apart | first | stage 4 around M = 0 (k = 1, d2 = 1, d3 = 0), about 33 mV of M apart |
+| placed at M = -25 and +25 mV (stage 3), -30 and +30 mV (stage 4) | second and third | stages 3 and 4 next to their zero-crossings |
+| staircases, placed | second | the comparator thresholds of stages 2 to 4 |
 
-Stage 1 fits H through four inputs at k = 0 (-0.49 to -0.20 V) and L through four at k = 2. Stages 2 to 4 fit each amplifier in the configuration that sets its zero-crossing, through M of 10 and 30 mV and of 0.22 and 0.24 V on its own side of zero. The comparator threshold comes from a staircase of M in the first run only: 2 mV steps over plus or minus 12 mV (stage 2), 16 mV (stage 3) and 24 mV in 3 mV steps (stage 4). A staircase whose decision never changes stops the bench. Each search starts at the mid codes, moves by the design steps, then by the step seen between its last two runs, and stops when it solves for codes it has already run or after five runs, keeping the run nearest its targets (parzel/trim.py). Stage 2 then moves its L code onto H's zero-crossing where that brings them closer.
+The grids of the first run are wide because every untrimmed offset ahead of a stage moves its M twice as far at each later stage. An offset of 5 mV at the input moves M4 by about 20 mV. Later runs place their levels from the first. For each of stages 2 to 4, the first-run level with the staircase's k and decisions whose M lies nearest zero is the anchor. A straight-line model of the chain, built from the fitted gains and zero-crossings with the DAC moving both stage-1 residues by 0.25 V a step of k, gives the slope of M against the input and the shift of M that the new codes bring. The staircases lie at these values of M, finest in the middle:
 
-The bench prints every code (trim_os1 to trim_osl4), the searched figures at 27 C and 1.8 V at the mid codes and at the chosen codes (search_s1_offset_diff_mv, search_s2_gain_mismatch, search_s3_offset_h_mv and so on), then inl_lsb and missing_codes of the ramp. `signoff sim benches/ramp_blocks.toml ramp_block_s3 --corner tt` runs one stage's search alone (ramp_block_s1 to ramp_block_s4), and ramp_nominal runs the whole bench once on nominal devices.
+| Stage | Staircase points (mV of M, each sign) |
+|---|---|
+| 2 | 0.8, 2.4, 4.2, 6.5, 10.0 |
+| 3 | 1.3, 3.8, 6.7, 10.4 |
+| 4 | 1.8, 5.3, 9.2, 14.3 |
 
-Note that ngspice draws mismatch device by device in the order of the netlist, so a block deck with the same seed does not hold the same die as the whole converter. In a mismatch sample the block codes therefore trim a different die from the one that the ramp measures, and only runs on nominal devices are consistent. This is open.
+### Figures and codes
 
-The first searches ran at tt on nominal devices (schematic). Stage 3 ran alone with `signoff sim benches/ramp_blocks.toml ramp_block_s3 --corner tt`, and stage 1 as the first part of `signoff sim benches/ramp_blocks.toml ramp_nominal --corner tt`, whose stage-1 figures were read back from its run tables because the bench stopped in stage 2 (below). Offsets are of the zero-crossings at 27 C and 1.8 V, stage 1's as offset difference and stage 3's against the comparator threshold.
+Stage 1 fits H through its levels at k = 0 and L through those at k = 2. Stages 2 to 4 fit each amplifier in the configuration that sets its zero-crossing (d = 1 for H, d = 0 for L), from the levels meant for that stage whose M lies within 60 mV of zero or beyond 0.15 V, so H and L come from mirrored points and meet the same compression. Each comparator threshold is the cut between the decisions of every level of the second run whose M lies within 50 mV of zero. A staircase whose decision never changes stops the bench.
+
+| Stage | Figures steered, and their targets | Design step a code |
+|---|---|---|
+| 1 | L's zero at k = 2 less H's zero at k = 0 less 1 V, to 0 (TRIM_OS1); H/L gain - 1, to 0 (TRIM_G1) | 1.05 mV of input; -0.2 % |
+| 2 | H/L gain - 1, to 0 (TRIM_G2); each zero, to the comparator threshold (TRIM_OSH2, TRIM_OSL2) | those of the pair_trim testbench (GAIN_STEP, OFFSET_STEP) |
+| 3 | each zero, to the comparator threshold (TRIM_OSH3, TRIM_OSL3) | 1.5 mV of M |
+| 4 | each zero, to the comparator threshold (TRIM_OSH4, TRIM_OSL4) | 1.5 mV of M |
+
+Stage 5's trims (TRIM_OSH5, TRIM_OSL5) are not searched here and rest at mid code in every run and in the ramp.
+
+The first run, at the mid codes, gives every figure. All codes are then solved together from the design steps (parzel/production.py, solve_codes), with every zero aimed at M = 0 because the thresholds are not known yet. A code beyond its range is held at the end of the range. The second run, at those codes, adds the staircases. The step that each figure showed between the first two runs replaces its design step where it has the design's sign and lies within a factor of three of it (parzel/trim.py, secant), and the codes are solved again against the thresholds. A third run measures them unless they were run already. The bench keeps the run whose worst figure lies fewest design steps from its target. Stage 2's L code is not moved onto H's zero-crossing afterwards, as the pair_trim testbench does.
+
+The bench prints every code (trim_os1 to trim_osl4) and the searched figures at 27 C and 1.8 V at the mid codes and at the chosen codes (search_s1_offset_diff_mv, search_s2_threshold_mv, search_s2_gain_mismatch, search_s3_offset_h_mv and so on) as soon as the search ends, then inl_lsb and missing_codes of the ramp. `signoff sim benches/ramp_blocks.toml ramp_search --corner tt` runs the search alone on nominal devices (`python3 -m parzel.ramp --search-only`).
+
+The first run holds 16 levels (890 ns simulated), the second 35 (1790 ns) and the third 9 (540 ns), 3.2 us in all. At tt three runs cost about 32 minutes of CPU and two about 19 (Results below), against the 20 minutes aimed at, and the staircases take half of it. Each level left out saves about 30 s, but fewer or coarser staircase points widen the threshold error, which can be up to half the gap around the threshold.
+
+### Results
+
+The search first ran at tt on the schematic, with mismatch samples 1 and 2, as part of `signoff sim benches/converter.toml ramp --corner tt --samples 2 -j 2 --out build/signoff/ramp_tt`. That run still placed the end levels after the grids (positions 12 to 15 of the first run, 1, 2, 15 and 16 of the second and 1, 2, 7 and 8 of the third) and took large fit points beyond 0.17 V. Both samples kept their third run. The offsets are of the zero-crossings against the comparator threshold, at 27 C and 1.8 V.
+
+| Figure | Sample 1 | Sample 2 |
+|---|---|---|
+| codes os1, g1, osh2, osl2, g2, osh3, osl3, osh4, osl4 | 3, 20, -3, 2, 15, -1, 3, 0, 1 | -2, 14, 0, 3, 16, 3, -2, -5, -3 |
+| stage 1 offset difference, mid codes and chosen (mV) | -4.64, +0.51 | +1.64, -0.67 |
+| stage 1 gain mismatch, mid codes and chosen | +0.85 %, -0.19 % | -0.70 %, +0.40 % |
+| stage 2 threshold (mV) | -0.31 | +6.12 |
+| stage 2 offsets H and L, mid codes (mV) | +2.46, -0.76 | -0.56, -4.71 |
+| stage 2 offsets H and L, chosen (mV) | -1.02, +1.32 | -0.01, -1.72 |
+| stage 2 gain mismatch, mid codes and chosen | +0.17 %, +0.02 % | +0.22 %, -0.20 % |
+| stage 3 threshold (mV) | +0.03 | +1.03 |
+| stage 3 offsets H and L, mid codes and chosen (mV) | +0.48, -3.66; -0.46, +0.78 | -4.56, +2.88; +0.39, -0.22 |
+| stage 4 threshold (mV) | -1.65 | -2.64 |
+| stage 4 offsets H and L, mid codes and chosen (mV) | +0.66, -1.05; +1.32, -0.07 | +6.80, +5.35; -0.31, -0.45 |
+| CPU of ngspice at the end of the search | 1896 s | 1894 s |
+
+Every staircase bracketed its threshold. The staircases landed up to 5 mV of M off their places (stage 2 by -2.3 and -2.5 mV, stage 3 by 0 and +3.4 mV, stage 4 by +1 to +5.5 mV), so sample 2's stage-2 threshold fell in a gap of 4.3 mV. The ramp of sample 1 followed its search in the same session and read code 0 at every sample, which the bench then printed as inl_lsb 0 and missing_codes 64 (failure table below). The ramp of sample 2 was stopped by hand after its search, to free the core for the runs below.
+
+With the end levels at positions 1 to 4, the searches of samples 1 and 2 ran again alone, outside signoff: `python3 -m parzel.ramp --search-only` in build/ramp_dev/tt_sample_1 and tt_sample_2, each with the header and netlist of its sample in the run above copied there and signoff's environment for that sample set by hand. The stage-2 design offset step was 1.27 mV in these runs and 0.9 mV in the run above. Sample 1's refinement solved for the codes of its second run, so its search stopped after two runs. Every staircase bracketed its threshold and landed within 1.2 mV of M of its place in sample 1.
+
+| Figure | Sample 1, end levels first | Sample 2, end levels first |
+|---|---|---|
+| runs, CPU of ngspice | 2, 1154 s | 3, 1459 s |
+| codes os1, g1, osh2, osl2, g2, osh3, osl3, osh4, osl4 | 3, 20, -2, 1, 15, -1, 3, 0, 2 | -2, 17, 2, 5, 15, 4, 0, -5, -3 |
+| stage 1 offset difference, mid codes and chosen (mV) | -3.35, +0.29 | +1.48, -0.72 |
+| stage 1 gain mismatch, mid codes and chosen | +0.81 %, +0.05 % | +0.11 %, -0.11 % |
+| stage 2 threshold; offsets H and L, chosen (mV) | +0.11; -0.28, -0.16 | +8.05; +0.26, -0.93 |
+| stage 2 gain mismatch, mid codes and chosen | -0.26 %, +0.13 % | -0.17 %, +0.06 % |
+| stage 3 threshold; offsets H and L, chosen (mV) | -0.06; -0.16, +0.55 | +2.76; +0.29, +0.55 |
+| stage 4 threshold; offsets H and L, chosen (mV) | -0.53; +0.29, +0.35 | -2.79; -0.44, -0.15 |
+
+Sample 1's codes lie within one of those of the run above. Sample 2's differ by up to three (TRIM_G1 17 against 14), because its stage-1 gain mismatch at the mid codes read +0.11 % with the end levels at positions 1 to 4 and -0.70 % at positions 12 to 15 (failure table below). The ramp in a process of its own has not run to its end. A scratch run of it alone at sample 1's codes above was stopped unfinished after 64 minutes of CPU, so inl_lsb and missing_codes have not been measured on a trimmed die.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| At equal stage-1 codes (g1 20 in the second and third runs of sample 1) the stage-1 gain mismatch read +0.03 % and -0.19 %, and sample 2 ended at +0.40 % after its refinement had aimed at zero (tt run above). | Every run starts from the operating point, and the span at the stage-2 input then drifts from 494 to 478 mV over the first 15 positions of sample 1's first run (502 to 484 mV in sample 2), and from 500 to 477 mV over the 33 positions of the second run. The end levels sat at different positions in each run. | The end levels sit at positions 1 to 4 of every run, so the runs agree with one another. |
+| The ramp of sample 1 in the tt run above read code 0 at all 128 samples, and the bench printed inl_lsb 0 and missing_codes 64. | D0 to D7 come from the logic's co-simulation, which answers only in the first analysis of an ngspice process. In the same session after the search runs it printed "mismatched XSPICE/co-simulator input counts: 11/0" and held its outputs low, and `reset` did not restore it (a deck of the logic alone, `ngspice -p`, two transients with and without `reset`). A constant code also fits a straight line exactly, so inl_lsb read 0. | The ramp runs in its own ngspice process on the same deck, and the bench refuses output codes that do not follow the ramp (parzel/ramp.py, check_ramp, with a test). Two ngspice processes on one scratch deck of two mismatched nfet_01v8 devices under sample 1's header gave the same drain currents to seven digits, and seed 2 gave others, so the second process holds the same die. |
+| The searched figures depend on when they are read. In sample 1 the first run gave an offset difference of -4.64 mV with the end levels at positions 12 to 15 and -3.35 mV at positions 1 to 4, stage-1 gains of 0.967 and 0.959 against 0.985 and 0.977, and a stage-2 gain mismatch of +0.17 % against -0.26 %. Sample 2's stage-1 gain mismatch read -0.70 % and +0.11 %. | The drift above. Its cause has not been found. VTOP, held by 8 pF with a low-frequency source resistance of 13 to 20 kohm (bias note), is a candidate. | Not fixed, and open. The figures read at positions 1 to 4 differ from those at 12 to 15 by more than a trim step, and how far either lies from the settled converter that the ramp measures has not been measured. A settled start (the bias and VTOP at their switching steady state) or one transient for all runs, stopped between runs to alter the codes, would remove it. Neither is built. |
+
+### Block-level searches
+
+The block-level searches (parzel/blocks.py, benches ramp_block_s1 to ramp_block_s4 in benches/ramp_blocks.toml) still run one stage alone in its own deck in minutes, at 27 C and 1.8 V. ngspice draws mismatch device by device in the order of the netlist, so a block deck with the same seed holds a different die from the whole converter, and its codes are consistent with the converter's only on nominal devices. The ramp testbench no longer uses them.
+
+The first block searches ran at tt on nominal devices (schematic). Stage 3 ran alone with `signoff sim benches/ramp_blocks.toml ramp_block_s3 --corner tt`, and stage 1 as the first part of `signoff sim benches/ramp_blocks.toml ramp_nominal --corner tt`, whose stage-1 figures were read back from its run tables because the bench stopped in stage 2 (below). Offsets are of the zero-crossings at 27 C and 1.8 V, stage 1's as offset difference and stage 3's against the comparator threshold.
 
 | Stage | Runs | Time | Codes | At the mid codes | At the chosen codes |
 |---|---|---|---|---|---|
 | 1 | 3, 0.55 us each | 420 s | TRIM_OS1 0, TRIM_G1 19 | 0.474 mV, gain mismatch +0.459 % | 0.420 mV, +0.034 % |
 | 3 | 2, 1.38 and 0.58 us | 319 s | TRIM_OSH3 1, TRIM_OSL3 1 | H -1.36 mV, L -0.85 mV (threshold +1.01 mV) | H +0.16 mV, L +0.64 mV |
 
-One stage-3 code moved H's zero by 1.52 mV and L's by 1.50 mV of M, as designed. The stage-3 span at the sampling instant was 0.46 V for 0.5 V driven, and its untrimmed gain mismatch on nominal devices was -1.0 % (gains 1.992 and 2.012). In stage 1 gain code 16 to 18 lowered the mismatch by 0.17 % a code, and 18 to 19 by only 0.08 %. Stage 4 and the ramp itself have not run.
+One stage-3 code moved H's zero by 1.52 mV and L's by 1.50 mV of M, as designed. The stage-3 span at the sampling instant was 0.46 V for 0.5 V driven, and its untrimmed gain mismatch on nominal devices was -1.0 % (gains 1.992 and 2.012). In stage 1 gain code 16 to 18 lowered the mismatch by 0.17 % a code, and 18 to 19 by only 0.08 %. Stage 4 has not run in a block search.
 
 | Failure | Cause | Fix |
 |---|---|---|
 | Stage 2's search (the pair_trim deck) did not finish its first run of 1.18 us in the ramp_nominal run above after 39 min of CPU, so the run was stopped. A batch copy of the same deck, run for 150 ns in a scratch folder, failed gmin and source stepping at its operating point and had printed nothing after the start of the transient operating point 15 min later. Stages 1 and 3 found their operating points (stage 1 after true gmin stepping). | Not found yet. The stage-2 deck differs from the stage-3 deck in its cells (stage_trim, pair_s2 with its gain trim, offset_trim_s2), not in its drive. | Not fixed. |
+| In a mismatch sample the block-level codes trimmed another die than the one that the ramp measured (found by reading the searches, not by a run). | ngspice draws mismatch device by device in netlist order, so a block deck with the same seed is a different die from the whole converter. | The ramp testbench searches on the whole converter, on the deck of its own ramp (Search runs above). |

@@ -260,6 +260,101 @@ Figures printed by `signoff sim benches/pairs.toml pair_gain_trim_s1 pair_gain_t
 
 Every limit is met at every corner. The narrowest margin is the range below code 16 in pair_s2 at ff_hot (3.04 %), where the output resistance of the input devices is lowest. The largest share is always the branch-0 switch, the narrowest device.
 
+## Stage-2 trim bench
+
+The pair_trim testbench (`python3 -m parzel pair-trim`, run by `make pair-trim`) trims one mismatch sample of stage 2 at 27 C and 1.8 V and then measures the same draw at the corner's own supply and temperature with the codes frozen. Stage 2 sits behind bias, ladder and clockgen and is driven as stage 1 drives it, gated by PH2 through 7 kohm (integration notes, section Ramp searches).
+
+The first run, at the mid codes, fits both residues and takes the comparator threshold from a staircase of M. The three codes are then solved together from the design steps. The gain code brings the gain mismatch to zero, the H code brings H's zero onto the threshold, and the L code brings L's zero onto the zero that H is expected to reach. L aims at H and not at the threshold because the offset-difference row bounds their difference, and two zeros rounded onto the threshold one by one can end a whole step apart. One run at the solved codes confirms them. If a solve gives new codes, the search goes on with the step seen between its last two runs, stops when it solves for codes it has already run or after five runs, and keeps the run nearest its targets. The corner then gets two runs without the staircase, at the mid codes for the untrimmed figures and at the frozen codes. At tt the corner is the search condition, so the search's own runs at those codes are used.
+
+| Run | Cycles | Simulated |
+|---|---|---|
+| first search run | warm-up, 8 fit points, 13 staircase points | 1.18 us |
+| every other run | warm-up, 8 fit points | 0.53 us |
+
+The design steps are kept in parzel/pair_trim.py (OFFSET_STEP, GAIN_STEP). They are 1.27 mV of M at the stage input for an offset code, from offset_trim_s2 with 1.22 um units at tt (section Stage-2 range), and -0.23 % of gain ratio for a gain code. A design step within a factor of three of the real one only costs runs, because every later solve uses the measured step.
+
+| Figure | Meaning |
+|---|---|
+| search_threshold_mv | comparator threshold in M at 27 C and 1.8 V, from the staircase |
+| search_gain_mismatch_raw, search_offset_diff_raw_mv | H/L gain - 1 and H's zero less L's, at the mid codes, 27 C and 1.8 V |
+| search_gain_mismatch, search_offset_h_mv, search_offset_l_mv | the kept search run: gain mismatch, and each zero less the threshold |
+| gain_code, offset_h_code, offset_l_code | the frozen codes |
+| gain_mismatch_raw, offset_diff_raw_mv | at the corner, mid codes, signed |
+| gain_h, gain_l | at the corner, frozen codes |
+| gain_mismatch, offset_diff_mv | at the corner, frozen codes, magnitudes (rows gain_mismatch and offset_difference) |
+
+### Cost and results
+
+The figures below come from `signoff sim benches/converter.toml pair_trim --corner CORNER --samples 2 -j 2 --out build/signoff/pt_CORNER` at tt, ss_cold and ff_hot, schematic. The CPU time is ngspice's, which the bench prints after every run, on this machine while other simulations shared it.
+
+| Figure | tt 1 | tt 2 | ss_cold 1 | ss_cold 2 | ff_hot 1 | ff_hot 2 |
+|---|---|---|---|---|---|---|
+| runs | 3 | 3 | 4 | 4 | 5 | 4 |
+| simulated (us) | 2.24 | 2.24 | 2.77 | 2.77 | 3.30 | 2.77 |
+| CPU (s) | 105 | 105 | 124 | 128 | 240 | 210 |
+| codes (gain, H, L) | 16, 3, 4 | 15, -1, -3 | 16, 2, 3 | 15, -1, -3 | 16, 4, 4 | 15, -2, -4 |
+| search_gain_mismatch (%) | -0.010 | +0.004 | -0.078 | +0.054 | -0.073 | -0.084 |
+| search_offset_h_mv, search_offset_l_mv | -0.63, -0.05 | +0.59, +0.29 | +0.25, +0.88 | +0.22, -0.30 | -0.07, -0.59 | -0.32, -0.32 |
+| gain_mismatch_raw (%) | -0.081 | -0.281 | -0.280 | -0.430 | -0.316 | -0.365 |
+| offset_diff_raw_mv | +0.78 | -2.06 | -1.02 | -4.62 | +0.40 | -1.89 |
+| gain_mismatch (%), at most 0.5 | 0.010 | 0.004 | 0.356 | 0.079 | 0.224 | 0.055 |
+| offset_diff_mv, at most 1.2 | 0.57 | 0.31 | 2.40 | 1.89 | 0.41 | 0.02 |
+
+A first search run takes 52 to 58 s at tt and ss_cold and 110 to 116 s at ff_hot, where the ff process runs at 27 C, and every other run 22 to 38 s. The worst case, five search runs and two corner runs, simulates 4.36 us, about 6 min at the ff_hot rate, so the bench has a limit of 15 min a sample.
+
+Both ss_cold samples miss the offset-difference row (failures below). Their search runs were read back from the run tables of the same command with the bench's own fit. Between 27 C and 1.8 V and ss_cold, with the same draw, the untrimmed H-L difference moves from +0.80 to -1.02 mV (sample 1) and from -2.18 to -4.62 mV (sample 2). H's zero falls by 0.9 and 1.5 mV and L's rises by 0.9 and 1.0 mV, while an offset code moves either zero by 1.46 to 1.51 mV at both conditions. A zero taken from the line through its own two small points moves in the same way, so the fit does not cause it. Most of the move comes with the supply. A one-off session of the bench's code on sample 1 (ss models, mid codes, not kept) gives these untrimmed figures:
+
+| Supply, temperature | H's zero (mV) | L's zero (mV) | H - L (mV) | gain mismatch (%) |
+|---|---|---|---|---|
+| 1.8 V, 27 C | -1.82 | -2.61 | +0.80 | -0.064 |
+| 1.62 V, 27 C | -2.08 | -2.03 | -0.05 | -0.208 |
+| 1.8 V, -40 C | -1.70 | -2.94 | +1.24 | +0.037 |
+| 1.62 V, -40 C | -2.70 | -1.69 | -1.02 | -0.280 |
+
+The supply step from 1.8 to 1.62 V moves H - L by -0.85 mV at 27 C and by -2.26 mV at -40 C, and the cold alone by +0.44 mV. Note that the drive's common mode follows the supply (VDD - 0.8 V, as stage 1's output), so the lower supply also lowers the input common mode of the select array. The two samples say nothing yet about the 10-sample rows, and that the stage-2 sample of this bench is not the die of the whole converter (integration notes, section Ramp searches).
+
+The same bench ran once more at ss_cold on ten samples, `signoff sim benches/converter.toml pair_trim --corner ss_cold --samples 10 -j 2 --out build/signoff/pt_ss_cold_10` (schematic), while the machine was busier. It took 20 min 4 s of wall time and 37 min of CPU. Samples 1 and 2 repeat the figures above exactly, with 194 and 201 s of CPU against 124 and 128 s, so the CPU time of a run grows with the load of the machine.
+
+| Sample | Runs | CPU (s) | gain_mismatch (%) | offset_diff_mv | H - L at mid codes, 27 C and 1.8 V, then ss_cold (mV) |
+|---|---|---|---|---|---|
+| 1 | 4 | 194 | 0.356 | 2.40 | +0.80, -1.02 |
+| 2 | 4 | 201 | 0.079 | 1.89 | -2.18, -4.62 |
+| 3 | 7 | 373 | 0.209 | 1.68 | +1.50, -0.05 |
+| 4 | 5 | 307 | 0.246 | 2.58 | +0.05, -2.67 |
+| 5 | 1, stopped | 71 | | | |
+| 6 | 5 | 263 | 0.288 | 1.83 | +2.93, +1.15 |
+| 7 | 7 | 330 | 0.542 | 2.01 | -1.83, -3.56 |
+| 8 | 4 | 199 | 0.261 | 1.50 | -2.14, -4.59 |
+| 9 | 1, stopped | 74 | | | |
+| 10 | 5 | 210 | 0.133 | 3.39 | -1.97, -4.99 |
+
+Every sample that finished misses the offset-difference row, and sample 7 also the gain-mismatch row. The untrimmed offset difference moves by -1.55 to -3.02 mV between the search condition and ss_cold, always the same way. Samples 5 and 9 stopped after their first run because the stage-2 decisions of the staircase at 27 C and 1.8 V did not rise with M. In sample 5 every decision from M = -9.8 to +5.7 mV was 1 and every one from +6.2 to +9.7 mV was 0, and the held configuration followed those decisions, while the fit points before the staircase (M of 9 and 27 mV of either sign) were decided correctly. In sample 3 the gain ratio moved by 0.085 % from gain code 18 to 19 and by 0.354 % from 19 to 20, so the search used its five runs.
+
+The planted benches (design review R7) run the same code on nominal devices with offsets of 12 mV of opposite sign in series with the two amplifier inputs, `--plant 12 -12` (pair_trim_planted_high) and `--plant -12 12` (pair_trim_planted_low). The figures come from `signoff sim benches/converter.toml pair_trim_planted_high pair_trim_planted_low --corner ss_cold,ff_hot -j 1 --out build/signoff/pt_planted`, schematic, which took 17 min 43 s of wall time on one core.
+
+| Figure | high, ss_cold | high, ff_hot | low, ss_cold | low, ff_hot |
+|---|---|---|---|---|
+| runs | 5 | 5 | 6 | 6 |
+| CPU (s) | 216 | 270 | 271 | 300 |
+| codes (gain, H, L) | 14, -11, 9 | 15, -15, 11 | 19, 10, -11 | 17, 14, -12 |
+| search_offset_diff_raw_mv | +29.45 | +29.21 | -30.29 | -29.86 |
+| search_gain_mismatch_raw (%) | -0.356 | -0.186 | +0.588 | +0.162 |
+| search_gain_mismatch (%) | +0.100 | +0.032 | +0.146 | +0.061 |
+| gain_mismatch_raw (%) | -0.948 | -0.116 | +1.305 | -0.052 |
+| gain_mismatch (%), at most 0.5 | 0.565 | 0.195 | 0.781 | 0.136 |
+| offset_diff_mv, at most 1.2 | 1.65 | 0.32 | 1.10 | 0.30 |
+
+At ss_cold the gain mismatch at the frozen codes misses 0.5 % either way round, and the offset difference misses 1.2 mV with the high plant. The untrimmed gain mismatch at ss_cold is 2.7 (high) and 2.2 (low) times its value at 27 C and 1.8 V, so the drift grows with the plant, and the frozen gain code cannot follow it. At ff_hot every figure is met, and the high plant needs offset code -15 of the -16 available.
+
+### Failures
+
+| What failed | Cause | Fix |
+|---|---|---|
+| The first run of a pair_trim sample took more than 20 min of CPU at tt, and two samples at ss_cold had not left their first run after 24 min (integration notes, failure table). | The node that sets the drive level, position, was held only by its PWL source and read only by the drive's B sources, so it had no conductance of its own. With KLU, every timepoint then took 16.6 Newton iterations (20138 over the first 103 ns at tt, sample 1, 98 s of CPU with the operating point). The operating point failed dynamic and true gmin stepping and converged by source stepping at tt, and at ss_cold (sample 1, at 27 C and 1.8 V) it also failed source stepping and fell back to ngspice's 10 us transient operating point. Without KLU, or with a resistor on the node, a 25 ns window took 3.8 and 3.9 iterations a timepoint against 12.3. These are one-off batch runs of the bench's deck in a scratch folder with the cells from before the resize of section Stage-2 range, not kept. | A 1 kohm resistor from position to ground in the deck (parzel/pair_trim.py). The same 103 ns took 4.0 iterations a timepoint (3264) and 5 s, and the operating point converged at once at tt and after dynamic gmin stepping at ss_cold. With the present cells, one run at the mid codes (warm-up and fit points, tt, sample 1) took 30 s of CPU with the resistor and 604 s without. Its zeros agree within 11 uV and its gains within 0.006 % (one-off session of the bench's code, not kept). |
+| offset_difference at ss_cold, 1.50 to 3.39 mV on all eight samples that finished, against 1.2 mV (the ten-sample command of section Cost and results). | Not found. The untrimmed offset difference moves by -1.55 to -3.02 mV between the search condition and ss_cold with the same draw, mostly with the supply (above), and the frozen codes cannot follow it. | Not fixed, open. |
+| pair_trim at ss_cold, samples 5 and 9 of ten: the first run's staircase at 27 C and 1.8 V gave decisions that fell as M rose, and the bench stopped (same command). | Not found. The decisions follow neither M nor a fixed threshold over plus or minus 10 mV (above). | Not fixed, open. |
+| pair_trim_planted_high and pair_trim_planted_low at ss_cold, gain mismatch 0.565 % and 0.781 % against 0.5 %, and offset difference 1.65 mV against 1.2 mV with the high plant (the planted command above). | Not found. The untrimmed gain mismatch moves from -0.356 to -0.948 % (high) and from +0.588 to +1.305 % (low) between the search condition and ss_cold, and the untrimmed offset difference by -1.1 and -2.3 mV. | Not fixed, open. |
+
 ## Crossings
 
 Only the gain trim was run at the crossings, not the offset trims. The crossings are ss_cold_1v98 (ss, -40 C, 1.98 V, high R and C), ff_hot_1v62 (ff, 85 C, 1.62 V, low R and C), ss_rclow (ss, -40 C, 1.62 V, low R and C) and ff_rchigh (ff, 85 C, 1.98 V, high R and C). The figures come from the schematic with `make crossings-gain-trim`, which runs `signoff sim benches/crossings.toml --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 2 pair_gain_trim_s1 pair_gain_trim_s2` (`make crossings` runs the same with every other block).
