@@ -12,7 +12,7 @@ from . import pair_trim
 from .ngspice import Session, SimulationError, signoff_files
 from .pair_trim import COMMON_DROP, LEVEL_CHANGE, LOAD_FARADS, SEARCH_TEMP, SEARCH_VDD, SOURCE_OHMS
 from .stages import (PERIOD, SPAN, bench_lines, differential, dual_residue_points, fit_pair, level_pwl, logic,
-                     sampling_reads, supply_commands)
+                     sampling_reads, move_to)
 from .trim import GAIN_CODES, GAIN_MID, OFFSET_CODES, fit_residue, gain_mismatch, threshold, twos_complement, unsigned
 from .trim import search as trim_search
 
@@ -169,9 +169,7 @@ class Block:
         self.level = None
 
     def search_conditions(self):
-        self.session.command(f"option temp={SEARCH_TEMP:g}")
-        for line in supply_commands(SEARCH_VDD):
-            self.session.command(line)
+        move_to(self.session, SEARCH_VDD, SEARCH_TEMP)
         self.vdd = SEARCH_VDD
 
     def set_codes(self, codes):

@@ -19,7 +19,7 @@ from . import MeasurementError
 from .ngspice import Session, signoff_files
 from .pair_trim import POSITION_OHMS
 from .stages import (PERIOD, READ_AHEAD, SPAN, bench_lines, corner_vdd, falling_edges, first_after, level_pwl, logic,
-                     supply_commands)
+                     move_to)
 from .trim import threshold
 
 
@@ -160,9 +160,7 @@ def main(stage):
     with Session(path, folder) as session:
         session.command("save " + " ".join(vectors))
         for name, (run_vdd, run_temp) in (("search", (SEARCH_VDD, SEARCH_TEMP)), ("corner", (vdd, temp))):
-            session.command(f"option temp={run_temp:g}")
-            for line in supply_commands(run_vdd):
-                session.command(line)
+            move_to(session, run_vdd, run_temp)
             print(f"chain: stage {stage} at {run_vdd:g} V and {run_temp:g} C", flush=True)
             stop = (len(positions()) + 1) * PERIOD + 30e-9
             table = session.run(f"tran 0.2n {stop:.4e}", vectors, f"chain_{name}")

@@ -8,7 +8,7 @@ import numpy
 from . import MeasurementError
 from .ngspice import Session, signoff_files
 from .stages import (PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, fit_pair, level_pwl, logic,
-                     sampling_reads, supply_commands)
+                     sampling_reads, move_to)
 from .trim import (GAIN_CODES, GAIN_MID, OFFSET_CODES, SEARCH_RUNS, gain_mismatch, secant, solve, threshold,
                    twos_complement, unsigned)
 
@@ -128,9 +128,7 @@ class Stage2:
 
     def conditions(self, vdd, temp):
         """Supply and temperature of the runs that follow; the mismatch draw stays."""
-        self.session.command(f"option temp={temp:g}")
-        for line in supply_commands(vdd):
-            self.session.command(line)
+        move_to(self.session, vdd, temp)
         self.vdd = vdd
         if self.codes is not None:
             self.set_codes(*self.codes)

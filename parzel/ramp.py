@@ -17,7 +17,7 @@ from .ngspice import Session, SimulationError, signoff_files
 from .pair_trim import GAIN_STEP, OFFSET_STEP, SEARCH_TEMP, SEARCH_VDD
 from .production import TRIMS, solve_codes
 from .stages import (PERIOD, SUPPLIES, corner_vdd, differential, dual_residue_points, fit_pair, logic, sampling_reads,
-                     spice_copy, supply_commands)
+                     spice_copy, move_to)
 from .trim import Residue, gain_mismatch, secant, threshold, trim_error, twos_complement, unsigned
 
 RAMP_SAMPLES = 128
@@ -432,9 +432,7 @@ class Converter:
 
     def conditions(self, vdd, temp):
         """Supply and temperature of the runs that follow; the mismatch draw stays."""
-        self.session.command(f"option temp={temp:g}")
-        for line in supply_commands(vdd):
-            self.session.command(line)
+        move_to(self.session, vdd, temp)
         self.vdd = vdd
         print(f"ramp: now at {vdd:g} V and {temp:g} C", flush=True)
 

@@ -8,7 +8,8 @@ import numpy
 from . import MeasurementError
 from .trim import fit_residue
 
-PERIOD = 50e-9
+# The clock period of the corner; benches that run outside signoff get the 20 MHz of every corner
+PERIOD = 1.0 / float(os.environ.get("SIGNOFF_FCLK", "20e6"))
 SPAN = 0.5
 SUPPLIES = """\
 vvdd vdd 0 {vdd}
@@ -63,6 +64,13 @@ def supply_commands(vdd):
     return [f"alter vvdd dc={vdd!r}",
             f"alter @vclk[pulse] = [ 0 {vdd!r} 0 1e-09 1e-09 {PERIOD / 2 - 1e-9:.6e} {PERIOD:.6e} ]",
             f"alter @vrst[pwl] = [ 0 0 6e-08 0 6.1e-08 {vdd!r} ]"]
+
+
+def move_to(session, vdd, temp):
+    """Supply and temperature of the runs that follow in a session; the mismatch draw stays."""
+    session.command(f"option temp={temp:g}")
+    for line in supply_commands(vdd):
+        session.command(line)
 
 
 def level_pwl(levels, change):

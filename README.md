@@ -29,9 +29,14 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Planted fault: latch restore pair at L = 3 um | caught by the comparator row | must fail | sign-off faults check |
 | Stage-2 gain mismatch and offset difference after trim | 0.08 % and 0.13 mV, 0.07 % and 0.30 mV (tt, two samples, with a node shunt) | 0.5 %, 1.2 mV | `signoff sim signoff/parzel.toml pair_trim --corner tt --samples 2`, before the bench left the sign-off run; not measured in sign-off, listed |
 | Gain trim, worst step and range about mid code | step at most 0.243 % (pair_s1) and 0.235 % (pair_s2); range at least 3.09 % below and 3.69 % above mid code (pair_s1), 3.04 % and 3.62 % (pair_s2); over tt, ss_cold and ff_hot | 0.25 %, 3 % | `make pair-gain-trim` |
-| Offset trim step, stage 2, 3 and 4, at the amplifier input | 0.734, 1.210 mV (tt); 0.852, 1.351 mV (ss_cold); 0.621, 1.070 mV (ff_hot) | at most 0.9, 1.5 mV | `make trim-offset` |
-| Strobe: fraction of M settled | 0.844 (tt), 0.862 (ss_cold), 0.861 (ff_hot), at least 0.815 at the crossings | at least 0.8 | `make sweep-clockgen`, `make crossings-clockgen` |
-| Convert bench, ngspice analysis time at tt, started together with the first cut's | 626 s against 1490 s, 2.38 times faster | at least 5 times, missed and listed | `make speed-ratio` |
+| Offset trim step at the amplifier input, stage 2, stages 3 and 4, stage 5 | 1.021, 1.210, 2.444 mV (tt); 1.154, 1.351, 2.775 mV (ss_cold); 0.890, 1.070, 2.108 mV (ff_hot) | at most 0.9 and 1.5 mV planned for stages 2 and 3, missed in stage 2 at tt and ss_cold and listed | `make trim-offset` |
+| Offset trim range at ff_hot, stage 2 and stage 5, at the amplifier input | -14.24 to +13.35 mV; -16.86 to +14.76 mV | three sigma of what they absorb, about 12.5 and 13.6 mV | `make trim-offset` |
+| Strobe: fraction of M settled | 0.846 (tt), 0.867 (ss_cold), 0.862 (ff_hot), at least 0.817 at the crossings | at least 0.8 | `make sweep-clockgen`, `make crossings-clockgen` |
+| Deadline after the strobe, against the comparator's decision for 1 mV | 2.44 ns (tt), 5.19 ns (ss_cold), 1.50 ns (ff_hot); 1.20 to 1.72 times the decision time at every corner and crossing | after the decision; by 15 ns into the phase at ss_cold planned, 17.6 ns, listed | `make sweep-clockgen`, `make crossings-clockgen` |
+| Comparator threshold in sampled M behind its real previous pair (c / f_s), sigma at tt, stages 2, 3, 4 | 3.79, 4.72, 3.72 mV (9, 10 and 10 samples) | decision-error table | `signoff sim benches/chain.toml chain_s2 chain_s3 chain_s4 --corner tt --samples 10 -j 3` |
+| Stage-1 residues at stage 2's sampling edge against settled, gain code 0 and 31 (design review R4), nominal devices | 0.780 to 0.813, H and L differing by up to 1.86 % | within 0.15 %, missed and listed | `make stage12-settling` (ss_cold) |
+| Stage 2 with 12 mV planted on each amplifier, either way round (design review R7), nominal devices: gain mismatch and offset difference after trim | 0.565 % and 1.65 mV, 0.781 % and 1.10 mV (ss_cold); 0.195 % and 0.32 mV, 0.136 % and 0.30 mV (ff_hot) | 0.5 %, 1.2 mV; missed at ss_cold and listed | `make planted-offset-trim` |
+| Convert bench, ngspice analysis time at tt, started together with the first cut's | 626 s against 1490 s, 2.38 times faster; device bypass would save 31 % more but changes decisions from stage 3 on | at least 5 times, missed and listed | `make speed-ratio`; the settings in the integration notes |
 | Whole CI run, wall and CPU time | 702 s wall and 33 min of CPU (a09f180, machine shared with other runs); 362 s and 17 min (32effa4, machine otherwise idle); eight cores, both ending SIGNOFF OPEN | CI within 100 min | `.ci/run` in a fresh clone with an empty HOME |
 
 ENOB, DNL, the model's agreement, the ramp rows and the stage-2 pair rows are not measured; signoff/pending says why.

@@ -32,8 +32,8 @@ clockgen makes every phase from CLK (20 MHz, 50 % duty) with standard cells, and
 | PH1 | stage 1, 3, 5, 7 bottoms tracking | with PH1E | PH1E fall + 0.2 ns |
 | PH2E | stage 2, 4, 6 top plates on VTOP | PH1 fall + 0.3 ns | CLK rise + 4 ns |
 | PH2 | stage 2, 4, 6 bottoms tracking | with PH2E | PH2E fall + 0.2 ns |
-| STBA, DLA | strobe and deadline of the stage 3, 5, 7 comparators | PH1 rise + 9.4 ns and + 13.7 ns | PH1 fall |
-| STBB, DLB | strobe and deadline of the stage 2, 4, 6, 8 comparators | PH2 rise + 9.4 ns and + 13.7 ns | PH2 fall |
+| STBA, DLA | strobe and deadline of the stage 3, 5, 7 comparators | PH1 rise + 9.5 ns, and the strobe + 2.4 ns | PH1 fall |
+| STBB, DLB | strobe and deadline of the stage 2, 4, 6, 8 comparators | PH2 rise + 9.5 ns, and the strobe + 2.4 ns | PH2 fall |
 | PH1L, PH2L | late track phases of the select arrays | PH1 or PH2 rise + 2.5 ns | with PH1 or PH2 |
 
 Stage 1 samples the input when PH1E falls. Its flash networks sample at the CLK fall, about 4 ns earlier, so that k is decided before PH2 starts.
@@ -53,7 +53,8 @@ Every cell has VDD and VSS as its last two ports.
 | sample_select, sample_select_small | HP HN LP LN DP DN VTOP VCM PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN | dual-residue selection: DN gives (H, M), DP gives (M, L), on the tops inverted; stages 2-4 and 5-7 |
 | pair_s1, pair_s2 | INHP INHN INLP INLN VBN VBC G0 G1 G2 G3 G4 OUTHP OUTHN OUTLP OUTLN RST RSTB | trimmed residue pair; G[4:0] switches the branches of the trim section at the VDD end of each H load (the gain falls by about 0.2 % a code), the L sections sit at mid code; RST shorts each output pair through the stage's track phase |
 | pair_s34, pair_s57 | INHP INHN INLP INLN VBN VBC OUTHP OUTHN OUTLP OUTLN RST RSTB | untrimmed residue pair, 110 uA and 50 uA a branch; RST as above |
-| offset_trim_s1, offset_trim_s2, offset_trim_s34 | TOPP TOPN B0 B1 B2 B3 B4 VTL VTH VCM HOLD HOLDB | charge-domain offset trim with differential injection, two's complement code B[4:0] from -16 to +15; steps at tt of 0.55, 0.74 and 1.21 mV at the amplifier input (stage 1, stage 2, stages 3 and 4; `make trim-offset`, schematic) |
+| offset_trim_s1, offset_trim_s2, offset_trim_s34 | TOPP TOPN B0 B1 B2 B3 B4 VTL VTH VCM HOLD HOLDB | charge-domain offset trim with differential injection, two's complement code B[4:0] from -16 to +15; steps at tt of 0.55, 1.02 and 1.21 mV at the amplifier input (stage 1, stage 2, stages 3 and 4; `make trim-offset`, schematic) |
+| offset_trim_s5 | TOPP TOPN B0 B1 B2 B3 VREFN VREFP VCM HOLD HOLDB | stage-5 offset trim, units behind a bridge capacitor whose bottoms move between VREFN, VCM and VREFP, two's complement code B[3:0] from -8 to +7; step 2.44 mV at the amplifier input at tt (`make trim-offset`, schematic) |
 | bias | IBIAS VBN VBC VTOP | cascoded mirror from the 20 uA that flows into IBIAS, and the VTOP replica |
 | ladder | VREFP VREFN VCM VTL VTH | res_high_po divider with MIM decoupling; VTH and VTL 3/22 of VREFP - VREFN above and below VCM |
 | clockgen | CLK RST_N PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB FT FTB FTE FTEB FH FHB FSTB FDL STBA DLA STBB DLB PH1L PH1LB PH2L PH2LB | standard cells at transistor level and nine RC-timed delay stages |

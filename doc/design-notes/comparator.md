@@ -73,7 +73,7 @@ The crossings are ss_cold_1v98 (ss, -40 C, 1.98 V, high R and C), ff_hot_1v62 (f
 | comparator_alone.offset_mv | | 0.002 | 0.002 | 0.013 | 0.002 |
 | comparator_alone.search_failures | 0 | 0 | 0 | 0 | 0 |
 
-Every limit is met. The slowest decision is at ss_rclow (3.51 ns), slower than at ss_cold (3.30 ns), and there the deadline is close. clockgen's RC stages are fast with low R and C, so the deadline comes only 3.18 ns after the strobe (Clock generator design notes, section Results). A scratch copy of the testbench that also timed DP, DN and DLB (not kept) shows DP and DN crossing mid-supply 2.91 ns after the strobe at ss_rclow for 1 mV at M, 0.27 ns before the deadline. At ss_cold they cross 2.71 ns after the strobe, 2.57 ns before the deadline. At ss_rclow an input much smaller than 1 mV at M is therefore likely to be taken as DN at the deadline. The margin is the one listed among the clock generator's open items, and no change to the comparator is made here.
+Every limit is met. The slowest decision is at ss_rclow (3.51 ns), slower than at ss_cold (3.30 ns), and there the deadline is close. clockgen's RC stages are fast with low R and C, so the deadline comes only 3.18 ns after the strobe (Clock generator design notes, section Results). A scratch copy of the testbench that also timed DP, DN and DLB (not kept) shows DP and DN crossing mid-supply 2.91 ns after the strobe at ss_rclow for 1 mV at M, 0.27 ns before the deadline. At ss_cold they cross 2.71 ns after the strobe, 2.57 ns before the deadline. At ss_rclow an input much smaller than 1 mV at M was therefore likely to be taken as DN at the deadline. The deadline now follows the strobe through a stage that tracks the transistors and comes 4.22 ns after it at ss_rclow and 5.19 ns at ss_cold (clock generator notes), so DP and DN cross 1.3 ns and 2.5 ns before it there. No change to the comparator was needed.
 
 ## Design failures
 
