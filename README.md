@@ -17,17 +17,17 @@ CLK --> clockgen (phases, strobes, deadlines)
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads, simulated in ngspice; none comes from an extracted layout or from the model, which are not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit b6b5dce in a fresh clone on 2026-12-21; the runs of a09f180 and 32effa4 printed the same convert, comparator and power figures. The open rows and their reasons are in [signoff/pending](signoff/pending).
+Every figure below comes from the schematics with estimated wire loads, simulated in ngspice; none comes from an extracted layout or from the model, which are not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit 819ed1e in a fresh clone with an empty HOME on 2026-12-21. The open rows and their reasons are in [signoff/pending](signoff/pending).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | Worst code error, 16 DC levels, trims at mid code, nominal devices | 0 LSB (tt), 1 LSB (ss_cold), 1 LSB (ff_hot) | 2 LSB | convert bench |
-| Span H - L at the stage-3 input, nominal devices | 0.484 V (tt), 0.483 V (ss_cold), 0.475 V (ff_hot) | 0.45 to 0.5 V planned | convert bench |
-| Span H - L at the stage-8 input, nominal devices | 0.479 V (tt), 0.677 V (ss_cold), 0.373 V (ff_hot) | at least 0.4 V planned, missed at ff_hot and listed | convert bench |
-| Power from supply and references, without the alignment logic, which runs in Icarus | 5.08 mW (tt); 4.57 mW (ss_cold), 6.65 mW (ff_hot) | 8 mW at tt (stretch 5 mW) | convert bench |
-| Comparator decision for 1 mV at M | 1.60 ns (tt), 3.30 ns (ss_cold), 1.10 ns (ff_hot) | 5 ns | comparator bench |
+| Span H - L at the stage-3 input, nominal devices | 0.474 V (tt), 0.466 V (ss_cold), 0.466 V (ff_hot) | 0.45 to 0.5 V planned | convert bench |
+| Span H - L at the stage-8 input, nominal devices | 0.451 V (tt), 0.627 V (ss_cold), 0.353 V (ff_hot) | at least 0.4 V planned, missed at ff_hot and listed | convert bench |
+| Power from supply and references, without the alignment logic, which runs in Icarus | 5.07 mW (tt); 4.58 mW (ss_cold), 6.57 mW (ff_hot) | 8 mW at tt (stretch 5 mW) | convert bench |
+| Comparator decision for 1 mV at M | 1.60 ns (tt), 3.30 ns (ss_cold), 1.08 ns (ff_hot) | 5 ns | comparator bench |
 | Planted fault: latch restore pair at L = 3 um | caught by the comparator row | must fail | sign-off faults check |
-| Stage-2 gain mismatch and offset difference after trim | 0.08 % and 0.13 mV, 0.07 % and 0.30 mV (tt, two samples, with a node shunt) | 0.5 %, 1.2 mV | `signoff sim signoff/parzel.toml pair_trim --corner tt --samples 2`, before the bench left the sign-off run; not measured in sign-off, listed |
+| Stage-2 gain mismatch and offset difference after trim, worst of ten dies, codes found at 27 C and 1.8 V | 0.19 % and 0.57 mV (tt); 0.54 % and 3.39 mV on eight dies, two stopped (ss_cold); 0.28 % and 1.09 mV (ff_hot) | 0.5 %, 1.2 mV; missed at ss_cold and listed | pair_trim bench |
 | Gain trim, worst step and range about mid code | step at most 0.243 % (pair_s1) and 0.235 % (pair_s2); range at least 3.09 % below and 3.69 % above mid code (pair_s1), 3.04 % and 3.62 % (pair_s2); over tt, ss_cold and ff_hot | 0.25 %, 3 % | `make pair-gain-trim` |
 | Offset trim step at the amplifier input, stage 2, stages 3 and 4, stage 5 | 1.021, 1.210, 2.444 mV (tt); 1.154, 1.351, 2.775 mV (ss_cold); 0.890, 1.070, 2.108 mV (ff_hot) | at most 0.9 and 1.5 mV planned for stages 2 and 3, missed in stage 2 at tt and ss_cold and listed | `make trim-offset` |
 | Offset trim range at ff_hot, stage 2 and stage 5, at the amplifier input | -14.24 to +13.35 mV; -16.86 to +14.76 mV | three sigma of what they absorb, about 12.5 and 13.6 mV | `make trim-offset` |
@@ -37,9 +37,9 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Stage-1 residues at stage 2's sampling edge against settled, gain code 0 and 31 (design review R4), nominal devices | 0.780 to 0.813, H and L differing by up to 1.86 % | within 0.15 %, missed and listed | `make stage12-settling` (ss_cold) |
 | Stage 2 with 12 mV planted on each amplifier, either way round (design review R7), nominal devices: gain mismatch and offset difference after trim | 0.565 % and 1.65 mV, 0.781 % and 1.10 mV (ss_cold); 0.195 % and 0.32 mV, 0.136 % and 0.30 mV (ff_hot) | 0.5 %, 1.2 mV; missed at ss_cold and listed | `make planted-offset-trim` |
 | Convert bench, ngspice analysis time at tt, started together with the first cut's | 626 s against 1490 s, 2.38 times faster; device bypass would save 31 % more but changes decisions from stage 3 on | at least 5 times, missed and listed | `make speed-ratio`; the settings in the integration notes |
-| Whole CI run, wall and CPU time | 702 s wall and 33 min of CPU (a09f180, machine shared with other runs); 362 s and 17 min (32effa4, machine otherwise idle); eight cores, both ending SIGNOFF OPEN | CI within 100 min | `.ci/run` in a fresh clone with an empty HOME |
+| Whole CI run, wall and CPU time | 31.2 min wall and 226 min of CPU on eight cores, SIGNOFF OPEN (819ed1e, with the 30 pair_trim dies) | CI within 100 min; under about 200 core-minutes for a 2-core machine, missed | `.ci/run` in a fresh clone with an empty HOME, under `time` |
 
-ENOB, DNL, the model's agreement, the ramp rows and the stage-2 pair rows are not measured; signoff/pending says why.
+ENOB, DNL, the model's agreement and the ramp rows are not measured; signoff/pending says why.
 
 ## Getting started
 
