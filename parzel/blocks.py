@@ -11,8 +11,8 @@ from . import FULL_SCALE, MeasurementError
 from . import pair_trim
 from .ngspice import Session, SimulationError, signoff_files
 from .pair_trim import COMMON_DROP, LEVEL_CHANGE, LOAD_FARADS, SEARCH_TEMP, SEARCH_VDD, SOURCE_OHMS
-from .stages import (PERIOD, SPAN, bench_lines, differential, dual_residue_points, fit_pair, level_pwl, logic,
-                     sampling_reads, move_to)
+from .stages import (PERIOD, SPAN, bench_lines, differential, dual_residue_points, fit_pair, logic,
+                     move_to, position_source, sampling_reads)
 from .trim import GAIN_CODES, GAIN_MID, OFFSET_CODES, fit_residue, gain_mismatch, threshold, twos_complement, unsigned
 from .trim import search as trim_search
 
@@ -77,7 +77,7 @@ def stage1_deck(root, header, netlist, levels=None):
         levels = STAGE1_WARM + STAGE1_FIT
     return "\n".join([
         *bench_lines(header, netlist, "* Stage 1 block trim bench", [Path(root) / "spice" / "stage_conv.sp"]),
-        f"vlevel level 0 {level_pwl(levels, STAGE1_CHANGE)}",
+        *position_source(levels, STAGE1_CHANGE, "level"),
         "binp inp_src 0 v = {vincm} + v(level) / 2",
         "binn inn_src 0 v = {vincm} - v(level) / 2",
         f"rinp inp_src vinp {STAGE1_SOURCE_OHMS}",
@@ -114,7 +114,7 @@ def dual_deck(root, header, netlist, stage, positions=None):
     return "\n".join([
         *bench_lines(header, netlist, f"* Stage {stage} block trim bench",
                       [Path(root) / "spice" / "stage_dual_trim.sp"]),
-        f"vposition position 0 {level_pwl(positions, dual.change())}",
+        *position_source(positions, dual.change()),
         *drive,
         *trim_sources(("osh", "osl")),
         f"xs{stage} hip hin lip lin vcm vtop vbn vbc vtl vth {phases}",

@@ -17,9 +17,8 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files
-from .pair_trim import POSITION_OHMS
-from .stages import (PERIOD, READ_AHEAD, SPAN, bench_lines, corner_vdd, falling_edges, first_after, level_pwl, logic,
-                     move_to)
+from .stages import (PERIOD, READ_AHEAD, SPAN, bench_lines, corner_vdd, falling_edges, first_after, logic,
+                     move_to, position_source)
 from .trim import threshold
 
 
@@ -101,8 +100,7 @@ def deck(root, header, netlist, stage):
     return "\n".join([
         *bench_lines(header, netlist, f"* Clocked-chain comparator bench, stage {stage}",
                      [f"{root}/spice/{subcircuit}.sp"]),
-        f"vposition position 0 {level_pwl(levels, level_shift(stage))}",
-        f"rposition position 0 {POSITION_OHMS:g}",
+        *position_source(levels, level_shift(stage)),
         *drive,
         f"xprevious in_gate_hp in_gate_hn in_gate_lp in_gate_ln vbn vbc {gains}in_hp in_hn in_lp in_ln "
         f"{track[0]} {track[1]} vdd vss {chain.previous}",

@@ -22,6 +22,15 @@ def refused(text):
     return lowered.startswith(("error", "fatal")) or any(warning in lowered for warning in REFUSED_WARNINGS)
 
 
+def cpu_seconds(process):
+    """CPU time that a running child process has used so far."""
+    try:
+        fields = Path(f"/proc/{process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except OSError as error:
+        raise MeasurementError(f"no CPU time for process {process.pid}: {error}") from None
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
 class Session:
     """One ngspice process in pipe mode, so that one mismatch draw serves a whole trim search.
 

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy
 
 from . import MeasurementError
-from .ngspice import Session, signoff_files
-from .stages import (PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, fit_pair, level_pwl, logic,
-                     sampling_reads, move_to)
+from .ngspice import Session, cpu_seconds, signoff_files
+from .stages import (PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, fit_pair, logic, position_source,
+                     move_to, sampling_reads)
 from .trim import (GAIN_CODES, GAIN_MID, OFFSET_CODES, SEARCH_RUNS, gain_mismatch, secant, solve, threshold,
                    twos_complement, unsigned)
 
@@ -36,8 +36,6 @@ COMMON_DROP = 0.8
 # The level of a position changes this far into its cycle, while stage 1 is reset
 LEVEL_CHANGE = 15e-9
 
-# Load on the position node, which only its source holds
-POSITION_OHMS = 1e3
 
 TRIMS = ("osh", "osl", "g")
 VECTORS = ["v(h1p)", "v(h1n)", "v(l1p)", "v(l1n)", "v(h2p)", "v(h2n)", "v(l2p)", "v(l2n)", "v(d2)", "v(ph1e)",
@@ -83,8 +81,7 @@ def deck(root, header, netlist, positions=None, stage=None):
     loads = [f"c{node} {node} 0 {LOAD_FARADS:g}" for node in ("h2p", "h2n", "l2p", "l2n")]
     return "\n".join([
         *bench_lines(header, netlist, "* Stage 2 trim bench", [stage or Path(root) / "spice" / "stage_trim.sp"]),
-        f"vposition position 0 {level_pwl(positions, LEVEL_CHANGE)}",
-        f"rposition position 0 {POSITION_OHMS:g}",
+        *position_source(positions, LEVEL_CHANGE),
         *drive, *trims,
         "xs2 h1p h1n l1p l1n vcm vtop vbn vbc vtl vth ph1 ph1b ph2 ph2b ph2e ph2eb ph2l ph2lb stbb dlb",
         "+ osh0 osh1 osh2 osh3 osh4 osl0 osl1 osl2 osl3 osl4 g0 g1 g2 g3 g4 h2p h2n l2p l2n d2 vdd vss stage_trim",
@@ -105,15 +102,6 @@ def stage2_points(table, positions):
     return (differential("h1p", "h1n", read_in), differential("l1p", "l1n", read_in),
             differential("h2p", "h2n", read_out), differential("l2p", "l2n", read_out),
             logic(table, "d2", read_out, vdd))
-
-
-def cpu_seconds(process):
-    """CPU time that a running child process has used so far."""
-    try:
-        fields = Path(f"/proc/{process.pid}/stat").read_text().rsplit(")", 1)[1].split()
-    except OSError as error:
-        raise MeasurementError(f"no CPU time for process {process.pid}: {error}") from None
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
 class Stage2:

@@ -13,7 +13,7 @@ from . import FULL_SCALE, LSB, MeasurementError
 from .blocks import (DUALS, STAGE1_GAIN_STEP, STAGE1_OFFSET_STEP, dual_figures, offset_difference, stage1_figures,
                      stage1_pair, stage2_figures)
 from .measure import best_fit_inl, fit_line, missing_codes
-from .ngspice import Session, SimulationError, signoff_files
+from .ngspice import Session, SimulationError, cpu_seconds, signoff_files
 from .pair_trim import GAIN_STEP, OFFSET_STEP, SEARCH_TEMP, SEARCH_VDD
 from .production import TRIMS, solve_codes
 from .stages import (PERIOD, SUPPLIES, corner_vdd, differential, dual_residue_points, fit_pair, logic, sampling_reads,
@@ -414,15 +414,6 @@ def deck(folder, header, netlist, spice, vdd):
         ".end", ""])
 
 
-def cpu_seconds(pid):
-    """CPU time of a running process from /proc, or None where that cannot be read."""
-    try:
-        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
-        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-    except (OSError, IndexError, ValueError):
-        return None
-
-
 class Converter:
     def __init__(self, session, vdd, common):
         self.session = session
@@ -492,9 +483,8 @@ def main(search_only=False):
         converter.conditions(SEARCH_VDD, SEARCH_TEMP)
         start = clock.monotonic()
         result = search(converter.convert)
-        cpu = cpu_seconds(session.process.pid)
-    print(f"ramp: searched in {result.runs} runs, {clock.monotonic() - start:.0f} s"
-          + (f", {cpu:.0f} s of CPU" if cpu is not None else ""), flush=True)
+        cpu = cpu_seconds(session.process)
+    print(f"ramp: searched in {result.runs} runs, {clock.monotonic() - start:.0f} s, {cpu:.0f} s of CPU", flush=True)
     for name, value in result.figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     if search_only:

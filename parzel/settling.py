@@ -8,10 +8,7 @@ whatever the gain code and whichever half the stage-2 select gives each of them
 one low half of CLK, so stage 1 holds the same sample long enough to settle.
 """
 
-import os
 from pathlib import Path
-
-import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files

@@ -73,6 +73,15 @@ def move_to(session, vdd, temp):
         session.command(line)
 
 
+# Load on the node that carries a bench's drive level; without it KLU's Newton crawls and the operating point fails
+POSITION_OHMS = 1e3
+
+
+def position_source(levels, change, node="position"):
+    """The node that carries a stage bench's drive level: its source and its load."""
+    return [f"v{node} {node} 0 {level_pwl(levels, change)}", f"r{node} {node} 0 {POSITION_OHMS:g}"]
+
+
 def level_pwl(levels, change):
     """PWL of a list of levels: level m holds from m periods plus change on, with 1 ns edges."""
     points = [(0.0, levels[0])]

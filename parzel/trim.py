@@ -101,7 +101,8 @@ def threshold(x, decisions):
     misread = [sum(seen[:index + 1]) + (len(seen) - index - 1 - sum(seen[index + 1:])) for index in range(len(cuts))]
     reversed_misread = [len(seen) - count for count in misread]
     if min(reversed_misread) < min(misread):
-        raise MeasurementError("the decision falls where the input rises: comparator polarity is swapped")
+        raise MeasurementError("the decisions fit a fall from 1 to 0 better than a rise, so no threshold fits "
+                               f"(decisions as the input rises: {' '.join(map(str, seen))})")
     best = [cut for cut, count in zip(cuts, misread) if count == min(misread)]
     return sum(best) / len(best)
 

@@ -26,6 +26,7 @@ def test_deck_drives_the_previous_pair_with_the_right_sign():
     assert "stage_dual_trim" in text and 'spice/stage_dual_trim.sp"' in text
     # H = f S comes from a negative gate difference, since every amplifier inverts
     assert "bin_gate_hp in_gate_hp 0 v = v(vtop) + -0.1 * (v(position) + (0))" in text
+    assert "rposition position 0 1000" in text.splitlines()
     assert "pair_s57" in deck(ROOT, "h", "n", 8) and "ph1 ph1b vdd vss pair_s57" in deck(ROOT, "h", "n", 8)
 
 

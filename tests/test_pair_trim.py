@@ -6,9 +6,10 @@ import numpy
 import pytest
 
 from parzel import MeasurementError
-from parzel.pair_trim import (GAIN_STEP, LEVEL_CHANGE, MID_CODES, OFFSET_STEP, PERIOD, corner_pairs, cpu_seconds, deck,
-                              level_pwl, pair_error, search, solve_codes)
-from parzel.stages import READ_AHEAD, falling_edges, first_after, sampling_reads
+from parzel.ngspice import cpu_seconds
+from parzel.pair_trim import (GAIN_STEP, LEVEL_CHANGE, MID_CODES, OFFSET_STEP, PERIOD, corner_pairs, deck,
+                              pair_error, search, solve_codes)
+from parzel.stages import READ_AHEAD, falling_edges, first_after, level_pwl, sampling_reads
 from parzel.trim import Residue
 from parzel.waveforms import Table
 

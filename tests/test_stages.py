@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from parzel.stages import move_to
+from parzel.stages import move_to, position_source
 
 
 class Recorder:
@@ -42,3 +42,10 @@ def test_garbled_corner_clock_fails():
     result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
                             env={**os.environ, "SIGNOFF_FCLK": "fast"})
     assert result.returncode != 0
+
+
+def test_position_node_carries_its_load():
+    print("stages: drive-level node")
+    lines = position_source([0.2, 0.8], 15e-9, "level")
+    assert lines[0].startswith("vlevel level 0 pwl(0.0000e+00 0.2000000 6.5000e-08 0.2000000 6.6000e-08 0.8000000)")
+    assert lines[1] == "rlevel level 0 1000"

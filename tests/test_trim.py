@@ -96,6 +96,16 @@ def test_threshold_refuses_swapped_or_constant_decisions():
         threshold(x, numpy.ones(11, dtype=int))
 
 
+def test_threshold_refuses_a_window_of_ones_and_names_the_decisions():
+    # 0 0 1 1 1 1 1 0 0 0 0, as one die at ss_cold gave: no single rise fits it
+    x = numpy.arange(-5, 6) * 1e-3
+    decisions = numpy.array([0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0])
+    with pytest.raises(MeasurementError, match="0 0 1 1 1 1 1 0 0 0 0"):
+        threshold(x, decisions)
+    with pytest.raises(MeasurementError, match="0 0 1 1 1 1 1 0 0 0 0"):
+        threshold(x[::-1], decisions[::-1])
+
+
 def test_dual_residue_points_pick_each_amplifier_input():
     # H is read where d = 1 and L where d = 0, both against M = (H + L) / 2.
     h_in = numpy.array([0.01, 0.03, 0.26, 0.29, 0.48, 0.49])

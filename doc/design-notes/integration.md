@@ -67,7 +67,7 @@ The architecture allows 10 minutes of CPU for the convert bench and 45 minutes f
 3. `bypass=1`: 18 % less time on a 300 ns window of the convert deck, but a false operating point in the stage-2 bench (failure table above), so it is not used.
 4. A 1 ns maximum step: 19 % less time on the same window, and 36 % less with bypass, but the residues were lost from stage 6 on (failure table above), so it is not used.
 5. Offset trims of 54 transistors a cell instead of 152 (trims note): with attempt 2, the 2.38 times of the table above.
-6. Settings on the whole convert deck of commit 53fa130 at tt, all started together so that each run shared the machine alike (deck made by `signoff sim signoff/parzel.toml convert --corner tt`, each copy run by ngspice in its own folder). A copy with reltol=1e-4, run afterwards while other simulations shared the machine, is the reference. Codes compare the last 15 of the 16 levels, and the residues of stages 2, 4, 6 and 7 are compared 0.1 ns before the edge on which the next stage samples them, over every cycle after the first three (rms over the cycles, worse of H and L).
+6. Settings on the whole convert deck of commit 53fa130 at tt (schematic, nominal devices), all started together so that each run shared the machine alike (deck made by `signoff sim signoff/parzel.toml convert --corner tt`, each copy run by ngspice in its own folder). A copy with reltol=1e-4, run afterwards while other simulations shared the machine, is the reference. Codes compare the last 15 of the 16 levels, and the residues of stages 2, 4, 6 and 7 are compared 0.1 ns before the edge on which the next stage samples them, over every cycle after the first three (rms over the cycles, worse of H and L).
 
 | Setting | Analysis time (s) | Accepted points | Iterations | Codes against the reference | Residue error at the reads, stages 2 / 4 / 6 / 7 (mV rms) |
 |---|---|---|---|---|---|
@@ -75,7 +75,7 @@ The architecture allows 10 minutes of CPU for the convert bench and 45 minutes f
 | as in sign-off (reltol=1e-3) | 868 | 7585 | 40536 | equal | 0.59 / 0.90 / 1.55 / 2.35 |
 | abstol=1e-10 vntol=1e-5 | 867 | 7582 | 40028 | equal | 0.61 / 0.90 / 1.58 / 2.80 |
 | bypass=1 | 597 | 7571 | 40390 | three levels 1 LSB off | 2.4 / 112 / 185 / 356 |
-| 0.4 ns maximum step | 825 | 5284 | 38551 | eleven levels up to 9 LSB off | 188 / 308 / 687 / 879 |
+| 0.4 ns maximum step | 825 | 5284 | 38551 | twelve levels up to 9 LSB off | 188 / 308 / 687 / 879 |
 
 The errors of 112 mV and more are residues of the other decision. A 300 ns window of the same deck gave 10674 iterations and 202 s as it stands, 10547 and 197 s with the logic's co-simulation replaced by resistors on D, and 10674 and 204 s with itl4=30, so neither the event-driven logic nor Newton failures set the count. Of the 7585 points, 4062 sit at the 0.2 ns cap and the rest cluster at the clock edges (0 to 2, 4 to 6, 8, 15, 25 to 27, 28 to 31, 33 and 40 ns into each period), at about 5 iterations each, and 79 % of the time is device evaluation. The cost therefore follows the count of MOS devices, about 2540 of them (1266 drawn and 1276 inside standard cells, where an inv_4 counts eight), times about 36 iterations a ns. Device bypass is the only setting that saves much, and it changes decisions from stage 3 on, so it is not used. Note that the sign-off setting itself leaves about 0.6 mV rms of numerical error on the stage-2 residues, about 0.3 mV referred to the stage-2 input, against the 0.46 mV sigma that boundary 2 allows; benches that trim to a fraction of a millivolt should tighten reltol in their own sessions.
 

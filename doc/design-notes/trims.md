@@ -220,7 +220,7 @@ At the amplifier input, three sigma of the worse side (L of pair_s57, 3.88 mV, w
 
 The kick figures of this bench are not a charge alone. With the trims held at rest the bridge nodes stay on VCM through the hold, so the whole bridge loads the top plates and alpha differs between the two runs. At zero residue (H) the differential kick is under 0.05 mV. At the residue (L) it is 0.7 to 1.0 mV, about 1 % of the 88 mV on the top plates, which is what the 1.6 fF between the bridge alone and the bridge in series with its units does to alpha. The common-mode kick of -0.7 to -3.8 mV is the channel charge of MRP and MRN when they open, passed to both plates alike through the bridges.
 
-A one-off copy of trim_offset_s5 (not kept) ran codes 0, -8 and +7 with DP, so that H is at zero, and found the time after the middle of the hold edge from which the H top-plate differential stays within 1 % of the code's shift of its final value: 7.0 and 6.8 ns at tt, and 6.7 and 8.3 ns at ss_cold. That includes the settling of the hold network itself. The stage-6 comparator strobes at about 8 ns (tt) and 10 ns (ss_cold), so the trim charge is within about 1 % at the strobe, with little margin. This was not run in the clocked chain, and the 0.1 % time was not measured.
+A one-off copy of trim_offset_s5 (not kept) ran codes 0, -8 and +7 with DP, so that H is at zero, and found the time after the middle of the hold edge from which the H top-plate differential stays within 1 % of the code's shift of its final value: 7.0 and 6.8 ns at tt, and 6.7 and 8.3 ns at ss_cold. That includes the settling of the hold network itself. The stage-6 comparator strobes 9.5 ns (tt) and 12.4 ns (ss_cold) into the same phase (clock generator notes), so the trim charge is within about 1 % at the strobe, with 2.5 to 4 ns to spare, while the pair behind it still has to carry the step to the stage-6 input. This was not run in the clocked chain, and the 0.1 % time was not measured.
 
 With the four benches, `make trim-offset` took 13 min 37 s of wall time for the three corners, on this machine while other jobs shared it.
 
