@@ -17,7 +17,7 @@ CLK --> clockgen (phases, strobes, deadlines)
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads, simulated in ngspice; none comes from an extracted layout or from the model, which are not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit 819ed1e in a fresh clone with an empty HOME on 2026-12-21; the run of 0b7917d printed the same figures. The open rows and their reasons are in [signoff/pending](signoff/pending).
+Every figure below comes from the schematics with estimated wire loads, simulated in ngspice; none comes from an extracted layout or from the model, which are not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit 819ed1e in a fresh clone with an empty HOME on 2026-12-21; the runs of 0b7917d and 1f735ef printed the same figures. The open rows and their reasons are in [signoff/pending](signoff/pending).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Stage-1 residues at stage 2's sampling edge against settled, gain code 0 and 31 (design review R4), nominal devices | 0.780 to 0.813, H and L differing by up to 1.86 % | within 0.15 %, missed and listed | `make stage12-settling` (ss_cold) |
 | Stage 2 with 12 mV planted on each amplifier, either way round (design review R7), nominal devices: gain mismatch and offset difference after trim | 0.565 % and 1.65 mV, 0.781 % and 1.10 mV (ss_cold); 0.195 % and 0.32 mV, 0.136 % and 0.30 mV (ff_hot) | 0.5 %, 1.2 mV; missed at ss_cold and listed | `make planted-offset-trim` |
 | Convert bench, ngspice analysis time at tt, started together with the first cut's | 626 s against 1490 s, 2.38 times faster; device bypass would save 31 % more but changes decisions from stage 3 on | at least 5 times, missed and listed | `make speed-ratio`; the settings in the integration notes |
-| Whole CI run, wall and CPU time | 31.2 min wall and 226 min of CPU (819ed1e); 28.1 min and 208 min (0b7917d); eight cores, both with the 30 pair_trim dies and ending SIGNOFF OPEN | CI within 100 min; under about 200 core-minutes for a 2-core machine, missed | `.ci/run` in a fresh clone with an empty HOME, under `time` |
+| Whole CI run, wall and CPU time | 31.2 min wall and 226 min of CPU (819ed1e); 28.1 min and 208 min (0b7917d); 32.2 min and 235 min (1f735ef); eight cores, both with the 30 pair_trim dies and ending SIGNOFF OPEN | CI within 100 min; under about 200 core-minutes for a 2-core machine, missed | `.ci/run` in a fresh clone with an empty HOME, under `time` |
 
 ENOB, DNL, the model's agreement and the ramp rows are not measured; signoff/pending says why.
 
