@@ -70,6 +70,10 @@ SEARCH_VDD = 1.8
 SEARCH_TEMP = 27.0
 LEVEL_CHANGE = 15e-9
 
+# Tighten reltol in this session. At the sign-off 1e-3 ngspice crosses the comparator's regeneration in a few
+# 0.2 ns steps, and decisions on a few mV of M then follow its truncation error instead of the input.
+DECISION_RELTOL = 1e-4
+
 
 def positions():
     return WARM + PROBE + STAIRCASE
@@ -156,6 +160,7 @@ def main(stage):
                "v(vdd)"]
     results = {}
     with Session(path, folder) as session:
+        session.command(f"option reltol={DECISION_RELTOL:g}")
         session.command("save " + " ".join(vectors))
         for name, (run_vdd, run_temp) in (("search", (SEARCH_VDD, SEARCH_TEMP)), ("corner", (vdd, temp))):
             move_to(session, run_vdd, run_temp)

@@ -102,9 +102,13 @@ def threshold(x, decisions):
     reversed_misread = [len(seen) - count for count in misread]
     if min(reversed_misread) < min(misread):
         raise MeasurementError("the decisions fit a fall from 1 to 0 better than a rise, so no threshold fits "
-                               f"(decisions as the input rises: {' '.join(map(str, seen))})")
+                               f"(decisions as the input rises: {' '.join(map(str, seen))}, "
+                               f"at {' '.join(f'{value * 1e3:+.2f}' for value in levels)} mV)")
     best = [cut for cut, count in zip(cuts, misread) if count == min(misread)]
-    return sum(best) / len(best)
+    level = sum(best) / len(best)
+    print(f"threshold: {min(misread)} of {len(seen)} decisions disagree with the cut at {level * 1e3:+.2f} mV",
+          flush=True)
+    return level
 
 
 # A search that has not settled after this many runs keeps its best run

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from parzel import MeasurementError
+from parzel import MeasurementError, chain
 from parzel.chain import (PERIOD, PROBE, STAGES, STAIRCASE, WARM, deck, figures, level_changes, positions,
                           stage_instance)
 from parzel.waveforms import Table
@@ -87,3 +87,42 @@ def test_figures_refuse_a_dead_probe():
     table.data[:, 3] = 0.0
     with pytest.raises(MeasurementError):
         figures(table, 2)
+
+
+class RecordingSession:
+    """Stands in for ngspice: keeps every command and answers each run with a known chain."""
+
+    def __init__(self, commands):
+        self.commands = commands
+
+    def __call__(self, deck_path, folder):
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def command(self, line):
+        self.commands.append(line)
+
+    def run(self, analysis, vectors, name):
+        self.commands.append(analysis)
+        return chain_record(2, 0.8, 3e-3)
+
+
+def test_main_tightens_reltol_before_the_first_run(tmp_path, monkeypatch, capsys):
+    commands = []
+    monkeypatch.setattr(chain, "Session", RecordingSession(commands))
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(ROOT)
+    chain.main(2)
+    runs = [index for index, line in enumerate(commands) if line.startswith("tran")]
+    assert len(runs) == 2
+    assert "option reltol=0.0001" in commands[:runs[0]]
+    assert not any(line.startswith("option reltol") for line in commands[runs[0]:])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["offset_27_mv"]) == pytest.approx(3.0, abs=1.1)
+    assert float(printed["fs"]) == pytest.approx(0.8, abs=0.01)

@@ -1,5 +1,7 @@
 # Trim search tests
 
+import re
+
 import numpy
 import pytest
 
@@ -88,6 +90,16 @@ def test_threshold_in_the_middle_of_disagreeing_decisions():
     assert threshold(x[::-1], shifted[::-1]) == pytest.approx(2.5e-3)
 
 
+def test_threshold_reports_how_many_decisions_disagree(capsys):
+    x = numpy.arange(-5, 6) * 1e-3
+    threshold(x, (x > 1.5e-3).astype(int))
+    assert "0 of 11 decisions disagree with the cut at +1.50 mV" in capsys.readouterr().out
+    # ones at -4, +2 and +5 mV: the cut at +4.5 mV misreads the first two, every other cut more
+    scattered = numpy.array([0, 1, 0, 0, 0, 0, 0, 1, 0, 0, 1])
+    threshold(x[::-1], scattered[::-1])
+    assert "2 of 11 decisions disagree with the cut at +4.50 mV" in capsys.readouterr().out
+
+
 def test_threshold_refuses_swapped_or_constant_decisions():
     x = numpy.arange(-5, 6) * 1e-3
     with pytest.raises(MeasurementError):
@@ -103,6 +115,14 @@ def test_threshold_refuses_a_window_of_ones_and_names_the_decisions():
     with pytest.raises(MeasurementError, match="0 0 1 1 1 1 1 0 0 0 0"):
         threshold(x, decisions)
     with pytest.raises(MeasurementError, match="0 0 1 1 1 1 1 0 0 0 0"):
+        threshold(x[::-1], decisions[::-1])
+
+
+def test_threshold_error_names_the_levels_in_rising_order():
+    x = numpy.arange(-5, 6) * 1e-3
+    decisions = numpy.array([0, 0, 1, 1, 1, 1, 1, 0, 0, 0, 0])
+    levels = "at -5.00 -4.00 -3.00 -2.00 -1.00 +0.00 +1.00 +2.00 +3.00 +4.00 +5.00 mV"
+    with pytest.raises(MeasurementError, match=re.escape(levels)):
         threshold(x[::-1], decisions[::-1])
 
 

@@ -27,14 +27,39 @@ Not yet in the table: the drift of c / f_s and of the own offsets from 27 C, whe
 
 ## Clocked chain at tt, ten samples
 
-Stages 2, 3 and 4 ran at tt with ten samples each (`signoff sim benches/chain.toml chain_s2 chain_s3 chain_s4 --corner tt --samples 10 -j 3`, schematic, with the resized stage-2 trim cell, the strobe-timed deadline and a 1 kohm load on the bench's position node). The threshold is read in terms of M as sampled at the next stage's sampling edge, so it is c / f_s with the stage's real interpolator, strobe and previous pair.
+Stages 2, 3 and 4 first ran at tt with ten samples each (`signoff sim benches/chain.toml chain_s2 chain_s3 chain_s4 --corner tt --samples 10 -j 3`, schematic, with the resized stage-2 trim cell, the strobe-timed deadline and a 1 kohm load on the bench's position node) at the sign-off reltol of 1e-3. At that tolerance ngspice's own error decides comparator inputs of a few mV (section Failures), so those thresholds are not used. The bench now runs its session at reltol 1e-4. Stage 2 was run again with `signoff sim benches/chain.toml chain_s2 --corner tt --samples 10 -j 2 --out build/signoff/staircase_chain` (schematic), which took 44 min of wall time and 84 min of CPU. Stages 3 and 4 have not been run again. The threshold is read in terms of M as sampled at the next stage's sampling edge, so it is c / f_s with the stage's real interpolator, strobe and previous pair.
 
-| Stage | Samples that finished | c / f_s, mean (mV) | c / f_s, sigma (mV) | f_s at the probe |
-|---|---|---|---|---|
-| 2 | 9 | +0.33 | 3.79 | 1.01 to 1.04 |
-| 3 | 10 | +0.32 | 4.72 | 1.01 to 1.04 |
-| 4 | 10 | +1.02 | 3.72 | 1.02 to 1.04 |
+The staircases below list the decisions at the eleven positions from 0.48 to 0.52 of the span, in rising order, from the search run of each sample.
 
-Stages 2 and 4 agree with the 3.52 mV of the table within the spread of ten samples, and stage 3 is a third higher, which the trim ranges of stages 3 and 4 cover (trims note) but which the table's stage-3 row does not yet carry. f_s comes out above 1 because the select takes M down after the strobe (design review R4), so the comparator sees a little more than the sample. An earlier run of the same command without the load on the position node gave thresholds up to 9.7 mV apart for one die between two runs at the same supply and temperature, and is not used.
+| Sample | Staircase at 1e-3 | c / f_s at 1e-3 (mV) | Staircase at 1e-4 | c / f_s at 1e-4 (mV) | f_s at 1e-4 |
+|---|---|---|---|---|---|
+| 1 | 0 1 0 0 0 0 0 1 0 0 1 | +8.38 | 0 0 0 0 1 1 1 1 1 1 1 | -1.21 | 1.030 |
+| 2 | 0 0 0 0 1 1 1 1 1 1 1 | -0.83 | 0 0 0 0 1 1 1 1 1 1 1 | -0.83 | 1.033 |
+| 3 | 0 0 0 0 0 1 1 0 1 1 1 | -2.57 | 0 0 0 0 0 0 1 1 1 1 1 | -0.93 | 1.024 |
+| 4 | 0 0 0 0 0 0 1 1 1 1 1 | +0.02 | 0 0 0 0 0 0 1 1 1 1 1 | +0.02 | 1.034 |
+| 5 | 0 0 0 0 0 1 1 1 1 1 1 | -1.17 | 0 0 0 0 0 1 1 1 1 1 1 | -1.15 | 1.015 |
+| 6 | 0 0 0 1 1 1 1 1 1 1 1 | -4.35 | 0 0 0 0 1 1 1 1 1 1 1 | -2.74 | 1.028 |
+| 7 | 0 0 1 1 1 1 1 0 0 0 0 | stopped | 0 0 0 0 0 0 0 1 1 1 1 | +3.48 | 1.024 |
+| 8 | 0 0 0 0 1 1 1 1 1 1 1 | -1.60 | 0 0 0 0 1 1 1 1 1 1 1 | -1.59 | 1.032 |
+| 9 | 0 0 0 0 0 0 0 1 1 1 1 | +1.42 | 0 0 0 0 0 0 0 1 1 1 1 | +1.41 | 1.035 |
+| 10 | 0 0 0 0 0 0 0 0 0 0 1 | +3.64 | 0 0 0 0 0 0 0 0 0 0 0 | stopped | |
 
-In stage-2 sample 7 the staircase decided 0 below -4 mV, 1 from -3.3 to +3.1 mV and 0 again from +3.8 mV, which no single threshold explains, and the bench stopped. It did so in both runs. The pair_trim bench showed the same kind of staircase on two of ten dies at ss_cold (trims note). The cause is not found, and it is listed.
+At reltol 1e-4 every staircase that changes rises once, and no decision disagrees with the threshold. The nine samples that finished give a mean of -0.39 mV and a sigma of 1.84 mV. Sample 10 stopped because its staircase, which spans M from -12.3 to +3.9 mV on this die, decided 0 throughout. Its pair_s1 puts M 4.2 mV below zero at the middle position, so the fixed window of positions missed a threshold above +3.9 mV. A copy of its deck with the staircase carried on to +21 mV (scratch folder, same header and netlist, not kept) rises once, at +5.27 mV, with the same decisions at reltol 1e-4 and 1e-5. With that value the ten samples give a mean of +0.17 mV and a sigma of 2.50 mV, against the 3.52 mV of the first estimate, which ten samples neither confirm nor rule out. f_s comes out above 1 because the select takes M down after the strobe (design review R4), so the comparator sees a little more than the sample.
+
+An earlier run of the first command without the load on the position node gave thresholds up to 9.7 mV apart for one die between two runs at the same supply and temperature. It ran at reltol 1e-3 and is not used.
+
+## Failures
+
+| What failed | Cause | Fix |
+|---|---|---|
+| chain_s2 at tt, sample 7: the staircase decided 0 below M = -4 mV, 1 from -3.3 to +3.1 mV and 0 again from +3.8 mV, in two runs, and the bench stopped. pair_trim at ss_cold, samples 5 and 9, stopped in the same way at 27 C and 1.8 V (trims note). | The cause is ngspice's time step, not the circuit. At reltol 1e-3 the transient took 6 or 7 timepoints in the 1.2 ns from 0.2 ns before each strobe, so the regeneration, about 0.5 ns long, was crossed in two or three steps of 0.2 ns and the sign of the latch difference followed the truncation error. In sample 7 at M = +7.5 mV (+6.1 mV at the comparator input before the strobe), the timepoints at 1e-3 fell 0.16, 0.36 and 0.56 ns after the strobe, where latch_n - latch_p was +1.1, -12.3 and +92 mV, and the comparator gave DN. At 1e-4 the same cycle took 29 timepoints, the difference turned negative 0.40 ns after the strobe and grew steadily from there, and the comparator gave DP. The deadline came 2.5 ns after the strobe (3.0 ns in pair_trim sample 5) and every DP or DN 0.7 to 1.5 ns after it. All four StrongARM nodes were within 0.5 mV of 1.80 V 0.3 ns before every strobe, and d was at a rail 13.9 ns after the strobe, when it is read. Neither the deadline, a memory of the last cycle nor the read-out takes part. | The chain bench sets reltol 1e-4 in its own session (parzel/chain.py). Sample 7 then rises once, with 0 up to +2.16 mV and 1 from +4.81 mV, and gives +3.48 mV, and reltol 1e-5 gives the same decisions with every M within 3 uV. The first run of pair_trim sample 5 rises once at 1e-4, with 0 up to +0.99 mV and 1 from +3.99 mV (threshold +2.49 mV), where 1e-3 gave the failing staircase again. Sample 9 was not run again. |
+| chain_s2 at tt at reltol 1e-3: samples whose staircase passed had thresholds up to 9.6 mV from those at 1e-4 (sample 1: +8.38 mV from a scattered staircase, against -1.21 mV). | The same numerical error. threshold() averages the cuts that misread the fewest decisions, so a scattered staircase still gives a number. | The bench at 1e-4 (table above). threshold() now prints how many decisions disagree with its cut, which was 2 of 11 for sample 1 at 1e-3 and 0 for every sample at 1e-4. |
+| chain_s2 at tt at reltol 1e-4, sample 10: the staircase decided 0 throughout and the bench stopped. | The staircase spans plus or minus 10 mV of the position, and pair_s1's offset moved it to -12.3 to +3.9 mV of M on this die, below the threshold at +5.27 mV. | Not fixed. The window must cover the offsets of the previous pair and the comparator together, for example plus or minus 16 mV, which adds six cycles to each run. |
+
+The figures of this table come from the schematic. The waveforms of chain sample 7 come from the deck of the first ten-sample command above, and those of pair_trim sample 5 from the deck of `signoff sim benches/converter.toml pair_trim --corner ss_cold --samples 10 -j 2` (trims note). Each deck was copied to a scratch folder with the header, netlist and spinit of its run, the StrongARM nodes were saved, reltol was set ahead of the transient, and the copy was run by `ngspice -b`. The copies are not kept. The same header and netlist order give the same die, and each copy at 1e-3 repeated the decisions of its bench exactly. The comparator_offset testbench, which gives c in the first table and steps at most 0.05 ns, is not affected. Its five tt samples (`signoff sim benches/timing.toml comparator_offset --corner tt --samples 5 -j 1`, with copies of the five decks run again with `option reltol=1e-4` in their control blocks) moved by 0.07 mV at most, from +3.93, -3.84, +1.36, -7.46 and -1.18 mV to +4.00, -3.81, +1.34, -7.44 and -1.17 mV. One search run of the chain deck (780 ns) took 82 s of CPU at 1e-3, 194 s at 1e-4 and 418 s at 1e-5, and the first pair_trim run (1.18 us, ss models at 27 C) 127 s at 1e-3 and 389 s at 1e-4.
+
+## Open items
+
+- The pair_trim bench still runs at reltol 1e-3, so its staircase and its fits of both residues carry the same error.
+- The chain bench's staircase must be widened (sample 10 above), and stages 3 and 4, ss_cold and ff_hot have not been run at 1e-4.
+- comparator_alone and the convert bench, like every other bench that reads decisions of a few mV, run at reltol 1e-3 and have not been checked at 1e-4.
