@@ -34,12 +34,13 @@ rdp dp_s DP 50
 rdn dn_s DN 50
 
 * phases of stage 2 (PH2 track, PH1 hold), CLK rising at 0 and every 50 ns
-vph ph_s 0 pwl(0 {vdd} 4.2n {vdd} 4.4n 0 29.5n 0 29.7n {vdd} 50n {vdd}) r=0
-vphb phb_s 0 pwl(0 0 4.2n 0 4.4n {vdd} 29.5n {vdd} 29.7n 0 50n 0) r=0
+* The bottoms leave their short 1 ns after the tops return to VTOP, as PH2L follows PH2E, so no held top reaches H or L.
+vph ph_s 0 pwl(0 {vdd} 4.2n {vdd} 4.4n 0 30.5n 0 30.7n {vdd} 50n {vdd}) r=0
+vphb phb_s 0 pwl(0 0 4.2n 0 4.4n {vdd} 30.5n {vdd} 30.7n 0 50n 0) r=0
 vphe phe_s 0 pwl(0 {vdd} 4n {vdd} 4.2n 0 29.5n 0 29.7n {vdd} 50n {vdd}) r=0
 vpheb pheb_s 0 pwl(0 0 4n 0 4.2n {vdd} 29.5n {vdd} 29.7n 0 50n 0) r=0
-vhold hold_s 0 pwl(0 0 4.5n 0 4.7n {vdd} 29.2n {vdd} 29.4n 0 50n 0) r=0
-vholdb holdb_s 0 pwl(0 {vdd} 4.5n {vdd} 4.7n 0 29.2n 0 29.4n {vdd} 50n {vdd}) r=0
+vhold hold_s 0 pwl(0 0 4.5n 0 4.7n {vdd} 30.3n {vdd} 30.5n 0 50n 0) r=0
+vholdb holdb_s 0 pwl(0 {vdd} 4.5n {vdd} 4.7n 0 30.3n 0 30.5n {vdd} 50n {vdd}) r=0
 rph ph_s PH 50
 rphb phb_s PHB 50
 rphe phe_s PHE 50
@@ -48,12 +49,12 @@ rhold hold_s HOLD 50
 rholdb holdb_s HOLDB 50
 
 * the network through the pair's output resistance, its tops loaded by the next pair (60 fF)
-xsel HP HN LP LN DP DN VTOP VCM PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN VDD VSS sample_select
+xsel HP HN LP LN DP DN VTOP PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN VDD VSS sample_select
 cphp TOPHP VSS 60f
 cphn TOPHN VSS 60f
 cplp TOPLP VSS 60f
 cpln TOPLN VSS 60f
-xref HP2 HN2 LP2 LN2 DP DN VTOP VCM PH PHB PHE PHEB HOLD HOLDB TOPHP2 TOPHN2 TOPLP2 TOPLN2 VDD VSS sample_select
+xref HP2 HN2 LP2 LN2 DP DN VTOP PH PHB PHE PHEB HOLD HOLDB TOPHP2 TOPHN2 TOPLP2 TOPLN2 VDD VSS sample_select
 cphp2 TOPHP2 VSS 60f
 cphn2 TOPHN2 VSS 60f
 cplp2 TOPLP2 VSS 60f

@@ -51,7 +51,7 @@ rdp dp_s DP 50
 rdn dn_s DN 50
 
 * select and hold, both trims and the pair at gain code 16
-xsel HP HN LP LN DP DN VTOP VCM PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN VDD VSS sample_select
+xsel HP HN LP LN DP DN VTOP PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN VDD VSS sample_select
 xtrimh TOPHP TOPHN B0 B1 B2 B3 B4 VTL VTH VCM HOLDT HOLDBT VDD VSS offset_trim_s2
 xtriml TOPLP TOPLN B0 B1 B2 B3 B4 VTL VTH VCM HOLDT HOLDBT VDD VSS offset_trim_s2
 xpair TOPHP TOPHN TOPLP TOPLN VBN VBC VSS VSS VSS VSS VDD OUTHP OUTHN OUTLP OUTLN PH PHB VDD VSS pair_s2

@@ -51,7 +51,7 @@ rdp dp_s DP 50
 rdn dn_s DN 50
 
 * select and hold, both trims on VREFN, VCM and VREFP, and the pair
-xsel HP HN LP LN DP DN VTOP VCM PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN VDD VSS sample_select_small
+xsel HP HN LP LN DP DN VTOP PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN VDD VSS sample_select_small
 xtrimh TOPHP TOPHN B0 B1 B2 B3 VREFN VREFP VCM HOLDT HOLDBT VDD VSS offset_trim_s5
 xtriml TOPLP TOPLN B0 B1 B2 B3 VREFN VREFP VCM HOLDT HOLDBT VDD VSS offset_trim_s5
 xpair TOPHP TOPHN TOPLP TOPLN VBN VBC OUTHP OUTHN OUTLP OUTLN PH PHB VDD VSS pair_s57

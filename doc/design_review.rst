@@ -30,8 +30,8 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
    * - R4
      - One output of a pair carries three halves and the other one after the select, and a tap selector on one load only shifts one time constant.
      - blocks ramp missing codes, DNL
-     - Two dummy halves a side take the other output at the select, selectable halves and dummies wait on VCM, and both amplifiers carry the same tap selector. The select arrays also short their bottoms for 2.5 ns at the start of each track phase, because their tops otherwise carried the last sample into the previous stage (see the integration notes).
-     - ``make stage12-settling`` (stage 1 and 2 transient at ss_cold with both gain trims at either end code) ran once on nominal devices (schematic) and fails the review's test. At the sampling instant H1 and L1 hold only 0.780 to 0.813 of their settled values, against 0.9985 asked, and the two fractions differ by up to 1.86 %, with a sign that follows the stage-2 decision (H 0.794 and L 0.789 after DP, 0.780 and 0.795 after DN, gain code 0). The cause is the select. In a scratch copy of the gain-code-0 run that also saved DP and the stage-1 top plates, DP rose 8.3 ns before PH2E fell, the select switched 1.5 ns later, the selected halves (reset to VCM) took 133 mV off H1 within 1 ns while the pair's input moved by 3 mV, and pair_s1 recovered only to 265 mV of its 333 mV by the sampling edge. The difference follows the decision first: H settles further than L after DP (0.794 against 0.789 at gain code 0, 0.813 against 0.801 at code 31) and less after DN (0.780 against 0.795, and 0.805 against 0.811), so the dummies do not give H and L the same kick. The gain code adds about 0.8 % from code 0 to code 31, as a load trim that changes one time constant would. Open, and listed.
+     - The select arrays are three arrays that track H, M and L for the whole track phase, so H and L carry three halves each from the start and nothing is switched onto them after the decision. The decision connects two of the array tops to the amplifier inputs (sampling note, section sample_select and sample_select_small). This replaces the plan's dummies and selectable halves, which kicked H1 by 133 mV about 4 ns before the sample at ss_cold and moved the untrimmed offset difference of stage 2 by -1.5 to -3.0 mV from 27 C to ss_cold. Both amplifiers carry the same gain-trim section. The arrays short their bottoms for the first 2.4 to 3.3 ns of each track phase while their tops return to VTOP, so the last sample does not reach the previous stage.
+     - ``make stage12-settling`` (stage 1 and 2 transient at ss_cold with both gain trims at either end code, nominal devices, schematic) still fails the review's test. At the sampling instant H1 and L1 hold 0.961 to 0.972 of their settled values, against 0.9985 asked, because pair_s1 settles from zero each phase with one time constant that the phase does not cover. The two fractions no longer depend on the decision (H 0.9607 after DP and 0.9611 after DN at gain code 0). They differ by up to 0.61 % with the gain code, in opposite signs at codes 0 and 31, as a load trim that changes H's time constant would. With the earlier select the fractions were 0.780 to 0.813 and differed by up to 1.86 % with the decision. ``make select-memory CORNER=ss_cold`` gives 0.69 mV (0.18 LSB) between opposite histories. Open, and listed.
    * - R5
      - Standard-cell delays are 1.9 times slower at ss_cold, so the planned deadline fell after the sampling instant.
      - blocks function and ramp at ss_cold

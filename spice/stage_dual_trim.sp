@@ -12,7 +12,7 @@ xint HIP HIN LIP LIN VTOP VCM TRK TRKB HLD HLDB mp mn VDD VSS interpolator
 xcmp mp mn STB DL dp dn D d_b VDD VSS comparator
 
 * Selection and hold
-xsel HIP HIN LIP LIN dp dn VTOP VCM TRKL TRKLB TRKE TRKEB TRKLB TRKL
+xsel HIP HIN LIP LIN dp dn VTOP TRKL TRKLB TRKE TRKEB TRKLB TRKL
 + tophp tophn toplp topln VDD VSS sample_select
 
 * One offset trim for each amplifier

@@ -13,7 +13,7 @@ xint HIP HIN LIP LIN VTOP VCM TRK TRKB HLD HLDB mp mn VDD VSS interpolator
 xcmp mp mn STB DL dp dn D d_b VDD VSS comparator
 
 * Selection and hold, the 60 fF halves of stages 6 and 7
-xsel HIP HIN LIP LIN dp dn VTOP VCM TRKL TRKLB TRKE TRKEB TRKLB TRKL
+xsel HIP HIN LIP LIN dp dn VTOP TRKL TRKLB TRKE TRKEB TRKLB TRKL
 + tophp tophn toplp topln VDD VSS sample_select_small
 
 * One offset trim for each amplifier, moved by the stage's own hold phase

@@ -14,7 +14,7 @@ xcmp mp mn STB DL dp dn D d_b VDD VSS comparator
 * Selection and hold
 * The array tracks on the late phase PH2L and keeps its bottoms shorted until then, with its tops
 * on VTOP, so the last sample's charge never reaches H1 and L1.
-xsel HIP HIN LIP LIN dp dn VTOP VCM PH2L PH2LB PH2E PH2EB PH2LB PH2L
+xsel HIP HIN LIP LIN dp dn VTOP PH2L PH2LB PH2E PH2EB PH2LB PH2L
 + tophp tophn toplp topln VDD VSS sample_select
 
 * One offset trim for each amplifier

@@ -34,9 +34,6 @@ T {DN} -95 94 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=VTOP dir=in}
 L 4 -120 120 -100 120 {}
 T {VTOP} -95 114 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=VCM dir=in}
-L 4 -120 140 -100 140 {}
-T {VCM} -95 134 0 0 0.2 0.2 {}
 B 5 -122.5 157.5 -117.5 162.5 {name=PH dir=in}
 L 4 -120 160 -100 160 {}
 T {PH} -95 154 0 0 0.2 0.2 {}

@@ -50,7 +50,7 @@ Every cell has VDD and VSS as its last two ports.
 | flash | VINP VINN RA RB VCM VTOP FT FTB FTE FTEB FH FHB OUTP OUTN | OUTP - OUTN = -alpha (Vin - (RA - RB) / 4) after FH rises |
 | comparator | INP INN STB DL DP DN Q QB | StrongARM; DP or DN goes high when INP > INN or INP < INN resolves, DN is forced at DL, both return to zero when STB falls; Q follows the gated decision and holds. A testbench must start Q at 0 with .nodeset, since the operating point can leave the latch metastable |
 | interpolator | AP AN BP BN VTOP VCM EVAL EVALB RST RSTB OUTP OUTN | OUTP - OUTN = alpha ((AP - AN) + (BP - BN)) / 2 while EVAL; tops on VTOP while RST, bottoms on VCM whenever EVAL is low |
-| sample_select, sample_select_small | HP HN LP LN DP DN VTOP VCM PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN | dual-residue selection: DN gives (H, M), DP gives (M, L), on the tops inverted; stages 2-4 and 5-7 |
+| sample_select, sample_select_small | HP HN LP LN DP DN VTOP PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN | three arrays hold H, M and L; DN connects (H, M) and DP connects (M, L) to the amplifier inputs TOP*, inverted, from the decision until the next one; stages 2-4 and 5-7 |
 | pair_s1, pair_s2 | INHP INHN INLP INLN VBN VBC G0 G1 G2 G3 G4 OUTHP OUTHN OUTLP OUTLN RST RSTB | trimmed residue pair; G[4:0] switches the branches of the trim section at the VDD end of each H load (the gain falls by about 0.2 % a code), the L sections sit at mid code; RST shorts each output pair through the stage's track phase |
 | pair_s34, pair_s57 | INHP INHN INLP INLN VBN VBC OUTHP OUTHN OUTLP OUTLN RST RSTB | untrimmed residue pair, 110 uA and 50 uA a branch; RST as above |
 | offset_trim_s1, offset_trim_s2, offset_trim_s34 | TOPP TOPN B0 B1 B2 B3 B4 VTL VTH VCM HOLD HOLDB | charge-domain offset trim with differential injection, two's complement code B[4:0] from -16 to +15; steps at tt of 0.55, 1.02 and 1.21 mV at the amplifier input (stage 1, stage 2, stages 3 and 4; `make trim-offset`, schematic) |

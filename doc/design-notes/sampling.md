@@ -38,20 +38,56 @@ Input gates are 1 / 2 um a unit, RA and RB gates 2 / 4 um, the VCM gates of the 
 
 ## sample_select and sample_select_small
 
-Each cell has two arrays of two halves a side, plus two dummy halves a side. Halves are 200 fF (9.85 um square) in sample_select and 60 fF (5.3 um square) in sample_select_small. When PH rises, H-array half 1 tracks H and L-array half 2 tracks L. The selectable halves (H-array half 2, L-array half 1) and the dummies wait on VCM until a decision:
+Each cell has three arrays of two halves a side, H, M and L. Halves are 200 fF (9.85 um square) in sample_select and 60 fF (5.3 um square) in sample_select_small. While PH is high, both halves of the H array track H, both halves of the L array track L, and the M array tracks H with one half and L with the other. H and L therefore carry three halves each for the whole phase, and nothing is switched onto them after the decision. In HOLD each array's P bottoms are shorted to its N bottoms, so each array top holds -alpha times the mean of its two halves' sampled differentials: -alpha H, -alpha M and -alpha L.
 
-| Decision | Selectable halves | Dummies | Held pair on the tops |
+The decision picks which array tops reach the two amplifier inputs (TOPHP, TOPHN, TOPLP, TOPLN), through p switches:
+
+| Decision | H amplifier input | L amplifier input | Held pair on the amplifier inputs |
 |---|---|---|---|
-| DP (d = 1) | on L | on H | (M, L), inverted |
-| DN (d = 0) | on H | on L | (H, M), inverted |
+| DP (d = 1) | M array | L array | (M, L), inverted |
+| DN (d = 0) | H array | M array | (H, M), inverted |
 
-H and L therefore always carry three halves each. In HOLD each half's P bottom is shorted to its N bottom, so each array's top differential is -alpha times the mean of its two halves' sampled differentials. The dummy tops are tied to VTOP through an always-on gate equal to the top-plate gate.
+DP sets and DN clears a NOR latch in the cell (SEL, SELB), which holds the selection through the hold phase until the next decision. While the stage tracks, every array top and every amplifier input sits on VTOP through its own gate, so a change of selection during the track phase moves no sampled charge, and the selection before the decision does not matter. Every amplifier input and every array top in sample_select carries one junction more through an always-off switch, so that H and L see the same parasitic in either configuration. sample_select_small leaves these switches out, because the 0.3 % of alpha that H and L then differ in one configuration is worth 0.01 LSB from stage 5 on.
 
-DP and DN are gated with PH in the cell, in the order a decision needs. RESET = NOR(PHB, DP, DN) releases the selectable halves from VCM one gate after the decision. SELP = NOR(DPB, PHB, RESET) waits for RESET to fall, and SELPB follows through an inverter. PARK = O21AI(DP, DN, PH) releases the dummies from VCM ahead of SELP. At tt the p gates of the select switch 0.8 ns after DP crosses mid-supply, and 1.5 ns after at ss_cold, in both cases after the VCM gates are off. When PH falls the dummies return to VCM while SELP is still releasing. This happens after PHE has fallen, so it cannot disturb the sample.
+The tops return to VTOP on PHE (PH2E) about 2.4 ns (tt) and 3.3 ns (ss_cold) before the bottoms leave their short on PH (PH2L). The shorts are three times as wide as the charge alone needs (twice in sample_select_small), so that more of the last sample has left the arrays when the bottoms reach H and L. Each amplifier input also has its own small reset gate to VTOP, so its last held value does not have to leave through the select switch.
 
-The select acts only on the gated decision, never on the held one. `make select-memory CORNER=ss_cold` feeds stage 2 alone (PWL phases timed as clockgen makes them at ss_cold, nominal devices, schematic) the same DC input after a cycle of each decision: positions 0.25 and 0.75 of the span, each after d = 1 and after d = 0. Each output is referred to the stage input through its amplifier's gain from the same run (1.72 and 1.76), and every residue is read 0.1 ns before the edge that samples it. The four differences were +0.16, +0.36, -0.17 and -0.26 mV, at most 0.09 LSB (run build/signoff/converter.sim.select_memory, ss_cold, reltol 1e-3). The same run shows that the input does not settle through the 7 kohm that stands for stage 1: H1 is kicked when the track phase starts and again when the halves are selected, and at the sampling edge it is 412 mV against the 450 mV of its source. This is common to H and L, so it scales the stage's gain rather than moving a zero-crossing. Halves that charged from the previous decision's residue for 3.5 ns, as a select driven by the held latch would, would have moved the outputs by about 23 mV (3 LSB).
+| Gate | sample_select | sample_select_small |
+|---|---|---|
+| track, one half (n / p) | 4 / 8 um | 2 / 4 um |
+| track, two halves | 8 / 16 um | 4 / 8 um |
+| hold short, one half | 12 / 24 um | 4 / 8 um |
+| hold short, two halves | 24 / 48 um | 8 / 16 um |
+| array top | 4 / 8 um | 2 / 4 um |
+| amplifier input reset | 1 / 2 um | 0.42 / 0.84 um |
+| select (p only) | 1 um | 0.42 um |
 
-Gates are 4 / 8 um for track, select, hold and top plate, and 2 / 4 um for the VCM reset in sample_select. In sample_select_small each is half as wide.
+### Why the select moved to the tops
+
+The earlier cell had two arrays and two dummy halves a side. The selectable halves and dummies waited on VCM until the decision and were then switched onto H and L. At ss_cold that switching took 133 mV off H1 about 4 ns before stage 2 sampled it, and H1 and L1 held only 0.78 to 0.81 of their settled values (design review, R4). The halves that joined late also sampled a little differently from those that had tracked all phase. On a die without mismatch the tops of the H array then held M + 0.4 mV and those of the L array M - 0.5 mV at ss_cold, with 2.2 and 3.0 mV of lag in the tracking and late halves. Together with the rest of that kick's settling, the untrimmed difference of H's and L's zero-crossings moved by -2.0 mV from 27 C and 1.8 V to ss_cold, and frozen trim codes cannot follow that. That is the drift of the trims note (section Stage-2 trim bench). With the three arrays the same die gives zero-crossings within 0.12 mV of each other under every supply and temperature (table below).
+
+| Stage 2, nominal devices, ss models, trims at mid code | H's zero (mV) | L's zero (mV) | alpha, H and L |
+|---|---|---|---|
+| two arrays and dummies, 1.8 V, 27 C | -0.15 | +0.21 | 0.786, 0.786 |
+| two arrays and dummies, 1.62 V, -40 C | -1.20 | +1.19 | 0.763, 0.764 |
+| three arrays, 1.8 V, 27 C | +0.28 | +0.29 | 0.797, 0.793 |
+| three arrays, 1.62 V, -40 C | +0.33 | +0.22 | 0.798, 0.791 |
+
+These come from a one-off session of the pair_trim bench's deck (stage 2 behind clockgen, nominal devices, `option temp` and the supplies altered in one process, positions 0.02 to 0.98 of the span), with the top differentials saved. It is not kept. The three-array rows were run before the top gates and shorts were widened. The alpha of the two rows differs because each is fitted on the three small points nearest the threshold, of which the first follows a change of decision.
+
+### Memory of the last sample
+
+`make select-memory CORNER=ss_cold` feeds stage 2 alone (clockgen's phases, nominal devices, schematic) the same DC input after a cycle of each decision: positions 0.25 and 0.75 of the span, each after d = 1 and after d = 0. Each output is referred to the stage input through its amplifier's gain from the same run, and every residue is read 0.1 ns before the edge that samples it.
+
+| Cell | memory_mv (worst of four) |
+|---|---|
+| two arrays and dummies | 0.36 |
+| three arrays, shorts as the track gates, no reset gate on the amplifier inputs | 1.52 |
+| three arrays, shorts as the track gates | 1.19 |
+| three arrays, shorts three times as wide (the cell as drawn) | 0.69 |
+| three arrays, top p gates 16 um | 0.27 |
+| three arrays, top p gates 16 um, shorts three times as wide | 0.12 |
+
+With the first three-array sizes the previous cycle's top charge had not left the bottoms when the short opened, and all three halves on each input carried it, where the earlier cell reset two of them to VCM. The rows with wider shorts or top gates were first run in scratch copies with only the netlist's widths changed, which are not kept. Top p gates of 16 um (8 um in sample_select_small) took the memory down to 0.12 mV, but with them the convert bench gave 9 and 25 LSB at single levels at ff_hot, where a stage-3 decision fell the wrong way on a large M (failures below). The cause was not found, so the cell keeps 8 um top gates and the memory of the row marked as drawn.
 
 ## Loads for the integration
 
@@ -59,8 +95,8 @@ Gates are 4 / 8 um for track, select, hold and top plate, and 2 / 4 um for the V
 |---|---|---|
 | sample_dac | 9.6, 10.0, 9.2 fF | 200 fF pair input and 60 fF offset trim |
 | flash | 4.5 fF at tt | 5 fF comparator input |
-| sample_select | 9.6, 10.0, 9.1 fF | 60 fF pair input |
-| sample_select_small | 6.0, 6.2, 5.6 fF | 20 fF pair input |
+| sample_select | 19.5, 20.3, 18.6 fF | 60 fF pair input |
+| sample_select_small | 9.6, 10.1, 9.2 fF | 20 fF pair input |
 
 With a pair input capacitance Cin on each top node, alpha is 2 Ch / (2 Ch + Cin + Cp) in sample_select and sample_select_small (Ch is one half, Cp the parasitic), and 400 fF / (400 fF + 219 fF + Cin + Ctrim + Cp) in sample_dac. The flash value is worked out by hand from its alpha.
 
@@ -69,7 +105,7 @@ Charge drawn from each phase per edge, divided by VDD, was measured once at tt b
 | Cell | Input and equivalent load |
 |---|---|
 | sample_dac | PH1 55 fF, PH1B 120 fF, PH1E 13 fF, PH1EB 35 fF, PH2 45 fF, PH2B 45 fF, A 14 fF |
-| sample_select | PH 14 fF, PHB 42 fF, PHE 13 fF, PHEB 35 fF, HOLD 13 fF, HOLDB 35 fF, DP 6 fF |
+| sample_select (the two-array cell) | PH 14 fF, PHB 42 fF, PHE 13 fF, PHEB 35 fF, HOLD 13 fF, HOLDB 35 fF, DP 6 fF |
 
 The flash and sample_select_small phase loads were not measured. They are roughly a quarter and a half of those of sample_dac and sample_select.
 
@@ -101,12 +137,14 @@ Every figure below comes from the schematic with estimated wire loads. Commands 
 | sample_dac_residue.alpha1 | 0.450 | 0.469 | 0.429 |
 | sample_dac_residue.span_mv | 225.0 | 234.4 | 214.6 |
 | sample_dac_residue.error_high_mv / error_low_mv | 0.0007 / 0.0007 | 0.0014 / 0.0016 | 0.0009 / 0.0009 |
-| sample_select_residue.alpha / alpha_stiff | 0.820 / 0.852 | 0.810 / 0.867 | 0.816 / 0.835 |
-| sample_select_residue.error_dn_mv / error_dp_mv | 0.27 / 0.29 | 0.90 / 0.87 | 0.13 / 0.25 |
-| sample_select_residue.error_stiff_mv | 0.006 | 0.005 | 0.013 |
-| sample_select_small_residue.alpha / alpha_stiff | 0.810 / 0.821 | 0.820 / 0.840 | 0.793 / 0.799 |
-| sample_select_small_residue.error_dn_mv / error_dp_mv | 0.26 / 0.17 | 0.42 / 0.28 | 0.17 / 0.11 |
-| sample_select_small_residue.error_stiff_mv | 0.008 | 0.005 | 0.022 |
+| sample_select_residue.alpha / alpha_stiff | 0.819 / 0.834 | 0.824 / 0.850 | 0.807 / 0.816 |
+| sample_select_residue.error_dn_mv / error_dp_mv | 0.52 / 0.49 | 3.52 / 3.23 | 0.09 / 0.03 |
+| sample_select_residue.error_stiff_mv | 0.033 | 0.009 | 0.050 |
+| sample_select_small_residue.alpha / alpha_stiff | 0.797 / 0.800 | 0.814 / 0.820 | 0.775 / 0.778 |
+| sample_select_small_residue.error_dn_mv / error_dp_mv | 0.31 / 0.07 | 0.81 / 0.58 | 0.35 / 0.05 |
+| sample_select_small_residue.error_stiff_mv | 0.26 | 0.20 | 0.32 |
+
+The sample_select rows above come from the three-array cell, with the bench's bottoms leaving their short 1 ns after the tops return to VTOP, as PH2L follows PH2E in the stages. The mismatch, crossing and kT/C figures below for sample_select and sample_select_small were run on the two-array cell and have not been rerun.
 
 Mismatch, five samples at tt, from `signoff sim benches/sampling.toml BENCH --corner tt --samples 5`:
 
@@ -167,10 +205,14 @@ sample_dac has no limit of its own. With the pair_s1 gain at the same crossing (
 | alpha1 was 0.462 at tt | the first top-plate capacitor was sized without the kit's 0.15 um edge | 219 fF plates, alpha1 0.450, and every MIM now drawn with the edge included |
 | At ss_cold with the tt non-overlap, the reference selects released their p gates 80 ps after PH1B started to fall | nand2_2 too slow on 50 fF | nand2_4, which releases 20 ps before |
 | Flash thresholds at ss_cold read at the tt strobe are 140.7 mV | the VCM units settle slowly at ss_cold | None. Read at the ss_cold strobe they are 125.6 mV, and the flash tolerance is 125 mV either way |
+| The untrimmed offset difference of stage 2 moved by -1.5 to -3.0 mV from 27 C and 1.8 V to ss_cold on every die, so codes frozen at 27 C missed the row there (trims note) | the two-array select switched halves reset to VCM onto H and L after the decision; the kick and the late halves' own settling left H's and L's zero-crossings apart by an amount that grows at low supply and cold | three arrays that track H, M and L for the whole phase, and the select moved to the array tops |
+| select memory 1.52 mV at ss_cold with the first three-array cell, against 0.36 mV before | the last sample's top charge had not left the bottoms of all three halves on each input when the short opened | shorts three times as wide and a reset gate on each amplifier input, 0.69 mV (see the table above for the figure as drawn) |
+| with top p gates of 16 um the convert bench gave 9 and 25 LSB at single levels at ff_hot (codes that show one decision in stage 3 or 4 falling the wrong way and the later stages saturating), and 1 LSB with 8 um | not found | 8 um top gates kept, the memory stays at the as-drawn figure |
 
 The release check was a one-off run of a copy of sample_dac_residue that measured the gate edges. That copy is not kept.
 
 ## Open items
 
-- sample_select through the pair's output resistance shows errors up to 0.9 mV at ss_cold, against 0.006 mV with a stiff source. The select kick settles for 18 ns in these benches. At ss_cold the decision comes by 17 ns and the sample at 21 ns, which leaves about one time constant. Design review R4 treats this as a common gain of H and L, and the stage benches must show that it is.
+- sample_select through the pair's output resistance (sample_select_residue, with DC sources that do not reset each phase) shows errors up to 3.8 mV at ss_cold, against 0.015 mV with a stiff source, because all three halves on each input now settle from their short through the source's 7.3 kohm. In the stages the source starts from zero each phase and every half settles with it, so this is a common gain, and the stage benches (pair_trim, select_memory, stage12_settling) are the ones that show the zero-crossings.
+- Why 16 um top gates broke single conversions at ff_hot is not known.
 - These were not run: the phases from clockgen, the ss_cold timing stretched 1.9 times (apart from the flash late-strobe figure), mismatch at ss_cold and ff_hot, the crossings (apart from switch_ron at 1.62 V), VTOP other than 1.0 V, comparator kickback, input-tracking distortion with a 1.9 MHz sine, .noise and leakage at ff_hot.

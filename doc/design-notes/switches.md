@@ -42,12 +42,16 @@ On-resistance of the 4 / 8 gate against voltage, in kohm:
 | flash | RA, RB | 2 / 4 | 27 fF unit | under 0.1 ns |
 | flash | VCM, three units | 6 / 12 | 80 fF | 0.16 ns at 0.9 V |
 | flash | top plate | 1 / 2 | 0.12 pF | 0.9 ns |
-| sample_select | track, select, hold, top | 4 / 8 | 200 fF half | 0.67 ns |
-| sample_select | VCM reset | 2 / 4 | 200 fF half | 1.5 ns |
-| sample_select_small | track, select, hold, top | 2 / 4 | 60 fF half | 0.46 ns |
-| sample_select_small | VCM reset | 1 / 2 | 60 fF half | 1.0 ns |
+| sample_select | track, one half (two halves twice as wide) | 4 / 8 | 200 fF half | 0.67 ns |
+| sample_select | array top, n / p | 4 / 16 | two halves | under 0.67 ns |
+| sample_select | hold short, one half (two halves twice as wide) | 12 / 24 | 200 fF half | under 0.3 ns |
+| sample_select | select, p only | 1 | amplifier input, about 0.12 pF | about 1.5 ns |
+| sample_select_small | track, one half (two halves twice as wide) | 2 / 4 | 60 fF half | 0.46 ns |
+| sample_select_small | array top, n / p | 2 / 8 | two halves | under 0.46 ns |
+| sample_select_small | hold short, one half | 4 / 8 | 60 fF half | under 0.3 ns |
+| sample_select_small | select, p only | 0.42 | amplifier input, about 50 fF | about 1.5 ns |
 
-Dummy halves in sample_select and sample_select_small are switched in pairs by gates of twice the width, and their always-on top gate equals the top-plate gate.
+The sample_select rows other than the track gates are hand estimates from the on-resistance table above, scaled by width, not simulations. The select switches sit between an array top and an amplifier input, both near VTOP, where a p device alone conducts. The array tops and the hold shorts are wider than their charge needs, because the last sample must leave the arrays in the 2.4 to 3.3 ns between PH2E and PH2L (sampling note, section sample_select and sample_select_small).
 
 ## Charge injection and leakage
 

@@ -351,8 +351,8 @@ At ss_cold the gain mismatch at the frozen codes misses 0.5 % either way round, 
 | What failed | Cause | Fix |
 |---|---|---|
 | The first run of a pair_trim sample took more than 20 min of CPU at tt, and two samples at ss_cold had not left their first run after 24 min (integration notes, failure table). | The node that sets the drive level, position, was held only by its PWL source and read only by the drive's B sources, so it had no conductance of its own. With KLU, every timepoint then took 16.6 Newton iterations (20138 over the first 103 ns at tt, sample 1, 98 s of CPU with the operating point). The operating point failed dynamic and true gmin stepping and converged by source stepping at tt, and at ss_cold (sample 1, at 27 C and 1.8 V) it also failed source stepping and fell back to ngspice's 10 us transient operating point. Without KLU, or with a resistor on the node, a 25 ns window took 3.8 and 3.9 iterations a timepoint against 12.3. These are one-off batch runs of the bench's deck in a scratch folder with the cells from before the resize of section Stage-2 range, not kept. | A 1 kohm resistor from position to ground in the deck (parzel/pair_trim.py). The same 103 ns took 4.0 iterations a timepoint (3264) and 5 s, and the operating point converged at once at tt and after dynamic gmin stepping at ss_cold. With the present cells, one run at the mid codes (warm-up and fit points, tt, sample 1) took 30 s of CPU with the resistor and 604 s without. Its zeros agree within 11 uV and its gains within 0.006 % (one-off session of the bench's code, not kept). |
-| offset_difference at ss_cold, 1.50 to 3.39 mV on all eight samples that finished, against 1.2 mV (the ten-sample command of section Cost and results). | Not found. The untrimmed offset difference moves by -1.55 to -3.02 mV between the search condition and ss_cold with the same draw, mostly with the supply (above), and the frozen codes cannot follow it. | Not fixed, open. |
-| pair_trim at ss_cold, samples 5 and 9 of ten: the first run's staircase at 27 C and 1.8 V gave decisions that fell as M rose, and the bench stopped (same command). | Not found. The decisions follow neither M nor a fixed threshold over plus or minus 10 mV (above). | Not fixed, open. |
+| offset_difference at ss_cold, 1.50 to 3.39 mV on all eight samples that finished, against 1.2 mV (the ten-sample command of section Cost and results). | The select. The untrimmed offset difference moved by -1.55 to -3.02 mV between the search condition and ss_cold with the same draw, mostly with the supply (above). A die without mismatch showed the same move (-2.0 mV), all of it in the held tops, none in the amplifiers: the halves that the select switched onto H and L after the decision kicked both inputs and sampled differently from the halves that had tracked all phase (sampling note, section sample_select and sample_select_small). | Three arrays that track H, M and L for the whole phase, with the select moved to the array tops. The same die's zero-crossings then stay within 0.12 mV of each other from 27 C and 1.8 V to ss_cold. The ten-sample figures at the corners come from the sign-off run. |
+| pair_trim at ss_cold, samples 5 and 9 of ten: the first run's staircase at 27 C and 1.8 V gave decisions that fell as M rose, and the bench stopped (same command). | The simulator. At reltol=1e-3 ngspice crosses the comparator's regeneration in two or three 0.2 ns steps, and a decision on a few mV follows the truncation error. A scratch copy of sample 5's first run at reltol=1e-4 rises once, with the threshold at +2.49 mV (decision-error note, section Failures). | The chain bench sets reltol=1e-4 in its own session. pair_trim still runs at the sign-off 1e-3, because 1e-4 costs three times the CPU, and a cheaper setting is being measured (integration notes). |
 | pair_trim_planted_high and pair_trim_planted_low at ss_cold, gain mismatch 0.565 % and 0.781 % against 0.5 %, and offset difference 1.65 mV against 1.2 mV with the high plant (the planted command above). | Not found. The untrimmed gain mismatch moves from -0.356 to -0.948 % (high) and from +0.588 to +1.305 % (low) between the search condition and ss_cold, and the untrimmed offset difference by -1.1 and -2.3 mV. | Not fixed, open. |
 
 ## Crossings
