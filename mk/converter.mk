@@ -3,7 +3,7 @@
 CORNER ?= tt
 CONVERTER_NETLISTS := $(NETLISTS) build/rtl/align_correct_cosim
 
-.PHONY: convert pair-trim ramp select-memory stage12-settling planted-offset-trim speed-ratio chain-offset
+.PHONY: convert pair-trim ramp select-memory stage12-settling planted-offset-trim speed-ratio chain-offset trim-pins
 
 # Convert 16 DC levels at one corner and list the codes
 convert: $(CONVERTER_NETLISTS)
@@ -48,3 +48,8 @@ CHAIN_BENCHES := chain_s2 chain_s3 chain_s4 chain_s5 chain_s6 chain_s7 chain_s8
 chain-offset: $(NETLISTS)
 	signoff sim benches/chain.toml $(CHAIN_BENCHES) --corner tt --samples 30 -j 2 --out build/signoff/chain_tt
 	signoff sim benches/chain.toml $(CHAIN_BENCHES) --corner ss_cold,ff_hot --samples 10 -j 2 --out build/signoff/chain_corners
+
+# Stage-2 codes through the pins against the block-level search at tt. signoff takes no single sample, so
+# samples 1 and 2 run one after the other, each on two ngspice processes.
+trim-pins: $(CONVERTER_NETLISTS)
+	signoff sim benches/converter.toml trim_pins --corner tt --samples 2 -j 1 --out build/signoff/trim_pins

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasurementError, chain, pair_trim, ramp, select_memory, settling, speed
+from . import MeasurementError, chain, pair_trim, ramp, select_memory, settling, speed, trim_pins
 from .convert import figures
 from .ngspice import SimulationError
 from .waveforms import read_table
@@ -63,6 +63,10 @@ def main(argv=None):
     # Ramp bench
     command = commands.add_parser("ramp", help="trim searches of stages 1 to 4 on the whole converter, then the ramp, under signoff")
     command.set_defaults(run=lambda arguments: ramp.main())
+
+    # Pin-level trim check
+    command = commands.add_parser("trim-pins", help="stage-2 codes that the pins choose against the block-level search, under signoff")
+    command.set_defaults(run=lambda arguments: trim_pins.main())
 
     # Simulation cost of two runs
     command = commands.add_parser("speed-ratio", help="ngspice's rusage of two runs and their ratio")

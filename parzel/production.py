@@ -202,3 +202,51 @@ def procedure(pins, corrections=CORRECTIONS):
         codes = rounded
         base = evaluate(pins, codes)
     return dict(zip((trim.name for trim in TRIMS), (int(code) for code in codes))), base
+
+
+# Stage-2 step alone
+STAGE2_TRIMS = ("osh2", "osl2", "g2")
+STAGE2_RANGES = ((2, 31), (34, 63), (194, 223), (226, 255))
+
+
+def stage2_codes():
+    """Codes whose transition levels the stage-2 figures read, the two that set the LSB among them."""
+    codes = {32, 224}
+    for boundary in BOUNDARIES[2]:
+        codes.update(range(boundary - SIDE_CODES, boundary + SIDE_CODES + 1))
+    for first, last in STAGE2_RANGES:
+        codes.update(range(first, last))
+    return sorted(codes)
+
+
+def stage2_features(level):
+    """H's and L's errors at the stage-2 boundaries and the stage-2 width difference, as in features."""
+    missing = [code for code in stage2_codes() if code not in level]
+    if missing:
+        raise TrimError(f"no transition level for code {missing[0]} ({len(missing)} missing)")
+    if not all(numpy.isfinite(level[code]) for code in stage2_codes()):
+        raise TrimError("a transition level is not a number")
+    lsb = (level[224] - level[32]) / 192
+    if not lsb > 0:
+        raise TrimError("the transfer does not rise from code 32 to code 224")
+    ranges = [range(first, last) for first, last in STAGE2_RANGES]
+    return numpy.array([
+        float(numpy.mean([high_error(level, lsb, boundary) for boundary in BOUNDARIES[2]])),
+        float(numpy.mean([low_error(level, lsb, boundary) for boundary in BOUNDARIES[2]])),
+        (width_difference(level, lsb, ranges[0], ranges[1]) + width_difference(level, lsb, ranges[2], ranges[3])) / 2,
+    ])
+
+
+def stage2_step(level, codes, matrix):
+    """Stage-2 codes that one correction of the procedure chooses from transition levels read at codes.
+
+    matrix[i, j] is the change of stage-2 figure i for one code of trim j, both in the
+    order of STAGE2_TRIMS. The other trims stay where they are.
+    """
+    trims = [trim for trim in TRIMS if trim.name in STAGE2_TRIMS]
+    trims.sort(key=lambda trim: STAGE2_TRIMS.index(trim.name))
+    missing = [name for name in STAGE2_TRIMS if name not in codes]
+    if missing:
+        raise TrimError(f"no code for {', '.join(missing)}")
+    chosen = solve_codes(trims, [codes[name] for name in STAGE2_TRIMS], matrix, stage2_features(level))
+    return {name: int(code) for name, code in zip(STAGE2_TRIMS, chosen)}

@@ -467,14 +467,19 @@ def check_ramp(vin, codes):
         raise MeasurementError(f"the output codes rise by {slope * LSB:.3g} codes an LSB of input, not about 1")
 
 
-def main(search_only=False):
+def bench_deck():
+    """The bench's deck in the run folder, with the corner's supply and input common mode."""
     header, netlist, folder = signoff_files()
-    root = Path.cwd()
     vdd = corner_vdd()
     common = float(os.environ.get("SIGNOFF_VINCM", "0.9"))
-    spice = spice_copy(root, folder, cosim="build/rtl/align_correct_cosim")
+    spice = spice_copy(Path.cwd(), folder, cosim="build/rtl/align_correct_cosim")
     path = folder / "ramp.sp"
     path.write_text(deck(folder, header, netlist, spice, vdd))
+    return path, folder, vdd, common
+
+
+def main(search_only=False):
+    path, folder, vdd, common = bench_deck()
 
     # Search at 27 C and 1.8 V
     with Session(path, folder) as session:

@@ -3,7 +3,9 @@
 import numpy
 import pytest
 
-from parzel.production import TRIMS, TrimError, procedure, solve_codes, transition
+from parzel import LSB
+from parzel.production import (TRIMS, TrimError, features, levels, procedure, solve_codes, stage2_codes,
+                               stage2_features, stage2_step, transition)
 
 # Trim steps of the transfer below: offsets in volts at the stage input, gains as a ratio
 OFFSET_STEPS = {"os1": 1.0e-3, "osh2": 1.0e-3, "osl2": 1.0e-3, "osh3": 1.6e-3, "osl3": 1.6e-3,
@@ -136,3 +138,37 @@ def test_solve_codes_refuses_or_clamps_a_code_beyond_its_range():
     assert list(solve_codes(trims, [0], [[1.0e-3]], [-20e-3], clamp=True)) == [15]
     with pytest.raises(TrimError):
         solve_codes(trims, [0], [[1.0e-3]], [numpy.nan], clamp=True)
+
+
+def test_stage2_features_match_those_of_the_whole_procedure():
+    print("stage 2: figures against features")
+    transfer = Transfer({"osh2": 3, "osl2": -2, "g2": 19})
+    level = levels(transfer, start_codes())
+    assert stage2_features(level) == pytest.approx(features(level)[2:5], abs=1e-12)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_stage2_step_finds_planted_codes_of_either_sign(sign):
+    print(f"stage 2: planted codes, sign {sign:+d}")
+    planted = {"osh2": 4 * sign, "osl2": -3 * sign, "g2": 16 + 3 * sign}
+    transfer = Transfer(planted)
+    codes = start_codes()
+    level = {code: transition(transfer, codes, code) for code in stage2_codes()}
+    matrix = numpy.diag([OFFSET_STEPS["osh2"] / LSB, OFFSET_STEPS["osl2"] / LSB, 32 * GAIN_STEP])
+    assert stage2_step(level, codes, matrix) == planted
+
+
+def test_stage2_step_refuses_missing_or_garbled_levels():
+    print("stage 2: garbled levels")
+    transfer = Transfer({})
+    codes = start_codes()
+    level = {code: transition(transfer, codes, code) for code in stage2_codes()}
+    matrix = numpy.diag([0.256, 0.256, -0.0736])
+    with pytest.raises(TrimError, match="code 128"):
+        stage2_step({code: value for code, value in level.items() if code != 128}, codes, matrix)
+    with pytest.raises(TrimError):
+        stage2_step({**level, 64: numpy.nan}, codes, matrix)
+    with pytest.raises(TrimError):
+        stage2_step({**level, 224: level[32]}, codes, matrix)
+    with pytest.raises(TrimError, match="g2"):
+        stage2_step(level, {name: code for name, code in codes.items() if name != "g2"}, matrix)

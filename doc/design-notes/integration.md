@@ -184,3 +184,46 @@ One stage-3 code moved H's zero by 1.52 mV and L's by 1.50 mV of M, as designed.
 |---|---|---|
 | Stage 2's search (the pair_trim deck) did not finish its first run of 1.18 us in the ramp_nominal run above after 39 min of CPU, so the run was stopped. A batch copy of the same deck, run for 150 ns in a scratch folder, failed gmin and source stepping at its operating point and had printed nothing after the start of the transient operating point 15 min later. Stages 1 and 3 found their operating points (stage 1 after true gmin stepping). | Not found yet. The stage-2 deck differs from the stage-3 deck in its cells (stage_trim, pair_s2 with its gain trim, offset_trim_s2), not in its drive. | Not fixed. |
 | In a mismatch sample the block-level codes trimmed another die than the one that the ramp measured (found by reading the searches, not by a run). | ngspice draws mismatch device by device in netlist order, so a block deck with the same seed is a different die from the whole converter. | The ramp testbench searches on the whole converter, on the deck of its own ramp (Search runs above). |
+
+## Pin-level trim
+
+The production procedure (parzel/production.py) trims through VINP, VINN, the trim pins and D[7:0] only, and its code-density search runs on the model (architecture, section Trim). `make trim-pins` checks it once on transistors. The bench trim_pins (`python3 -m parzel trim-pins`) first finds the codes of the die with the ramp's search on the whole converter at 27 C and 1.8 V. With those codes applied, it then finds through the pins alone the transition levels that the stage-2 figures of the procedure read, and feeds them to the procedure's stage-2 step (stage2_step), which returns the stage-2 codes that it would choose. The architecture requires that no code moves by more than one.
+
+| Stage-2 figure | Trim | Transition levels read (codes) |
+|---|---|---|
+| H's error at codes 64, 128 and 192 | TRIM_OSH2 | each boundary and the 15 codes above it |
+| L's error at codes 64, 128 and 192 | TRIM_OSL2 | each boundary and the 15 codes below it |
+| width difference of the two halves of stage 1's outer intervals | TRIM_G2 | 2 to 30 against 34 to 62, and 194 to 222 against 226 to 254 |
+| the LSB that scales them | | 32 and 224 |
+
+These are 183 transitions. The bench prints the three figures in LSB (s2_high_error_lsb, s2_low_error_lsb, s2_width_difference_lsb), every stage-2 code from the search and from the pins (trim_osh2_block, trim_osh2_pins and so on), each move (code_move_osh2, code_move_osl2, code_move_g2), the largest move (code_moves_max), and the CPU time of the search, of the longest round and of the whole bench (search_cpu_s, round_cpu_s, cpu_s). It also writes every level to trim_pins_levels.txt in its run folder.
+
+### Bisection
+
+A pipelined converter takes a new sample every cycle, so every transition is bisected in the same transient. Each round converts one DC level a cycle for every transition, timed as in the convert testbench: three warm levels at 0 V, each level from 40 ns into the cycle before the one that samples it, and its code read from D[7:0] five cycles later. The first round converts the nominal level of every wanted code and every whole-LSB point within 3 LSB of it (205 levels). The run stops if any bracket does not hold its transition, and every bracket is then narrowed to the one LSB on which its code is first reached. Each later round converts the midpoint of every interval (183 levels) and halves it.
+
+The levels are wanted to a tenth of the stage-2 offset step referred to the input (1.27 mV of M, 0.325 LSB), so five halvings follow the first round. After six rounds every interval is 1/32 LSB (0.12 mV) wide, and its midpoint is the level. The width figure fits lines through 116 levels, so this resolution also holds its error to about a tenth of a gain step (0.074 LSB).
+
+The logic's co-simulation answers only in the first transient of an ngspice process (Ramp searches above), so every round runs in two new processes on the bench's deck, which hold the same die as the search. The levels alternate between the two, so neighbouring codes sit at the same time in each run. Every process is moved to 27 C and 1.8 V before its transient, as the search is. The bench refuses a round whose input pins, read 20 ns into each cycle, lie more than half an LSB from the applied level, or whose D bits sit between logic levels when read.
+
+The procedure probes its own Jacobian on the model, which would cost three more full bisections here. The stage-2 step therefore solves one correction with the design steps: -0.325 LSB a code for H's and L's errors (one code moves the zero-crossing up by 1.27 mV of M, and the codes beside the boundary then start or end later), and -0.074 LSB a code for the width difference (32 times the gain step of -0.23 %). Stage 1 and stages 3 to 5 keep their codes. Note that a TRIM_G1 code moves the width difference by about half as much as a TRIM_G2 code (on the transfer of the production tests), so a residual stage-1 gain mismatch after the search shows as a TRIM_G2 move.
+
+signoff refuses `--samples 1`, so the target runs samples 1 and 2 one after the other (`signoff sim benches/converter.toml trim_pins --corner tt --samples 2 -j 1 --out build/signoff/trim_pins`), each on two cores.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The first `make trim-pins` stopped at the end of the search's second run, on "mismatched XSPICE/co-simulator input counts: 11/0" (tt, sample 1). | The ramp's search runs all its search runs in one ngspice session, and the session refuses every transient after the first because the co-simulation is lost there, although the search reads no logic output. | The trim_pins bench starts a new ngspice process on the same deck for each search run. The ramp testbench still runs its search in one session, with the same code that stopped here, so its second search run stops the same way. That is not fixed. |
+
+### Results
+
+`make trim-pins` ran once at tt on the schematic, after the fix in the table above, and was stopped by hand four minutes into the second round, so sample 2 did not start. The check is not concluded, and code_moves_max has not been measured. The search kept its third run, and the first round found every transition inside its bracket.
+
+| Figure | Sample 1 |
+|---|---|
+| block-level codes os1, g1, osh2, osl2, g2, osh3, osl3, osh4, osl4 | 2, 22, -1, -2, 11, 2, 1, 0, 0 |
+| stage 2 at the chosen codes: threshold, H and L offsets (mV), gain mismatch | +0.23; +0.28, +0.32; +0.04 % |
+| search: runs, wall time, CPU | 3, 1933 s, 1918 s |
+| first round: levels, simulated time a process, wall time, CPU of both processes | 205, 5.63 us, 3105 s, 6120 s |
+| codes read at the nominal levels of the 183 wanted codes | each its own code, except 56 at code 57 |
+
+The first round cost about 0.54 s of CPU for each simulated ns. At that rate each of the five later rounds (183 levels, 5.08 us a process) takes about 2 × 2750 s of CPU and 46 minutes on two cores, so the whole bench needs about 5.3 hours on two cores and 9.9 hours of CPU for one sample.
