@@ -76,7 +76,7 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - The production trim reads H2 and L2 and drives stage 2 directly, which a finished die cannot; its 7.3 bits depend on those codes.
      - blocks the product's trim
      - The production procedure (parzel.production) uses only VINP, VINN, the trim pins and D[7:0]: transition levels by bisection, one figure for each trim from the code widths at the boundaries, and a joint solve. The benches still search with block-level decks.
-     - Unit tests against a behavioural transfer with planted offsets and gain mismatch of either sign, a trim out of range and a dead trim (exist). The transistor check ``make trim-pins`` is not written; listed.
+     - Unit tests against a behavioural transfer with planted offsets and gain mismatch of either sign, a trim out of range and a dead trim (exist). The transistor check ``make trim-pins`` exists with its unit tests. Its one run at tt (sample 1) finished the block-level search and the first of six bisection rounds, in which every one of the 183 transitions lay inside its bracket, and was stopped there: a round costs about 1.5 hours of CPU, the whole check about 10 (integration notes, section Pin-level trim). Listed.
    * - S2
      - The select logic sees only latched comparator outputs, so it first acts on the previous decision.
      - blocks DNL at ss_cold
@@ -151,4 +151,4 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - A code-density search through the pins on transistors would take days.
      - the pin-level target never ends
      - The procedure runs on behavioural transfers in its tests, and on the model's dies once the model exists.
-     - ``make trim-pins`` is not written; listed.
+     - ``make trim-pins`` exists; its one run stopped after the first of six bisection rounds (integration notes, section Pin-level trim). Listed.

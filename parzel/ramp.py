@@ -478,18 +478,41 @@ def bench_deck():
     return path, folder, vdd, common
 
 
+class Search:
+    """The ramp's search runs on the bench's deck, each in an ngspice process of its own.
+
+    After the first transient of a process the logic's co-simulation is lost and the
+    session refuses every later run, although the search reads no logic output.
+    """
+
+    def __init__(self, path, folder, common):
+        self.path = path
+        self.folder = folder
+        self.common = common
+        self.runs = 0
+        self.cpu = 0.0
+
+    def convert(self, levels, codes):
+        self.runs += 1
+        with Session(self.path, self.folder, log_name=f"ngspice_search{self.runs}.log") as session:
+            session.command("save " + " ".join(SEARCH_VECTORS))
+            converter = Converter(session, SEARCH_VDD, self.common)
+            converter.conditions(SEARCH_VDD, SEARCH_TEMP)
+            converter.runs = self.runs - 1
+            reading = converter.convert(levels, codes)
+            self.cpu += cpu_seconds(session.process)
+        return reading
+
+
 def main(search_only=False):
     path, folder, vdd, common = bench_deck()
 
     # Search at 27 C and 1.8 V
-    with Session(path, folder) as session:
-        session.command("save " + " ".join(SEARCH_VECTORS))
-        converter = Converter(session, vdd, common)
-        converter.conditions(SEARCH_VDD, SEARCH_TEMP)
-        start = clock.monotonic()
-        result = search(converter.convert)
-        cpu = cpu_seconds(session.process)
-    print(f"ramp: searched in {result.runs} runs, {clock.monotonic() - start:.0f} s, {cpu:.0f} s of CPU", flush=True)
+    runs = Search(path, folder, common)
+    start = clock.monotonic()
+    result = search(runs.convert)
+    print(f"ramp: searched in {result.runs} runs, {clock.monotonic() - start:.0f} s, {runs.cpu:.0f} s of CPU",
+          flush=True)
     for name, value in result.figures.items():
         print(f"{name} = {value:.6g}", flush=True)
     if search_only:

@@ -10,7 +10,7 @@ from . import LSB, MeasurementError
 from .ngspice import Session, cpu_seconds
 from .pair_trim import GAIN_STEP, OFFSET_STEP, SEARCH_TEMP, SEARCH_VDD
 from .production import STAGE2_TRIMS, TrimError, stage2_codes, stage2_features, stage2_step
-from .ramp import LATENCY_CYCLES, RAMP_VECTORS, RAMP_WARM, SEARCH_VECTORS, Converter, bench_deck, search
+from .ramp import LATENCY_CYCLES, RAMP_VECTORS, RAMP_WARM, Converter, Search, bench_deck, search
 from .stages import PERIOD, differential, logic
 
 # Brackets reach this many LSB either side of each nominal transition level
@@ -146,32 +146,6 @@ def read_codes(table, inputs, vdd, warm=RAMP_WARM):
     read = (samples + LATENCY_CYCLES) * PERIOD + 25e-9
     codes = sum(logic(table, f"d{bit}", read, vdd) << bit for bit in range(8))
     return [int(code) for code in codes]
-
-
-class Search:
-    """The ramp's search runs on the bench's deck, each in an ngspice process of its own.
-
-    After the first transient of a process the logic's co-simulation is lost and the
-    session refuses every later run, although the search reads no logic output.
-    """
-
-    def __init__(self, path, folder, common):
-        self.path = path
-        self.folder = folder
-        self.common = common
-        self.runs = 0
-        self.cpu = 0.0
-
-    def convert(self, levels, codes):
-        self.runs += 1
-        with Session(self.path, self.folder, log_name=f"ngspice_search{self.runs}.log") as session:
-            session.command("save " + " ".join(SEARCH_VECTORS))
-            converter = Converter(session, SEARCH_VDD, self.common)
-            converter.conditions(SEARCH_VDD, SEARCH_TEMP)
-            converter.runs = self.runs - 1
-            reading = converter.convert(levels, codes)
-            self.cpu += cpu_seconds(session.process)
-        return reading
 
 
 class Pins:

@@ -8,8 +8,10 @@ from parzel import LSB, MeasurementError
 from parzel.pair_trim import OFFSET_STEP
 from parzel.production import TRIMS, stage2_codes, transition
 from parzel.stages import PERIOD
+import parzel.ramp
 import parzel.trim_pins
-from parzel.trim_pins import (BRACKET, RESOLUTION, ROUNDS, Bisection, Pins, Search, bisect, check, merge, moves,
+from parzel.ramp import Search
+from parzel.trim_pins import (BRACKET, RESOLUTION, ROUNDS, Bisection, Pins, bisect, check, merge, moves,
                               nominal, read_codes, split)
 from parzel.waveforms import Table
 
@@ -220,9 +222,9 @@ def test_every_search_run_gets_a_process_of_its_own(monkeypatch):
         def convert(self, levels, codes):
             return (self.runs, levels, codes)
 
-    monkeypatch.setattr(parzel.trim_pins, "Session", FakeSession)
-    monkeypatch.setattr(parzel.trim_pins, "Converter", FakeConverter)
-    monkeypatch.setattr(parzel.trim_pins, "cpu_seconds", lambda process: 5.0)
+    monkeypatch.setattr(parzel.ramp, "Session", FakeSession)
+    monkeypatch.setattr(parzel.ramp, "Converter", FakeConverter)
+    monkeypatch.setattr(parzel.ramp, "cpu_seconds", lambda process: 5.0)
     runs = Search("deck.sp", ".", 0.9)
     assert runs.convert([0.1], {"os1": 0}) == (0, [0.1], {"os1": 0})
     assert runs.convert([0.2], {"os1": 1}) == (1, [0.2], {"os1": 1})
