@@ -17,7 +17,7 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, signoff_files
-from .stages import (PERIOD, READ_AHEAD, SPAN, bench_lines, corner_vdd, falling_edges, first_after, logic,
+from .stages import (DECISION_RELTOL, PERIOD, READ_AHEAD, SPAN, bench_lines, corner_vdd, falling_edges, first_after, logic,
                      move_to, position_source)
 from .trim import threshold
 
@@ -69,10 +69,6 @@ STAIRCASE = [0.5 + millivolts * 1e-3 / SPAN for millivolts in range(-10, 11, 2)]
 SEARCH_VDD = 1.8
 SEARCH_TEMP = 27.0
 LEVEL_CHANGE = 15e-9
-
-# Tighten reltol in this session. At the sign-off 1e-3 ngspice crosses the comparator's regeneration in a few
-# 0.2 ns steps, and decisions on a few mV of M then follow its truncation error instead of the input.
-DECISION_RELTOL = 1e-4
 
 
 def positions():

@@ -7,8 +7,8 @@ import numpy
 
 from . import MeasurementError
 from .ngspice import Session, cpu_seconds, signoff_files
-from .stages import (PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, fit_pair, logic, position_source,
-                     move_to, sampling_reads)
+from .stages import (DECISION_RELTOL, PERIOD, SPAN, bench_lines, corner_vdd, dual_residue_points, fit_pair, logic,
+                     position_source, move_to, sampling_reads)
 from .trim import (GAIN_CODES, GAIN_MID, OFFSET_CODES, SEARCH_RUNS, gain_mismatch, secant, solve, threshold,
                    twos_complement, unsigned)
 
@@ -231,6 +231,7 @@ def main(plant=None):
     path = folder / "pair_trim.sp"
     path.write_text(deck(root, header, netlist, stage=stage))
     with Session(path, folder) as session:
+        session.command(f"option reltol={DECISION_RELTOL:g}")
         session.command("save " + " ".join(VECTORS))
         stage = Stage2(session, vdd, temp)
 

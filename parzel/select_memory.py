@@ -16,7 +16,7 @@ import numpy
 from . import MeasurementError
 from .ngspice import Session, signoff_files
 from .pair_trim import VECTORS, deck, stage2_points
-from .stages import PERIOD, SPAN
+from .stages import DECISION_RELTOL, PERIOD, SPAN
 
 # Positions f of the span (H1 = f S, L1 = (f - 1) S); d = 1 above 0.5.
 # 0.25 follows d = 1 at index 2 and d = 0 at index 4; 0.75 follows d = 0 at 6 and d = 1 at 8.
@@ -63,6 +63,7 @@ def main():
     path = folder / "select_memory.sp"
     path.write_text(deck(Path.cwd(), header, netlist, positions=SEQUENCE))
     with Session(path, folder) as session:
+        session.command(f"option reltol={DECISION_RELTOL:g}")
         session.command("save " + " ".join(VECTORS))
         table = session.run(f"tran 0.2n {(len(SEQUENCE) + 1) * PERIOD + 30e-9:.4e}", VECTORS, "memory")
     values = figures(*stage2_points(table, numpy.arange(len(SEQUENCE))))

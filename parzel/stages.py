@@ -73,6 +73,12 @@ def move_to(session, vdd, temp):
         session.command(line)
 
 
+# Stage benches that read decisions on a few mV, or residues to 0.1 mV, tighten reltol in their own session.
+# At the sign-off 1e-3 ngspice crosses the comparator's regeneration in two or three 0.2 ns steps, and a decision
+# then follows its truncation error; 3e-4 gives the decisions and residues of 1e-5 at 1.7 times the iterations.
+DECISION_RELTOL = 3e-4
+
+
 # Load on the node that carries a bench's drive level; without it KLU's Newton crawls and the operating point fails
 POSITION_OHMS = 1e3
 

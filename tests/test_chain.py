@@ -121,7 +121,7 @@ def test_main_tightens_reltol_before_the_first_run(tmp_path, monkeypatch, capsys
     chain.main(2)
     runs = [index for index, line in enumerate(commands) if line.startswith("tran")]
     assert len(runs) == 2
-    assert "option reltol=0.0001" in commands[:runs[0]]
+    assert "option reltol=0.0003" in commands[:runs[0]]
     assert not any(line.startswith("option reltol") for line in commands[runs[0]:])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["offset_27_mv"]) == pytest.approx(3.0, abs=1.1)

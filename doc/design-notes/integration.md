@@ -81,6 +81,62 @@ The errors of 112 mV and more are residues of the other decision. A 300 ns windo
 
 The remaining cost is spread over the comparators (nine of about 50 transistors), the select arrays (six of about 100) and clockgen, and the step is set by their edges. The item stays open (cpu_time), and the ramp rows stay out of CI. The whole CI run of commit a09f180 (build, unit tests, and the sign-off run of convert and comparator at three corners and the planted fault) took 702 s of wall time and 33 min of CPU on eight cores in a fresh clone. The run of commit 32effa4, on an otherwise idle machine, took 362 s and 17 min of CPU. With pair_trim back in the sign-off run (ten dies at each of three corners), the run of commit 819ed1e took 31.2 min of wall time and 226 min of CPU on eight cores (`time bash .ci/run` in a fresh clone with an empty HOME), over the roughly 200 core-minutes that a 2-core machine allows; its convert runs took 706 to 771 s of ngspice analysis time each, with eight simulations at once. The runs of commits 0b7917d and 1f735ef took 28.1 and 32.2 min and 208 and 235 min of CPU, and printed the same figures.
 
+## Timestep and decisions
+
+At reltol 1e-3 and the benches' 0.2 ns print step, ngspice takes about six timepoints in the 1.2 ns from 0.2 ns before a comparator strobe. It crosses the StrongARM's regeneration in two or three steps, and a decision on a few mV of M can then follow its truncation error (note on decision errors, section Failures). The settings below were tried on the decks that showed this. Each run is a one-off scratch copy of a bench deck with the header, netlist and netlist order of its bench run, so it holds the same die, with one setting added, run by `ngspice -b deck.sp` with one thread and at most two copies at a time. The copies stay in the build folder and are not part of the repository. They come from the schematic of commit ffe15e6, before stage 2 selected on the array tops, and every figure compares a copy with the same copy at reltol 1e-5. Decisions, thresholds and fits are taken with the benches' own reads (parzel.chain.reads, parzel.pair_trim.stage2_points, threshold and fit_pair in parzel.trim).
+
+| Deck | Die | Simulated | Staircase |
+|---|---|---|---|
+| chain_s2, search run (benches/chain.toml) | tt, samples 7 and 1 | 780 ns | 11 positions, M from -10 to +10 mV |
+| the same, staircase carried on to +21 mV | tt, sample 10 | 1.28 us | 21 positions |
+| pair_trim, first run at mid codes (signoff/parzel.toml) | ss_cold, sample 5, at 27 C and 1.8 V | 1.18 us | 13 positions, M from -12 to +12 mV |
+
+The settings are:
+
+- reltol 3e-4 or 1e-4, set by `option reltol` ahead of `tran`.
+- trtol 3 or 1 at reltol 1e-3, set by `option trtol`. These decks hold no XSPICE devices, so their trtol is otherwise 7.
+- A strobe window at reltol 1e-3. A PWL source drives 1 kohm on a node of its own, with corners 0.2 ns apart from 0.2 ns before to 1.0 ns after every strobe (the rise of STBB, 40.59 ns into each period at tt and 43.90 ns with the ss models at 27 C). ngspice sets a breakpoint at every corner and restarts the step at a tenth of the gap after it, so inside the window no step is longer than about 0.1 ns, and outside it the steps are unchanged. Variants use corners 0.1 ns apart, a window from 0.6 ns before to 1.4 ns after, and a fixed window from 38 to 48 ns of every period, which holds the strobe at tt and ss without knowing it in advance.
+- reltol 1e-4 for the staircase only, by `stop when time > T`, `tran`, `option reltol=1e-4`, `delete all` and `resume`, with T after the last read of the fit points.
+
+The table gives the comparator threshold in mV of M where every decision of the staircase equals the one at reltol 1e-5, and what went wrong otherwise. Iterations are ngspice's transient iterations from `rusage`, which do not depend on the load of the machine. CPU is user and system time of the ngspice process, while other simulations kept three to eight of the eight cores busy, so equal work scatters by about 30 % (two runs of the chain deck with 25901 and 25885 iterations took 87 and 65 s). Empty cells were not run.
+
+| Setting | chain, sample 7 | chain, sample 1 | chain, sample 10 | pair_trim, sample 5 | Iterations, chain 7 / pair_trim | CPU, chain 7 / pair_trim (s) |
+|---|---|---|---|---|---|---|
+| reltol 1e-5 (reference) | +3.48 | -1.21 | +5.27 | +2.50 | / 190561 | 419 / 576 |
+| reltol 1e-3 (sign-off) | rises and falls again, no threshold | +8.38, six decisions wrong | +3.64, one decision wrong | falls, no threshold | 25901 / 38653 | 87 / 99 |
+| reltol 1e-4 | +3.48 | | +5.27 | +2.49 | | 194 / 389 |
+| reltol 3e-4 | +3.48 | -1.22 | +5.28 | +2.51 | 45104 / 70213 | 151 / 181 |
+| trtol 3 | +3.49 | | | +2.49 | 39002 / 59804 | 121 / 124 |
+| trtol 1 | +3.48 | | | | 57382 / | 207 / |
+| window, 0.2 ns | +3.48 | -1.25 | +5.25 | +2.52 | 27134 / 40838 | 88 / 100 |
+| window, 0.1 ns | | | | +2.51 | / 42275 | / 116 |
+| window, 0.2 ns, 0.6 ns before to 1.4 ns after | | | | +2.52 | / 41684 | / 117 |
+| window, 38 to 48 ns of every period | +3.49 | | | +2.52 | 32523 / 49844 | 76 / 115 |
+| reltol 3e-4 and window, 0.2 ns | | | | +2.50 | / 72106 | / 259 |
+| reltol 1e-4 after stop and resume | as at 1e-3 | | | as at 1e-3, one decision apart | 25885 / 38657 | 65 / 96 |
+
+Every setting but the last gives the decisions of reltol 1e-5 wherever it ran, and the threshold within 0.04 mV. ngspice keeps the tolerances of the analysis that it resumes, so reltol cannot be tightened for part of a transient. With the 0.2 ns window the latch difference (latch_n - latch_p) first reached 0.3 V within 0.13 ns of its time at reltol 1e-5, with the same sign, in every cycle from the first staircase position on, in chain samples 7 and 1 and in pair_trim. On the strobe the window costs 4 to 6 % more iterations than reltol 1e-3 (3.9 % on chain sample 1, 5.6 % on sample 10). It needs the strobe instants, and the fixed window that holds them without knowing them costs 26 % (chain) and 29 % (pair_trim). trtol 3 costs 1.5 times and reltol 3e-4 1.7 to 1.8 times the iterations of reltol 1e-3. trtol 1 costs more than reltol 1e-4, because it rejects 4102 of its 15523 steps.
+
+The second table compares the stage-2 fit of the pair_trim run with reltol 1e-5, at the eight points that the fit uses (H where d = 1, L where d = 0). The reference gives zeros of -0.743 mV (H) and +3.066 mV (L), an offset difference of -3.808 mV and a gain mismatch of +0.400 %. The output error at the same M is the difference of the output less the reference gain times the difference of M, which is the error of the residue itself. The error as read also holds the error of M, which the fit reads too.
+
+| Setting | Output error at the same M, H / L (mV) | Output error as read, H / L (mV) | Zeros moved, H / L (mV) | Offset difference moved (mV) | Gain mismatch moved (points of %) |
+|---|---|---|---|---|---|
+| reltol 1e-3 (sign-off) | 0.29 / 0.17 | 3.16 / 2.10 | 0.00 / +0.04 | -0.04 | +0.024 |
+| reltol 1e-4 | 0.04 / 0.07 | 0.03 / 0.06 | -0.02 / +0.01 | -0.03 | -0.001 |
+| reltol 3e-4 | 0.05 / 0.08 | 0.11 / 0.17 | 0.00 / 0.00 | 0.00 | -0.009 |
+| reltol 3e-4 and window, 0.2 ns | 0.04 / 0.08 | 0.05 / 0.16 | +0.01 / 0.00 | +0.01 | -0.004 |
+| trtol 3 | 0.26 / 0.42 | 0.44 / 0.58 | -0.08 / +0.06 | -0.13 | +0.073 |
+| window, 0.2 ns | 0.04 / 0.09 | 1.27 / 1.23 | -0.01 / +0.05 | -0.05 | +0.005 |
+| window, 0.1 ns | 0.10 / 0.23 | 1.58 / 1.42 | -0.03 / +0.08 | -0.11 | +0.014 |
+| window, 0.2 ns, 0.6 ns before to 1.4 ns after | 0.05 / 0.08 | 1.21 / 1.22 | -0.01 / +0.04 | -0.05 | 0.000 |
+| window, 38 to 48 ns of every period | 0.03 / 1.47 | 1.34 / 1.26 | -0.01 / +0.09 | -0.10 | +0.218 |
+
+At reltol 1e-3 every node may be off by about reltol times its voltage, 1.2 mV at 1.2 V, and the stage-2 inputs at their sampling edge are up to 2.8 mV off. The fit takes M as read, so most of that cancels, but what is left depends on the pattern of steps, and the window does not reduce it. In the sign-off run the offset difference moved by 0.04 mV and the gain mismatch by 0.024 points. Over the six runs at reltol 1e-3 (sign-off, trtol 3 and four windows) they moved by up to 0.13 mV and 0.22 points, which is nearly one gain code (0.23 %). The offset-difference figures of pair_trim at reltol 1e-3 can therefore be trusted to about 0.15 mV against their 1.2 mV limit, but the gain mismatch only to about 0.2 points against its 0.5 % limit. Only the first run of this die at 27 C was compared, not the runs at the corner. Note that the fit points at positions 0.48 and 0.52 put M about 9 mV from zero, so their decisions carry the same risk as the staircase.
+
+reltol 3e-4 is the cheapest setting tried that gives both the decisions of reltol 1e-5 on every die and residues within 0.1 mV of it at the same M, with the fitted zeros within 0.01 mV and the gain mismatch within 0.01 points, also with the different steps of the window. Read as the bench reads them, its outputs stay within 0.17 mV. It costs 1.7 to 1.8 times the iterations of reltol 1e-3, where reltol 1e-4 costs 2.4 to 3 times the CPU. In the pair_trim session it would add about 60 core-minutes to a CI run (0.8 times the CPU that the Simulation cost table gives for a pair_trim sample, ten samples at each of three corners). That change has not been made or run. The window alone fixes the decisions at 1e-3 for 4 to 6 %, but leaves the fits at the accuracy of reltol 1e-3. It has not been tried on the convert deck, whose stages strobe on STBA and STBB and whose flash strobes on its own phase.
+
+The pair_trim, select_memory and chain benches now send `option reltol=3e-4` to their own session before the first run (DECISION_RELTOL in parzel/stages.py), and the pair_trim benches have 25 minutes a sample instead of 15. The convert, ramp and trim_pins benches still run at the sign-off 1e-3.
+
 ## Ramp searches
 
 The ramp testbench (`python3 -m parzel ramp`, bench ramp) finds every trim code on the whole converter and then converts a 128-sample ramp over codes 96 to 159 on the same converter. The search runs in one ngspice session on the bench's deck, after `option temp=27` and with the supply, clock and reset altered to 1.8 V. The ramp then runs in a second ngspice process on the same deck file, at the corner's own temperature and supply, with the trim sources at the chosen codes. The logic's co-simulation (d_cosim) answers only in the first analysis of an ngspice process, which is why the ramp cannot follow the search in the same session. The same deck, seed and netlist order give the same mismatch draw, so the codes trim the die that the ramp measures, as the architecture's trim procedure assumes (section Trim). The bench refuses a ramp whose output codes do not rise by 0.6 to 1.4 codes an LSB of input.
