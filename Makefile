@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl test clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # Netlists of the leaf cells
 netlist: $(NETLISTS)
