@@ -69,6 +69,8 @@ The architecture allows 10 minutes of CPU for the convert bench and 45 minutes f
 5. Offset trims of 54 transistors a cell instead of 152 (trims note): with attempt 2, the 2.38 times of the table above.
 6. Settings on the whole convert deck of commit 53fa130 at tt (schematic, nominal devices), all started together so that each run shared the machine alike (deck made by `signoff sim signoff/parzel.toml convert --corner tt`, each copy run by ngspice in its own folder). A copy with reltol=1e-4, run afterwards while other simulations shared the machine, is the reference. Codes compare the last 15 of the 16 levels, and the residues of stages 2, 4, 6 and 7 are compared 0.1 ns before the edge on which the next stage samples them, over every cycle after the first three (rms over the cycles, worse of H and L).
 
+7. The select arrays on the array tops (sampling note): about 58 and 54 devices a cell in sample_select and sample_select_small against about 114, before the late-phase drivers were widened. `make speed-ratio` on the circuits of commit cf06773 gave 1497 s for the first cut and 596 s for this design, started together on the same machine with two other simulations running, so 2.51 times (12855 circuit equations against 13897, 38623 iterations against 40878).
+
 | Setting | Analysis time (s) | Accepted points | Iterations | Codes against the reference | Residue error at the reads, stages 2 / 4 / 6 / 7 (mV rms) |
 |---|---|---|---|---|---|
 | reltol=1e-4 (reference, run later) | 1476 | | | | |
