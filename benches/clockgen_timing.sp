@@ -11,7 +11,7 @@ rreset reset_source RST_N 200
 xclock CLK RST_N PH1 PH1B PH1E PH1EB PH2 PH2B PH2E PH2EB FT FTB FTE FTEB FH FHB FSTB FDL
 + STBA DLA STBB DLB PH1L PH1LB PH2L PH2LB VDD VSS clockgen
 
-* line loads, 1 pF a main phase, 1.5 pF a late phase (select track gates and shorts) and 0.3 pF for the rest
+* line loads, 1 pF a main phase and 0.3 pF for the rest
 cph1 PH1 0 1p
 cph1b PH1B 0 1p
 cph1e PH1E 0 1p
@@ -32,10 +32,10 @@ cstba STBA 0 0.3p
 cdla DLA 0 0.3p
 cstbb STBB 0 0.3p
 cdlb DLB 0 0.3p
-cph1l PH1L 0 1.5p
-cph1lb PH1LB 0 1.5p
-cph2l PH2L 0 1.5p
-cph2lb PH2LB 0 1.5p
+cph1l PH1L 0 0.3p
+cph1lb PH1LB 0 0.3p
+cph2l PH2L 0 0.3p
+cph2lb PH2LB 0 0.3p
 
 * pair bias, on its own supply so that power_uw is the clock generator's
 vdda VDDA 0 {vdd}

@@ -38,7 +38,7 @@ clockgen makes every phase from CLK (20 MHz, 50 % duty) with standard cells, and
 
 Stage 1 samples the input when PH1E falls. Its flash networks sample at the CLK fall, about 4 ns earlier, so that k is decided before PH2 starts.
 
-In stages 2 to 7 the select array's PH port takes the late phase (PH1L or PH2L) and its HOLD port the complement of that phase. The array's bottoms therefore stay shorted for the first 2.2 to 4.0 ns of each track phase while its tops sit on VTOP, which clears the charge of the last sample before the bottoms reach H and L.
+In stages 2 to 7 the select array's PH port takes the late phase (PH1L or PH2L) and its HOLD port the complement of that phase. The array's bottoms therefore stay shorted for the first 2.5 ns of each track phase while its tops sit on VTOP, which clears the charge of the last sample before the bottoms reach H and L.
 
 ## Leaf cells
 

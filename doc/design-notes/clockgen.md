@@ -21,11 +21,11 @@ The restoring inverters have a PMOS four times the NMOS width. With this ratio t
 
 The main phases still come from a cross-coupled gate pair on the delayed clock. The NOR gate that makes PH1E waits for the loaded PH2 line to fall, and a NAND gate makes its complement from the PH2B line, so non-overlap holds for both the true and the complement lines whatever their loads. PH1 is the OR of PH1E and PH1E delayed by a dlygate4sd1_1, so it rises with PH1E and falls about 0.2 ns later. The flash phases FTE, FT and FH are made the same way on the undelayed clock.
 
-Each output has one multi-finger transistor pair as its final inverter: 8 um and 16 um for the 1 pF main phase lines, 12 um and 24 um for the late phases, whose lines carry the select arrays' track gates and hold shorts (about 1.5 pF), and 3 um and 6 um for the 0.3 pF lines. The block has 320 transistors (stdcell internals included), 9 resistors and 9 MIM capacitors, against 642 transistors before.
+Each output has one multi-finger transistor pair as its final inverter: 8 um and 16 um for the 1 pF main phase lines, 3 um and 6 um for the 0.3 pF lines. The block has 320 transistors (stdcell internals included), 9 resistors and 9 MIM capacitors, against 642 transistors before.
 
 ## Loads
 
-The testbench loads every main phase line (PH1, PH1B, PH1E, PH1EB, PH2, PH2B, PH2E, PH2EB) with 1 pF, the late phases (PH1L, PH1LB, PH2L, PH2LB) with 1.5 pF and every other output with 0.3 pF. These are estimates of the switches and wiring of the whole converter. You must check them against the stages when they are assembled.
+The testbench loads every main phase line (PH1, PH1B, PH1E, PH1EB, PH2, PH2B, PH2E, PH2EB) with 1 pF and every other output with 0.3 pF. These are estimates of the switches and wiring of the whole converter. You must check them against the stages when they are assembled.
 
 The testbench also runs two pair_s34 cells with the bias cell, each with the stage-3 load of the pair step testbench (three 200 fF halves, two 30 fF interpolator capacitors and 20 fF of wire on every output). Pair A has its outputs shorted by PH2 and gets a full residue (-0.19 V) at its input when PH1 rises; pair B is the same with the phases swapped. A third pair never resets and gives the settled value. The settled fraction f_s is each pair's H output at its strobe divided by the settled value, so it is measured, not computed from a time constant. The pairs have their own supply, so power_uw is the clock generator's alone.
 
@@ -46,8 +46,8 @@ The figures come from the schematic with `signoff sim benches/timing.toml clockg
 | sample_b_ns, PH2E fall after CLK rise | 4.22 | 6.60 | 3.15 | 5.24 | 3.31 | 4.50 | 4.84 |
 | window_a_ns, deadline to sampling edge | 11.80 | 4.52 | 14.77 | 10.19 | 13.24 | 10.49 | 9.12 |
 | window_b_ns | 11.63 | 5.47 | 14.39 | 11.04 | 12.19 | 10.79 | 8.73 |
-| late_a_ns, PH1L rise after PH1 rise | 2.78 | 3.96 | 2.20 | 2.64 | 2.06 | 2.04 | 3.19 |
-| late_lag_a_ns, PH1L fall after PH1 fall | 0.37 | 0.54 | 0.27 | 0.24 | 0.20 | 0.29 | 0.19 |
+| late_a_ns, PH1L rise after PH1 rise | 2.34 | 3.26 | 1.92 | 2.64 | 2.06 | 2.04 | 3.19 |
+| late_lag_a_ns, PH1L fall after PH1 fall | 0.22 | 0.36 | 0.15 | 0.24 | 0.20 | 0.29 | 0.19 |
 | strobe_lag_a_ns, STBA fall after PH1 fall | 0.28 | 0.43 | 0.20 | 0.28 | 0.27 | 0.41 | 0.19 |
 | flash_lead_ns, PH1E fall minus FTE fall | 3.58 | 5.10 | 2.78 | 4.06 | 3.12 | 3.32 | 4.47 |
 | flash_hold_ns, FH rise after CLK fall | 1.77 | 2.80 | 1.36 | 1.82 | 1.76 | 2.80 | 1.36 |
@@ -59,8 +59,6 @@ The figures come from the schematic with `signoff sim benches/timing.toml clockg
 | nonoverlap_flash_ns | 0.733 | 1.215 | 0.549 | 0.742 | 0.730 | 1.215 | 0.547 |
 | reset_strobe_v, highest strobe or deadline in reset | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0001 | 0.0000 | 0.0001 |
 | power_uw, with the line loads | 1028 | 819 | 1341 | 1240 | 844 | 803 | 1435 |
-
-The late-phase rows at tt, ss_cold and ff_hot come from `signoff sim benches/timing.toml clockgen_timing --corner tt,ss_cold,ff_hot -j 3`, run after the late-phase drivers were widened to 12 um and 24 um and their lines loaded with 1.5 pF, because the select arrays on the top moved more gate onto them (sampling note). Their crossing columns, and every other row, are from the 0.3 pF loads and the narrower drivers, and were not rerun.
 
 The decision room is 1.20 (ss_rclow) to 1.72 (ff_rchigh) times the comparator's decision time for 1 mV at every corner and crossing, against 0.91 to 5.9 times with the RC deadline that started at the phase. These figures come from the schematic with `signoff sim benches/timing.toml clockgen_timing --corner tt,ss_cold,ff_hot -j 4` and `signoff sim benches/crossings.toml clockgen_timing --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 4` on this schematic.
 

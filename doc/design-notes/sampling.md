@@ -49,7 +49,7 @@ The decision picks which array tops reach the two amplifier inputs (TOPHP, TOPHN
 
 DP sets and DN clears a NOR latch in the cell (SEL, SELB), which holds the selection through the hold phase until the next decision. While the stage tracks, every array top and every amplifier input sits on VTOP through its own gate, so a change of selection during the track phase moves no sampled charge, and the selection before the decision does not matter. Every amplifier input and every array top in sample_select carries one junction more through an always-off switch, so that H and L see the same parasitic in either configuration. sample_select_small leaves these switches out, because the 0.3 % of alpha that H and L then differ in one configuration is worth 0.01 LSB from stage 5 on.
 
-The tops return to VTOP on PHE (PH2E) about 2.8 ns (tt) and 4.0 ns (ss_cold) before the bottoms leave their short on PH (PH2L). The shorts are three times as wide as the charge alone needs (twice in sample_select_small), so that more of the last sample has left the arrays when the bottoms reach H and L. Each amplifier input also has its own small reset gate to VTOP, so its last held value does not have to leave through the select switch.
+The tops return to VTOP on PHE (PH2E) about 2.4 ns (tt) and 3.3 ns (ss_cold) before the bottoms leave their short on PH (PH2L). The shorts are three times as wide as the charge alone needs (twice in sample_select_small), so that more of the last sample has left the arrays when the bottoms reach H and L. Each amplifier input also has its own small reset gate to VTOP, so its last held value does not have to leave through the select switch.
 
 | Gate | sample_select | sample_select_small |
 |---|---|---|

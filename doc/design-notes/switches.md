@@ -51,7 +51,7 @@ On-resistance of the 4 / 8 gate against voltage, in kohm:
 | sample_select_small | hold short, one half | 4 / 8 | 60 fF half | under 0.3 ns |
 | sample_select_small | select, p only | 0.42 | amplifier input, about 50 fF | about 1.5 ns |
 
-The sample_select rows other than the track gates are hand estimates from the on-resistance table above, scaled by width, not simulations. The select switches sit between an array top and an amplifier input, both near VTOP, where a p device alone conducts. The array tops and the hold shorts are wider than their charge needs, because the last sample must leave the arrays in the 2.2 to 4.0 ns between PH2E and PH2L (sampling note, section sample_select and sample_select_small).
+The sample_select rows other than the track gates are hand estimates from the on-resistance table above, scaled by width, not simulations. The select switches sit between an array top and an amplifier input, both near VTOP, where a p device alone conducts. The array tops and the hold shorts are wider than their charge needs, because the last sample must leave the arrays in the 2.4 to 3.3 ns between PH2E and PH2L (sampling note, section sample_select and sample_select_small).
 
 ## Charge injection and leakage
 
