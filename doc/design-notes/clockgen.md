@@ -88,6 +88,7 @@ The bench runs 2.7 to 3.3 times faster. The deck steps at most 0.05 ns, so both 
 | The first sizing gave f_s = 0.799 at ss_cold_1v98. | The strobe resistor was sized for tt, ss_cold and ff_hot only. | RSA and RSB from 105 um to 111 um long. f_s is now 0.815 there. |
 | The delayed clock stage with a 4/1 restoring inverter made phase A 1.3 ns longer than phase B at tt. | Its high threshold delays the rising ramp more than the falling one. | A 2/1 inverter. The two sampling edges now differ by 0.09 ns at tt. |
 | The RC deadline, started with the phase, left the comparator 3.18 ns after the strobe at ss_rclow, where DP and DN cross mid-supply 2.91 ns after it for 1 mV, and came 19.5 ns into the phase at ff_rchigh, 4.3 ns before the sampling edge. | Its delay followed the resistor and capacitor corners, while the comparator's decision follows the transistors and the supply. | The deadline ramp now starts with the strobe and charges through a long PMOS (MDA, MDB). A 3/2 device gave 8.7 ns of room at tt, and 3/0.8 gave 8.5 ns at ss_cold with a window of 1.2 ns, so it was widened to 8/0.8: 1.20 to 1.72 times the decision time at every corner and crossing. |
+| The late-phase drivers widened four times (12 um and 24 um) for the select arrays on the tops, whose track gates and shorts put about 1.9 pF of gate on PH2L, made the convert bench in the sign-off run of commit 5213319 give 9 LSB at ff_hot, a decision in stage 3 or 4 the wrong way by the codes, and 0 LSB at tt and ss_cold. | Not found. The same circuits with the 3 um and 6 um drivers gave 1 LSB at ff_hot. | The drivers are back at 3 um and 6 um. How much slower the late edges are on the heavier lines has not been measured, and is listed. |
 
 ## Open items
 

@@ -346,14 +346,27 @@ The planted benches (design review R7) run the same code on nominal devices with
 
 At ss_cold the gain mismatch at the frozen codes misses 0.5 % either way round, and the offset difference misses 1.2 mV with the high plant. The untrimmed gain mismatch at ss_cold is 2.7 (high) and 2.2 (low) times its value at 27 C and 1.8 V, so the drift grows with the plant, and the frozen gain code cannot follow it. At ff_hot every figure is met, and the high plant needs offset code -15 of the -16 available.
 
+That table is of the earlier two-array select at reltol 1e-3. With the select on the array tops (sampling note) and pair_trim at reltol 3e-4, `signoff sim benches/converter.toml pair_trim_planted_high pair_trim_planted_low --corner ss_cold,ff_hot -j 2 --out build/signoff/pt_planted5` (circuits of commit c949de8, schematic) meets both rows in all four cases:
+
+| Figure | high, ss_cold | high, ff_hot | low, ss_cold | low, ff_hot |
+|---|---|---|---|---|
+| search_threshold_mv | +1.12 | +1.11 | +1.12 | +1.11 |
+| codes (gain, H, L) | 14, -9, 11 | 14, -12, 14 | 20, 11, -9 | 19, 14, -13 |
+| search_gain_mismatch_raw (%) | -0.552 | -0.373 | +0.582 | +0.507 |
+| gain_mismatch_raw (%) | -0.598 | -0.370 | +0.789 | +0.488 |
+| gain_mismatch (%), at most 0.5 | 0.200 | 0.098 | 0.072 | 0.007 |
+| offset_diff_mv, at most 1.2 | 0.14 | 0.17 | 0.80 | 0.31 |
+
+The untrimmed gain mismatch now moves by at most 0.21 points between 27 C and 1.8 V and the corner, against 0.59 to 0.72 points before. At reltol 1e-3 the same nominal die showed comparator thresholds of -2.69 mV (ss models) and -6.71 mV (ff models) at 27 C and 1.8 V, against +1.12 and +1.11 mV at 3e-4, and the low plant at ff_hot then ran its L code to -16 and missed the offset row with 4.32 mV (`--out build/signoff/pt_planted3`).
+
 ### Failures
 
 | What failed | Cause | Fix |
 |---|---|---|
 | The first run of a pair_trim sample took more than 20 min of CPU at tt, and two samples at ss_cold had not left their first run after 24 min (integration notes, failure table). | The node that sets the drive level, position, was held only by its PWL source and read only by the drive's B sources, so it had no conductance of its own. With KLU, every timepoint then took 16.6 Newton iterations (20138 over the first 103 ns at tt, sample 1, 98 s of CPU with the operating point). The operating point failed dynamic and true gmin stepping and converged by source stepping at tt, and at ss_cold (sample 1, at 27 C and 1.8 V) it also failed source stepping and fell back to ngspice's 10 us transient operating point. Without KLU, or with a resistor on the node, a 25 ns window took 3.8 and 3.9 iterations a timepoint against 12.3. These are one-off batch runs of the bench's deck in a scratch folder with the cells from before the resize of section Stage-2 range, not kept. | A 1 kohm resistor from position to ground in the deck (parzel/pair_trim.py). The same 103 ns took 4.0 iterations a timepoint (3264) and 5 s, and the operating point converged at once at tt and after dynamic gmin stepping at ss_cold. With the present cells, one run at the mid codes (warm-up and fit points, tt, sample 1) took 30 s of CPU with the resistor and 604 s without. Its zeros agree within 11 uV and its gains within 0.006 % (one-off session of the bench's code, not kept). |
 | offset_difference at ss_cold, 1.50 to 3.39 mV on all eight samples that finished, against 1.2 mV (the ten-sample command of section Cost and results). | The select. The untrimmed offset difference moved by -1.55 to -3.02 mV between the search condition and ss_cold with the same draw, mostly with the supply (above). A die without mismatch showed the same move (-2.0 mV), all of it in the held tops, none in the amplifiers: the halves that the select switched onto H and L after the decision kicked both inputs and sampled differently from the halves that had tracked all phase (sampling note, section sample_select and sample_select_small). | Three arrays that track H, M and L for the whole phase, with the select moved to the array tops. The same die's zero-crossings then stay within 0.12 mV of each other from 27 C and 1.8 V to ss_cold. The ten-sample figures at the corners come from the sign-off run. |
-| pair_trim at ss_cold, samples 5 and 9 of ten: the first run's staircase at 27 C and 1.8 V gave decisions that fell as M rose, and the bench stopped (same command). | The simulator. At reltol=1e-3 ngspice crosses the comparator's regeneration in two or three 0.2 ns steps, and a decision on a few mV follows the truncation error. A scratch copy of sample 5's first run at reltol=1e-4 rises once, with the threshold at +2.49 mV (decision-error note, section Failures). | The chain bench sets reltol=1e-4 in its own session. pair_trim still runs at the sign-off 1e-3, because 1e-4 costs three times the CPU, and a cheaper setting is being measured (integration notes). |
-| pair_trim_planted_high and pair_trim_planted_low at ss_cold, gain mismatch 0.565 % and 0.781 % against 0.5 %, and offset difference 1.65 mV against 1.2 mV with the high plant (the planted command above). | Not found. The untrimmed gain mismatch moves from -0.356 to -0.948 % (high) and from +0.588 to +1.305 % (low) between the search condition and ss_cold, and the untrimmed offset difference by -1.1 and -2.3 mV. | Not fixed, open. |
+| pair_trim at ss_cold, samples 5 and 9 of ten: the first run's staircase at 27 C and 1.8 V gave decisions that fell as M rose, and the bench stopped (same command). | The simulator. At reltol=1e-3 ngspice crosses the comparator's regeneration in two or three 0.2 ns steps, and a decision on a few mV follows the truncation error. A scratch copy of sample 5's first run at reltol=1e-4 rises once, with the threshold at +2.49 mV (decision-error note, section Failures). | pair_trim, select_memory and the chain bench set reltol=3e-4 in their own sessions, which gives the decisions and residues of 1e-5 at 1.7 times the iterations of 1e-3 (integration notes, section Timestep and decisions). |
+| pair_trim_planted_high and pair_trim_planted_low at ss_cold, gain mismatch 0.565 % and 0.781 % against 0.5 %, and offset difference 1.65 mV against 1.2 mV with the high plant (the planted command above). | The select, as for the offset difference above: the untrimmed gain mismatch moved from -0.356 to -0.948 % (high) and from +0.588 to +1.305 % (low) between the search condition and ss_cold. | The select on the array tops, and pair_trim at reltol 3e-4. Every planted case then meets both rows (second planted table). |
 
 ## Crossings
 
