@@ -46,7 +46,7 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - An offset trim made as a fixed current drifts with temperature in proportion to its correction.
      - blocks offset_difference
      - Charge-domain trims: binary MIM units switched between VTL and VTH, 50 mV apart from the ladder. Steps are 0.49, 0.54 and 0.44 mV in stage 1 and 0.98, 1.05 and 0.91 mV in stage 2 at tt, ss_cold and ff_hot.
-     - ``make trim-offset`` (exists). ``make planted-offset-trim`` (pair_trim with 12 mV planted on each stage-2 amplifier, either way round, trimmed at 27 C and 1.8 V and measured at ss_cold and ff_hot) ran on nominal devices. With the earlier two-array select and reltol 1e-3 the gain mismatch missed at ss_cold both ways round (0.565 % and 0.781 %), as did the offset difference with the high plant (1.65 mV). With the select on the array tops and pair_trim at reltol 3e-4 every case meets both rows: at most 0.200 % and 0.80 mV at ss_cold and 0.098 % and 0.31 mV at ff_hot, with codes no further than -13 and +14 of the -16 to +15 available (trims note). The crossings were not run.
+     - ``make trim-offset`` (exists). ``make planted-offset-trim`` (pair_trim with 12 mV planted on each stage-2 amplifier, either way round, trimmed at 27 C and 1.8 V and measured at ss_cold and ff_hot) ran on nominal devices. With the earlier two-array select and reltol 1e-3 the gain mismatch missed at ss_cold both ways round (0.565 % and 0.781 %), as did the offset difference with the high plant (1.65 mV). With the select on the array tops and pair_trim at reltol 3e-4 every case meets both rows: at most 0.093 % and 0.77 mV at ss_cold and 0.076 % and 0.28 mV at ff_hot, with codes no further than -13 and +14 of the -16 to +15 available (trims note). The crossings were not run.
    * - R8
      - The noise budget of 0.3 mV rms is below the kT/C of the capacitors alone.
      - costs about 0.1 bit

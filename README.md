@@ -17,27 +17,31 @@ CLK --> clockgen (phases, strobes, deadlines)
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads, simulated in ngspice; none comes from an extracted layout or from the model, which are not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit 819ed1e in a fresh clone with an empty HOME on 2026-12-21; the runs of 0b7917d and 1f735ef printed the same figures. The open rows and their reasons are in [signoff/pending](signoff/pending).
+Every figure below comes from the schematics with estimated wire loads, simulated in ngspice, unless its row says extracted; none comes from the model, which is not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit 7943740 in a fresh clone with an empty HOME on 2026-12-21. The open rows and their reasons are in [signoff/pending](signoff/pending).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Worst code error, 16 DC levels, trims at mid code, nominal devices | 0 LSB (tt), 1 LSB (ss_cold), 1 LSB (ff_hot) | 2 LSB | convert bench |
-| Span H - L at the stage-3 input, nominal devices | 0.474 V (tt), 0.466 V (ss_cold), 0.466 V (ff_hot) | 0.45 to 0.5 V planned | convert bench |
-| Span H - L at the stage-8 input, nominal devices | 0.451 V (tt), 0.627 V (ss_cold), 0.353 V (ff_hot) | at least 0.4 V planned, missed at ff_hot and listed | convert bench |
-| Power from supply and references, without the alignment logic, which runs in Icarus | 5.07 mW (tt); 4.58 mW (ss_cold), 6.57 mW (ff_hot) | 8 mW at tt (stretch 5 mW) | convert bench |
+| Worst code error, 16 DC levels, trims at mid code, nominal devices | 0 LSB (tt), 0 LSB (ss_cold), 1 LSB (ff_hot) | 2 LSB | convert bench |
+| Span H - L at the stage-3 input, nominal devices | 0.500 V (tt), 0.539 V (ss_cold), 0.466 V (ff_hot) | 0.45 to 0.5 V planned | convert bench |
+| Span H - L at the stage-8 input, nominal devices | 0.483 V (tt), 0.656 V (ss_cold), 0.349 V (ff_hot) | at least 0.4 V planned, missed at ff_hot and listed | convert bench |
+| Power from supply and references, without the alignment logic, which runs in Icarus | 4.88 mW (tt); 4.35 mW (ss_cold), 5.83 mW (ff_hot) | 8 mW at tt (stretch 5 mW) | convert bench |
 | Comparator decision for 1 mV at M | 1.60 ns (tt), 3.30 ns (ss_cold), 1.08 ns (ff_hot) | 5 ns | comparator bench |
 | Planted fault: latch restore pair at L = 3 um | caught by the comparator row | must fail | sign-off faults check |
-| Stage-2 gain mismatch and offset difference after trim, worst of ten dies, codes found at 27 C and 1.8 V | 0.19 % and 0.57 mV (tt); 0.54 % and 3.39 mV on eight dies, two stopped (ss_cold); 0.28 % and 1.09 mV (ff_hot) | 0.5 %, 1.2 mV; missed at ss_cold and listed | pair_trim bench |
+| Stage-2 gain mismatch and offset difference after trim, worst of ten dies, codes found at 27 C and 1.8 V | 0.18 % and 0.60 mV (tt); 0.31 % and 0.92 mV (ss_cold); 0.15 % and 0.76 mV (ff_hot) | 0.5 %, 1.2 mV | pair_trim bench |
 | Gain trim, worst step and range about mid code | step at most 0.243 % (pair_s1) and 0.235 % (pair_s2); range at least 3.09 % below and 3.69 % above mid code (pair_s1), 3.04 % and 3.62 % (pair_s2); over tt, ss_cold and ff_hot | 0.25 %, 3 % | `make pair-gain-trim` |
-| Offset trim step at the amplifier input, stage 2, stages 3 and 4, stage 5 | 1.021, 1.210, 2.444 mV (tt); 1.154, 1.351, 2.775 mV (ss_cold); 0.890, 1.070, 2.108 mV (ff_hot) | at most 0.9 and 1.5 mV planned for stages 2 and 3, missed in stage 2 at tt and ss_cold and listed | `make trim-offset` |
-| Offset trim range at ff_hot, stage 2 and stage 5, at the amplifier input | -14.24 to +13.35 mV; -16.86 to +14.76 mV | three sigma of what they absorb, about 12.5 and 13.6 mV | `make trim-offset` |
+| Offset trim step at the amplifier input, stage 2, stages 3 and 4, stage 5 | 1.021, 1.210, 2.444 mV (tt); 1.154, 1.351, 2.775 mV (ss_cold); 0.890, 1.070, 2.108 mV (ff_hot) | at most 0.9 and 1.5 mV planned for stages 2 and 3, missed in stage 2 at tt and ss_cold and listed | `make trim-offset`, with the earlier two-array select |
+| Offset trim range at ff_hot, stage 2 and stage 5, at the amplifier input | -14.24 to +13.35 mV; -16.86 to +14.76 mV | three sigma of what they absorb, about 12.5 and 13.6 mV | `make trim-offset`, with the earlier two-array select |
 | Strobe: fraction of M settled | 0.846 (tt), 0.867 (ss_cold), 0.862 (ff_hot), at least 0.817 at the crossings | at least 0.8 | `make sweep-clockgen`, `make crossings-clockgen` |
 | Deadline after the strobe, against the comparator's decision for 1 mV | 2.44 ns (tt), 5.19 ns (ss_cold), 1.50 ns (ff_hot); 1.20 to 1.72 times the decision time at every corner and crossing | after the decision; by 15 ns into the phase at ss_cold planned, 17.6 ns, listed | `make sweep-clockgen`, `make crossings-clockgen` |
-| Comparator threshold in sampled M behind its real previous pair (c / f_s), sigma at tt, stages 2, 3, 4 | 3.79, 4.72, 3.72 mV (9, 10 and 10 samples) | decision-error table | `signoff sim benches/chain.toml chain_s2 chain_s3 chain_s4 --corner tt --samples 10 -j 3` |
-| Stage-1 residues at stage 2's sampling edge against settled, gain code 0 and 31 (design review R4), nominal devices | 0.780 to 0.813, H and L differing by up to 1.86 % | within 0.15 %, missed and listed | `make stage12-settling` (ss_cold) |
-| Stage 2 with 12 mV planted on each amplifier, either way round (design review R7), nominal devices: gain mismatch and offset difference after trim | 0.565 % and 1.65 mV, 0.781 % and 1.10 mV (ss_cold); 0.195 % and 0.32 mV, 0.136 % and 0.30 mV (ff_hot) | 0.5 %, 1.2 mV; missed at ss_cold and listed | `make planted-offset-trim` |
-| Convert bench, ngspice analysis time at tt, started together with the first cut's | 626 s against 1490 s, 2.38 times faster; device bypass would save 31 % more but changes decisions from stage 3 on | at least 5 times, missed and listed | `make speed-ratio`; the settings in the integration notes |
-| Whole CI run, wall and CPU time | 31.2 min wall and 226 min of CPU (819ed1e); 28.1 min and 208 min (0b7917d); 32.2 min and 235 min (1f735ef); eight cores, both with the 30 pair_trim dies and ending SIGNOFF OPEN | CI within 100 min; under about 200 core-minutes for a 2-core machine, missed | `.ci/run` in a fresh clone with an empty HOME, under `time` |
+| Comparator threshold in sampled M behind its real previous pair (c / f_s), sigma at tt, stage 2 | 1.84 mV on nine of ten samples at reltol 1e-4, with the earlier two-array select; the 3.79, 4.72 and 3.72 mV of stages 2, 3 and 4 at reltol 1e-3 are void | decision-error table | `signoff sim benches/chain.toml chain_s2 --corner tt --samples 10 -j 2` |
+| Stage-1 residues at stage 2's sampling edge against settled, gain code 0 and 31 (design review R4), nominal devices | 0.961 to 0.972, H and L differing by up to 0.61 % with the gain code and not with the decision (0.780 to 0.813 and 1.86 % with the earlier two-array select) | within 0.15 %, missed and listed | `make stage12-settling` (ss_cold), circuits of commit cf06773 |
+| Stage 2 with 12 mV planted on each amplifier, either way round (design review R7), nominal devices: gain mismatch and offset difference after trim | 0.012 % and 0.11 mV, 0.093 % and 0.77 mV (ss_cold); 0.050 % and 0.11 mV, 0.076 % and 0.28 mV (ff_hot) | 0.5 %, 1.2 mV | `make planted-offset-trim` on the circuits of commit 7943740 |
+| Convert bench, ngspice analysis time at tt, started together with the first cut's | 596 s against 1497 s, 2.51 times faster; device bypass would save 31 % more but changes decisions from stage 3 on | at least 5 times, missed and listed | `make speed-ratio` on the circuits of commit cf06773; the settings in the integration notes |
+| Stage 2, the same input after opposite decisions (design review S2), nominal devices | 0.69 mV (0.18 LSB) | none set; 0.36 mV with the earlier two-array select | `make select-memory CORNER=ss_cold`, circuits of commit cf06773 |
+| Drawn stage 2: DRC, LVS, extraction, area | pass, pass, pass; 2.05e5 um2; the planted layout fault (a mis-wired finger of the comparator's cross-coupled pair) caught by LVS | must pass; the fault must fail | `signoff run signoff/stage_trim.toml` (extracted) |
+| Drawn stage 2: comparator decision for 1 mV at M | no value at any corner (D stays at 0 V in the stage bench), listed | 5 ns | `signoff run signoff/stage_trim.toml` (extracted) |
+| Pin-level trim check on transistors (design review S1) | written and tested; its one run at tt stopped after the first of six bisection rounds, every one of 183 transitions inside its bracket | the procedure moves no code by more than one step | `make trim-pins` |
+| Whole CI run, wall and CPU time | 46.5 min wall and 279 min of CPU (7943740), eight cores, with the 30 pair_trim dies at reltol 3e-4 and both configurations ending SIGNOFF OPEN; 32.2 min and 235 min before, at reltol 1e-3 (1f735ef) | CI within 100 min; under about 200 core-minutes for a 2-core machine, missed | `.ci/run` in a fresh clone with an empty HOME, under `time` |
 
 ENOB, DNL, the model's agreement and the ramp rows are not measured; signoff/pending says why.
 
@@ -72,6 +76,8 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | tests/ | unit tests, and tests/faults/ with the planted faults |
 | doc/ | datasheet, design review, design notes |
 | mk/ | make targets of each block family |
+| layout/ | the Magic script that draws stage 2 |
+| tools/ | the script that draws the layout picture |
 
 ## Make targets
 
@@ -83,3 +89,5 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 | `make sweep-clockgen`, `make pair-gain-trim`, `make pair-step`, `make trim-offset` | the block benches at tt, ss_cold and ff_hot |
 | `make crossings` | each block's shortest bench at the four crossings |
 | `make stage12-settling`, `make planted-offset-trim`, `make chain-offset`, `make ramp` | the review checks and the long runs (design review) |
+| `make trim-pins` | the production procedure's stage-2 step from transition levels found through the pins on one die at tt (about 10 hours of CPU) |
+| `make layout`, `make layout-picture` | the drawn stage 2 and its LVS netlist from layout/stage_trim.tcl, and the picture in doc/ |

@@ -81,7 +81,7 @@ The architecture allows 10 minutes of CPU for the convert bench and 45 minutes f
 
 The errors of 112 mV and more are residues of the other decision. A 300 ns window of the same deck gave 10674 iterations and 202 s as it stands, 10547 and 197 s with the logic's co-simulation replaced by resistors on D, and 10674 and 204 s with itl4=30, so neither the event-driven logic nor Newton failures set the count. Of the 7585 points, 4062 sit at the 0.2 ns cap and the rest cluster at the clock edges (0 to 2, 4 to 6, 8, 15, 25 to 27, 28 to 31, 33 and 40 ns into each period), at about 5 iterations each, and 79 % of the time is device evaluation. The cost therefore follows the count of MOS devices, about 2540 of them (1266 drawn and 1276 inside standard cells, where an inv_4 counts eight), times about 36 iterations a ns. Device bypass is the only setting that saves much, and it changes decisions from stage 3 on, so it is not used. Note that the sign-off setting itself leaves about 0.6 mV rms of numerical error on the stage-2 residues, about 0.3 mV referred to the stage-2 input, against the 0.46 mV sigma that boundary 2 allows; benches that trim to a fraction of a millivolt should tighten reltol in their own sessions.
 
-The remaining cost is spread over the comparators (nine of about 50 transistors), the select arrays (six of about 100) and clockgen, and the step is set by their edges. The item stays open (cpu_time), and the ramp rows stay out of CI. The whole CI run of commit a09f180 (build, unit tests, and the sign-off run of convert and comparator at three corners and the planted fault) took 702 s of wall time and 33 min of CPU on eight cores in a fresh clone. The run of commit 32effa4, on an otherwise idle machine, took 362 s and 17 min of CPU. With pair_trim back in the sign-off run (ten dies at each of three corners), the run of commit 819ed1e took 31.2 min of wall time and 226 min of CPU on eight cores (`time bash .ci/run` in a fresh clone with an empty HOME), over the roughly 200 core-minutes that a 2-core machine allows; its convert runs took 706 to 771 s of ngspice analysis time each, with eight simulations at once. The runs of commits 0b7917d and 1f735ef took 28.1 and 32.2 min and 208 and 235 min of CPU, and printed the same figures.
+The remaining cost is spread over the comparators (nine of about 50 transistors), the select arrays (six of about 100) and clockgen, and the step is set by their edges. The item stays open (cpu_time), and the ramp rows stay out of CI. The whole CI run of commit a09f180 (build, unit tests, and the sign-off run of convert and comparator at three corners and the planted fault) took 702 s of wall time and 33 min of CPU on eight cores in a fresh clone. The run of commit 32effa4, on an otherwise idle machine, took 362 s and 17 min of CPU. With pair_trim back in the sign-off run (ten dies at each of three corners), the run of commit 819ed1e took 31.2 min of wall time and 226 min of CPU on eight cores (`time bash .ci/run` in a fresh clone with an empty HOME), over the roughly 200 core-minutes that a 2-core machine allows; its convert runs took 706 to 771 s of ngspice analysis time each, with eight simulations at once. The runs of commits 0b7917d and 1f735ef took 28.1 and 32.2 min and 208 and 235 min of CPU, and printed the same figures. With the select on the array tops, pair_trim at reltol 3e-4 and the drawn stage's configuration added, the run of commit 7943740 took 46.5 min of wall time and 279 min of CPU, most of it in the 30 pair_trim dies (4 to 12 min of CPU each). A run of commit 5213319, with late-phase drivers four times wider, was stopped after its convert bench gave 9 LSB at ff_hot (clockgen note).
 
 ## Timestep and decisions
 

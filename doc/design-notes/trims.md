@@ -346,18 +346,63 @@ The planted benches (design review R7) run the same code on nominal devices with
 
 At ss_cold the gain mismatch at the frozen codes misses 0.5 % either way round, and the offset difference misses 1.2 mV with the high plant. The untrimmed gain mismatch at ss_cold is 2.7 (high) and 2.2 (low) times its value at 27 C and 1.8 V, so the drift grows with the plant, and the frozen gain code cannot follow it. At ff_hot every figure is met, and the high plant needs offset code -15 of the -16 available.
 
-That table is of the earlier two-array select at reltol 1e-3. With the select on the array tops (sampling note) and pair_trim at reltol 3e-4, `signoff sim benches/converter.toml pair_trim_planted_high pair_trim_planted_low --corner ss_cold,ff_hot -j 2 --out build/signoff/pt_planted5` (circuits of commit c949de8, schematic) meets both rows in all four cases:
+That table is of the earlier two-array select at reltol 1e-3. With the select on the array tops (sampling note) and pair_trim at reltol 3e-4, `signoff sim benches/converter.toml pair_trim_planted_high pair_trim_planted_low --corner ss_cold,ff_hot -j 2 --out build/signoff/pt_planted6` (circuits of commit 7943740, schematic) meets both rows in all four cases:
 
 | Figure | high, ss_cold | high, ff_hot | low, ss_cold | low, ff_hot |
 |---|---|---|---|---|
-| search_threshold_mv | +1.12 | +1.11 | +1.12 | +1.11 |
-| codes (gain, H, L) | 14, -9, 11 | 14, -12, 14 | 20, 11, -9 | 19, 14, -13 |
-| search_gain_mismatch_raw (%) | -0.552 | -0.373 | +0.582 | +0.507 |
-| gain_mismatch_raw (%) | -0.598 | -0.370 | +0.789 | +0.488 |
-| gain_mismatch (%), at most 0.5 | 0.200 | 0.098 | 0.072 | 0.007 |
-| offset_diff_mv, at most 1.2 | 0.14 | 0.17 | 0.80 | 0.31 |
+| search_threshold_mv | +1.13 | +1.12 | +1.13 | +1.12 |
+| codes (gain, H, L) | 13, -9, 11 | 14, -12, 14 | 20, 11, -9 | 20, 14, -13 |
+| search_gain_mismatch_raw (%) | -0.600 | -0.455 | +0.705 | +0.695 |
+| gain_mismatch_raw (%) | -0.642 | -0.457 | +0.763 | +0.699 |
+| gain_mismatch (%), at most 0.5 | 0.012 | 0.050 | 0.093 | 0.076 |
+| offset_diff_mv, at most 1.2 | 0.11 | 0.11 | 0.77 | 0.28 |
 
-The untrimmed gain mismatch now moves by at most 0.21 points between 27 C and 1.8 V and the corner, against 0.59 to 0.72 points before. At reltol 1e-3 the same nominal die showed comparator thresholds of -2.69 mV (ss models) and -6.71 mV (ff models) at 27 C and 1.8 V, against +1.12 and +1.11 mV at 3e-4, and the low plant at ff_hot then ran its L code to -16 and missed the offset row with 4.32 mV (`--out build/signoff/pt_planted3`).
+The untrimmed gain mismatch now moves by at most 0.06 points between 27 C and 1.8 V and the corner, against 0.59 to 0.72 points before. At reltol 1e-3 the same nominal die showed comparator thresholds of -2.69 mV (ss models) and -6.71 mV (ff models) at 27 C and 1.8 V, against +1.12 and +1.11 mV at 3e-4, and the low plant at ff_hot then ran its L code to -16 and missed the offset row with 4.32 mV (`--out build/signoff/pt_planted3`).
+
+### With the select on the array tops
+
+The sign-off run of commit 7943740 (`.ci/run` in a fresh clone with an empty HOME, schematic) ran pair_trim on ten dies at each corner with the select on the array tops (sampling note) and the bench at reltol 3e-4. Every die meets both rows at every corner, and none stopped. The CPU is ngspice's for the whole sample, on eight cores shared by the sign-off run.
+
+| tt sample | Search runs | CPU (s) | Codes (gain, H, L) | offset_diff_raw_mv at the corner | gain_mismatch (%) | offset_diff_mv |
+|---|---|---|---|---|---|---|
+| 1 | 2 | 271 | 17, 3, 2 | -1.43 | 0.100 | 0.18 |
+| 2 | 2 | 258 | 17, -4, 0 | +5.31 | 0.004 | 0.08 |
+| 3 | 2 | 263 | 16, -6, -7 | -0.98 | 0.084 | 0.33 |
+| 4 | 2 | 252 | 18, 2, 0 | -2.47 | 0.027 | 0.17 |
+| 5 | 3 | 338 | 23, 2, 1 | -1.31 | 0.004 | 0.02 |
+| 6 | 3 | 388 | 14, 7, 7 | +0.29 | 0.065 | 0.20 |
+| 7 | 3 | 356 | 19, -1, -1 | -0.42 | 0.112 | 0.41 |
+| 8 | 2 | 316 | 15, 4, 1 | -3.24 | 0.177 | 0.60 |
+| 9 | 3 | 380 | 17, 3, 3 | +0.08 | 0.047 | 0.06 |
+| 10 | 4 | 445 | 18, 0, 1 | +1.05 | 0.010 | 0.26 |
+
+| ss_cold sample | Search runs | CPU (s) | Codes (gain, H, L) | offset_diff_raw_mv at the corner | gain_mismatch (%) | offset_diff_mv |
+|---|---|---|---|---|---|---|
+| 1 | 4 | 457 | 17, 3, 2 | -1.79 | 0.127 | 0.34 |
+| 2 | 5 | 558 | 16, -4, 0 | +5.88 | 0.285 | 0.20 |
+| 3 | 5 | 514 | 15, -5, -6 | -1.63 | 0.015 | 0.24 |
+| 4 | 5 | 568 | 18, 2, 1 | -2.21 | 0.078 | 0.69 |
+| 5 | 6 | 710 | 23, 2, 1 | -1.55 | 0.305 | 0.04 |
+| 6 | 5 | 586 | 13, 5, 5 | +0.56 | 0.238 | 0.45 |
+| 7 | 6 | 692 | 19, 0, 0 | -0.91 | 0.118 | 0.92 |
+| 8 | 6 | 671 | 15, 4, 2 | -3.58 | 0.054 | 0.68 |
+| 9 | 4 | 500 | 16, 3, 3 | +0.67 | 0.114 | 0.65 |
+| 10 | 4 | 481 | 18, 0, 1 | +1.75 | 0.038 | 0.25 |
+
+| ff_hot sample | Search runs | CPU (s) | Codes (gain, H, L) | offset_diff_raw_mv at the corner | gain_mismatch (%) | offset_diff_mv |
+|---|---|---|---|---|---|---|
+| 1 | 7 | 687 | 18, 4, 3 | -1.41 | 0.119 | 0.27 |
+| 2 | 5 | 575 | 17, -5, -1 | +4.64 | 0.069 | 0.04 |
+| 3 | 5 | 545 | 16, -8, -9 | -0.70 | 0.149 | 0.46 |
+| 4 | 5 | 529 | 18, 3, 0 | -3.09 | 0.004 | 0.39 |
+| 5 | 6 | 597 | 22, 3, 2 | -1.54 | 0.049 | 0.41 |
+| 6 | 5 | 525 | 14, 9, 9 | -0.37 | 0.089 | 0.35 |
+| 7 | 5 | 502 | 19, -1, -1 | -0.43 | 0.019 | 0.42 |
+| 8 | 5 | 509 | 16, 5, 2 | -3.33 | 0.088 | 0.09 |
+| 9 | 5 | 458 | 17, 4, 4 | -0.76 | 0.042 | 0.76 |
+| 10 | 5 | 461 | 19, 1, 1 | +0.24 | 0.010 | 0.22 |
+
+The worst dies give 0.18 % and 0.60 mV at tt, 0.31 % and 0.92 mV at ss_cold and 0.15 % and 0.76 mV at ff_hot. Between the search condition and ss_cold the untrimmed offset difference moves by -0.61 to +0.29 mV on these dies, where it moved by -1.55 to -3.02 mV with the earlier select. A sample takes 4 to 12 minutes of CPU, 1.7 times what it took at reltol 1e-3.
 
 ### Failures
 
