@@ -3,8 +3,6 @@
 * supplies and levels
 vdd VDD 0 {vdd}
 vss VSS 0 0
-vcm vcm_s 0 {(vrefp+vrefn)/2}
-rvcm vcm_s VCM 50
 vtop vtop_s 0 1.0
 rvtop vtop_s VTOP 50
 

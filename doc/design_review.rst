@@ -31,7 +31,7 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - One output of a pair carries three halves and the other one after the select, and a tap selector on one load only shifts one time constant.
      - blocks ramp missing codes, DNL
      - The select arrays are three arrays that track H, M and L for the whole track phase, so H and L carry three halves each from the start and nothing is switched onto them after the decision. The decision connects two of the array tops to the amplifier inputs (sampling note, section sample_select and sample_select_small). This replaces the plan's dummies and selectable halves, which kicked H1 by 133 mV about 4 ns before the sample at ss_cold and moved the untrimmed offset difference of stage 2 by -1.5 to -3.0 mV from 27 C to ss_cold. Both amplifiers carry the same gain-trim section. The arrays short their bottoms for the first 2.4 to 3.3 ns of each track phase while their tops return to VTOP, so the last sample does not reach the previous stage.
-     - ``make stage12-settling`` (stage 1 and 2 transient at ss_cold with both gain trims at either end code, nominal devices, schematic) still fails the review's test. At the sampling instant H1 and L1 hold 0.961 to 0.972 of their settled values, against 0.9985 asked, because pair_s1 settles from zero each phase with one time constant that the phase does not cover. The two fractions no longer depend on the decision (H 0.9607 after DP and 0.9611 after DN at gain code 0). They differ by up to 0.61 % with the gain code, in opposite signs at codes 0 and 31, as a load trim that changes H's time constant would. With the earlier select the fractions were 0.780 to 0.813 and differed by up to 1.86 % with the decision. ``make select-memory CORNER=ss_cold`` gives 0.69 mV (0.18 LSB) between opposite histories. Open, and listed.
+     - ``make stage12-settling`` (stage 1 and 2 transient at ss_cold with both gain trims at either end code, nominal devices, schematic) still fails the review's test. At the sampling instant H1 and L1 hold 0.961 to 0.972 of their settled values, against 0.9985 asked, because pair_s1 settles from zero each phase with one time constant that the phase does not cover. The two fractions no longer depend on the decision (H 0.9607 after DP and 0.9611 after DN at gain code 0). They differ by up to 0.61 % with the gain code, in opposite signs at codes 0 and 31, as a load trim that changes H's time constant would. With the earlier select the fractions were 0.780 to 0.813 and differed by up to 1.86 % with the decision. ``make select-memory CORNER=ss_cold`` gives 0.69 mV (0.18 LSB) between opposite histories. Both runs are of the circuits of commit cf06773, at reltol 1e-3. Open, and listed.
    * - R5
      - Standard-cell delays are 1.9 times slower at ss_cold, so the planned deadline fell after the sampling instant.
      - blocks function and ramp at ss_cold

@@ -603,21 +603,20 @@ stdrow_end
 # Sample select
 # Track switches and bottom shorts below the capacitor array, top, select and reset switches above
 # it next to the trims and the pair, so that the array tops and the amplifier inputs stay short.
-row_begin select_track_n
-foreach {bottom in} {
+set select_tracks {
     xsel/bhp HIP xsel/bmp1 HIP xsel/bhn HIN xsel/bmn1 HIN
     xsel/blp LIP xsel/bmp2 LIP xsel/bln LIN xsel/bmn2 LIN
-} {
+}
+
+row_begin select_track_n
+foreach {bottom in} $select_tracks {
     set width [expr {[string match *m* $bottom] ? 4 : 8}]
     mos nfet_01v8_lvt $width 0.15 [expr {$width / 4}] [list d $bottom g PH2L s $in b VSS]
 }
 row_end
 
 row_begin select_track_p
-foreach {bottom in} {
-    xsel/bhp HIP xsel/bmp1 HIP xsel/bhn HIN xsel/bmn1 HIN
-    xsel/blp LIP xsel/bmp2 LIP xsel/bln LIN xsel/bmn2 LIN
-} {
+foreach {bottom in} $select_tracks {
     set width [expr {[string match *m* $bottom] ? 8 : 16}]
     mos pfet_01v8_lvt $width 0.35 [expr {$width / 4}] [list d $bottom g PH2LB s $in b VDD]
 }

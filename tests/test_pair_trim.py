@@ -243,3 +243,52 @@ def test_planted_stage_refuses_a_changed_stage(tmp_path):
     (tmp_path / "spice" / "stage_trim.sp").write_text(".subckt stage_trim A\n.ends stage_trim\n")
     with pytest.raises(MeasurementError):
         planted_stage(tmp_path, tmp_path, 1.0, 1.0)
+
+
+class FirstRun(Exception):
+    """Raised by the recording session at the first transient."""
+
+
+def recording_session(commands):
+    class Process:
+        pid = 0
+
+    class Recording:
+        def __init__(self, path, folder, *arguments, **options):
+            self.process = Process()
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            return False
+
+        def command(self, line):
+            commands.append(line)
+
+        def alter(self, source, value):
+            commands.append(f"alter {source} {value}")
+
+        def run(self, analysis, vectors, name):
+            commands.append(analysis)
+            raise FirstRun()
+
+    return Recording
+
+
+@pytest.mark.parametrize("module_name", ["pair_trim", "select_memory"])
+def test_decision_benches_tighten_reltol_before_the_first_run(tmp_path, monkeypatch, module_name):
+    print(f"{module_name}: reltol set ahead of the first transient")
+    import importlib
+    module = importlib.import_module(f"parzel.{module_name}")
+    commands = []
+    monkeypatch.setattr(module, "Session", recording_session(commands))
+    if hasattr(module, "cpu_seconds"):
+        monkeypatch.setattr(module, "cpu_seconds", lambda process: 0.0)
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.chdir(os.path.join(os.path.dirname(__file__), ".."))
+    with pytest.raises(FirstRun):
+        module.main()
+    first = next(index for index, line in enumerate(commands) if line.startswith("tran"))
+    assert "option reltol=0.0003" in commands[:first]

@@ -27,7 +27,7 @@ Not yet in the table: the drift of c / f_s and of the own offsets from 27 C, whe
 
 ## Clocked chain at tt, ten samples
 
-Stages 2, 3 and 4 first ran at tt with ten samples each (`signoff sim benches/chain.toml chain_s2 chain_s3 chain_s4 --corner tt --samples 10 -j 3`, schematic, with the resized stage-2 trim cell, the strobe-timed deadline and a 1 kohm load on the bench's position node) at the sign-off reltol of 1e-3. At that tolerance ngspice's own error decides comparator inputs of a few mV (section Failures), so those thresholds are not used. The bench now runs its session at reltol 1e-4. Stage 2 was run again with `signoff sim benches/chain.toml chain_s2 --corner tt --samples 10 -j 2 --out build/signoff/staircase_chain` (schematic), which took 44 min of wall time and 84 min of CPU. Stages 3 and 4 have not been run again. The threshold is read in terms of M as sampled at the next stage's sampling edge, so it is c / f_s with the stage's real interpolator, strobe and previous pair.
+Stages 2, 3 and 4 first ran at tt with ten samples each (`signoff sim benches/chain.toml chain_s2 chain_s3 chain_s4 --corner tt --samples 10 -j 3`, schematic, with the resized stage-2 trim cell, the strobe-timed deadline and a 1 kohm load on the bench's position node) at the sign-off reltol of 1e-3. At that tolerance ngspice's own error decides comparator inputs of a few mV (section Failures), so those thresholds are not used. The runs below at reltol 1e-4 were made on the circuits of commit 6709b28, with the earlier two-array select, and have not been repeated with the select on the array tops. The bench now runs its session at reltol 3e-4 (integration notes, section Timestep and decisions). Stage 2 was run again with `signoff sim benches/chain.toml chain_s2 --corner tt --samples 10 -j 2 --out build/signoff/staircase_chain` (schematic), which took 44 min of wall time and 84 min of CPU. Stages 3 and 4 have not been run again. The threshold is read in terms of M as sampled at the next stage's sampling edge, so it is c / f_s with the stage's real interpolator, strobe and previous pair.
 
 The staircases below list the decisions at the eleven positions from 0.48 to 0.52 of the span, in rising order, from the search run of each sample.
 

@@ -72,18 +72,18 @@ The earlier cell had two arrays and two dummy halves a side. The selectable halv
 | three arrays, 1.8 V, 27 C | +0.28 | +0.29 | 0.797, 0.793 |
 | three arrays, 1.62 V, -40 C | +0.33 | +0.22 | 0.798, 0.791 |
 
-These come from a one-off session of the pair_trim bench's deck (stage 2 behind clockgen, nominal devices, `option temp` and the supplies altered in one process, positions 0.02 to 0.98 of the span), with the top differentials saved. It is not kept. The three-array rows were run before the top gates and shorts were widened. The alpha of the two rows differs because each is fitted on the three small points nearest the threshold, of which the first follows a change of decision.
+These come from the schematic, in a one-off session of the pair_trim bench's deck (stage 2 behind clockgen, nominal devices, `option temp` and the supplies altered in one process, positions 0.02 to 0.98 of the span), with the top differentials saved. It is not kept. The three-array rows were run before the top gates and shorts were widened. The alpha of the two rows differs because each is fitted on the three small points nearest the threshold, of which the first follows a change of decision.
 
 ### Memory of the last sample
 
-`make select-memory CORNER=ss_cold` feeds stage 2 alone (clockgen's phases, nominal devices, schematic) the same DC input after a cycle of each decision: positions 0.25 and 0.75 of the span, each after d = 1 and after d = 0. Each output is referred to the stage input through its amplifier's gain from the same run, and every residue is read 0.1 ns before the edge that samples it.
+`make select-memory CORNER=ss_cold` feeds stage 2 alone (clockgen's phases, nominal devices, schematic, at reltol 1e-3) the same DC input after a cycle of each decision: positions 0.25 and 0.75 of the span, each after d = 1 and after d = 0. Each output is referred to the stage input through its amplifier's gain from the same run, and every residue is read 0.1 ns before the edge that samples it.
 
 | Cell | memory_mv (worst of four) |
 |---|---|
 | two arrays and dummies | 0.36 |
 | three arrays, shorts as the track gates, no reset gate on the amplifier inputs | 1.52 |
 | three arrays, shorts as the track gates | 1.19 |
-| three arrays, shorts three times as wide (the cell as drawn) | 0.69 |
+| three arrays, shorts three times as wide (the cell as drawn, circuits of commit cf06773) | 0.69 |
 | three arrays, top p gates 16 um | 0.27 |
 | three arrays, top p gates 16 um, shorts three times as wide | 0.12 |
 
@@ -144,7 +144,7 @@ Every figure below comes from the schematic with estimated wire loads. Commands 
 | sample_select_small_residue.error_dn_mv / error_dp_mv | 0.31 / 0.07 | 0.81 / 0.58 | 0.35 / 0.05 |
 | sample_select_small_residue.error_stiff_mv | 0.26 | 0.20 | 0.32 |
 
-The sample_select rows above come from the three-array cell, with the bench's bottoms leaving their short 1 ns after the tops return to VTOP, as PH2L follows PH2E in the stages. The mismatch, crossing and kT/C figures below for sample_select and sample_select_small were run on the two-array cell and have not been rerun.
+The sample_select rows above come from the three-array cell (circuits of commit cf06773, `signoff sim benches/sampling.toml sample_select_residue sample_select_small_residue --corner tt,ss_cold,ff_hot`), with the bench's bottoms leaving their short 1 ns after the tops return to VTOP, as PH2L follows PH2E in the stages. The mismatch, crossing and kT/C figures below for sample_select and sample_select_small were run on the two-array cell and have not been rerun.
 
 Mismatch, five samples at tt, from `signoff sim benches/sampling.toml BENCH --corner tt --samples 5`:
 
