@@ -27,7 +27,7 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Power from supply and references, without the alignment logic, which runs in Icarus | 4.88 mW (tt); 4.35 mW (ss_cold), 5.83 mW (ff_hot) | 8 mW at tt (stretch 5 mW) | convert bench |
 | Comparator decision for 1 mV at M | 1.60 ns (tt), 3.30 ns (ss_cold), 1.08 ns (ff_hot) | 5 ns | comparator bench |
 | Planted fault: latch restore pair at L = 3 um | caught by the comparator row | must fail | sign-off faults check |
-| Stage-2 gain mismatch and offset difference after trim, worst of ten dies, codes found at 27 C and 1.8 V | 0.18 % and 0.60 mV (tt); 0.31 % and 0.92 mV (ss_cold); 0.15 % and 0.76 mV (ff_hot) | 0.5 %, 1.2 mV | pair_trim bench |
+| Stage-2 gain mismatch and offset difference after trim, worst of ten dies, codes found at 27 C and 1.8 V | 0.18 % and 0.60 mV (tt); 0.31 % and 0.92 mV (ss_cold); 0.15 % and 0.76 mV (ff_hot); schematic stage 2; the drawn stage fails both rows (below) | 0.5 %, 1.2 mV | pair_trim bench |
 | Gain trim, worst step and range about mid code | step at most 0.243 % (pair_s1) and 0.235 % (pair_s2); range at least 3.09 % below and 3.69 % above mid code (pair_s1), 3.04 % and 3.62 % (pair_s2); over tt, ss_cold and ff_hot | 0.25 %, 3 % | `make pair-gain-trim` |
 | Offset trim step at the amplifier input, stage 2, stages 3 and 4, stage 5 | 1.021, 1.210, 2.444 mV (tt); 1.154, 1.351, 2.775 mV (ss_cold); 0.890, 1.070, 2.108 mV (ff_hot) | at most 0.9 and 1.5 mV planned for stages 2 and 3, missed in stage 2 at tt and ss_cold and listed | `make trim-offset`, with the earlier two-array select |
 | Offset trim range at ff_hot, stage 2 and stage 5, at the amplifier input | -14.24 to +13.35 mV; -16.86 to +14.76 mV | three sigma of what they absorb, about 12.5 and 13.6 mV | `make trim-offset`, with the earlier two-array select |
@@ -39,11 +39,11 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Convert bench, ngspice analysis time at tt, started together with the first cut's | 596 s against 1497 s, 2.51 times faster; device bypass would save 31 % more but changes decisions from stage 3 on | at least 5 times, missed and listed | `make speed-ratio` on the circuits of commit cf06773; the settings in the integration notes |
 | Stage 2, the same input after opposite decisions (design review S2), nominal devices | 0.69 mV (0.18 LSB) | none set; 0.36 mV with the earlier two-array select | `make select-memory CORNER=ss_cold`, circuits of commit cf06773 |
 | Drawn stage 2: DRC, LVS, extraction, area | pass, pass, pass; 2.05e5 um2; the planted layout fault (a mis-wired finger of the comparator's cross-coupled pair) caught by LVS | must pass; the fault must fail | `signoff run signoff/stage_trim.toml` (extracted) |
-| Drawn stage 2: comparator decision for 1 mV at M | no value at any corner (D stays at 0 V in the stage bench), listed | 5 ns | `signoff run signoff/stage_trim.toml` (extracted) |
+| Drawn stage 2: comparator decision for 1 mV at M | fails at every corner: the comparator decides DN at every strobe (D stays at 0 V in the stage bench), listed | 5 ns | `signoff run signoff/stage_trim.toml` (extracted) |
 | Pin-level trim check on transistors (design review S1) | written and tested; its one run at tt stopped after the first of six bisection rounds, every one of 183 transitions inside its bracket | the procedure moves no code by more than one step | `make trim-pins` |
 | Whole CI run, wall and CPU time | 46.5 min wall and 279 min of CPU (7943740), eight cores, with the 30 pair_trim dies at reltol 3e-4 and both configurations ending SIGNOFF OPEN; 32.2 min and 235 min before, at reltol 1e-3 (1f735ef) | CI within 100 min; under about 200 core-minutes for a 2-core machine, missed | `.ci/run` in a fresh clone with an empty HOME, under `time` |
 
-ENOB, DNL, the model's agreement and the ramp rows are not measured; signoff/pending says why.
+ENOB, DNL and the model's agreement are not measured, and the converter fails the ramp rows at the flash thresholds; signoff/pending says why.
 
 ## Getting started
 

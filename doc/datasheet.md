@@ -27,6 +27,8 @@ In the SPICE views a bus appears bit by bit, as D0 to D7 or TRIM_G1_0 to TRIM_G1
 
 The code of the input that stage 1 samples when PH1E falls (4.3 ns after a falling CLK edge at tt on the schematic, `make sweep-clockgen`) appears on D[7:0] after the fifth rising CLK edge that follows, and holds for one period. D = 64 k + d2 * 64 + d3 * 32 + ... + d8, where k = 0, 1, 2 is the stage-1 flash result and dj are the later decisions, so the code never leaves 0 to 255. An input of (c + 0.5) LSB - 0.5 V gives the code c in an ideal converter.
 
+After power-up the codes are wrong until the bias, VTOP and the ladder have settled, which takes microseconds; discard them.
+
 The phases, strobes and deadlines inside the macro are listed in the block table of [Blocks, ports and timing](blocks.md).
 
 ## Trim
