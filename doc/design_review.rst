@@ -35,7 +35,7 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
    * - R5
      - Standard-cell delays are 1.9 times slower at ss_cold, so the planned deadline fell after the sampling instant.
      - blocks function and ramp at ss_cold
-     - Every delay is one timed stage (M2). The strobes are RC-timed and the deadlines follow them through a starved PMOS that tracks the comparator, 1.20 to 1.72 times its decision time at every corner and crossing. At ss_cold the strobes come 12.4 ns and the deadlines 17.6 ns into the phase, and 4.5 ns remain before the sampling edge; the deadline is later than the plan's 15 ns, listed.
+     - Every delay is one timed stage (M2). The strobes are RC-timed and the deadlines follow them through a starved PMOS that tracks the comparator, 1.18 to 1.65 times its decision time at every corner and crossing. At ss_cold the strobes come 12.4 ns and the deadlines 17.6 ns into the phase, and 4.5 ns remain before the sampling edge; the deadline is later than the plan's 15 ns, listed.
      - ``make sweep-clockgen`` and ``make crossings-clockgen`` (exist).
    * - R6
      - Each amplifier's own offset clips the zero-crossing at every interval edge from stage 2 on.
@@ -152,3 +152,8 @@ The plan of PARZEL was reviewed before any circuit was drawn. The reviewers had 
      - the pin-level target never ends
      - The procedure runs on behavioural transfers in its tests, and on the model's dies once the model exists.
      - ``make trim-pins`` exists; its one run stopped after the first of six bisection rounds (integration notes, section Pin-level trim). Listed.
+   * - C1
+     - A flash decision forced at the deadline flipped when its strobe fell: 29 LSB at ss_cold.
+     - blocks function
+     - A hold gate keeps DN until the latch resets.
+     - Flash-edge and comparator-hold rows (exist, sign-off run).

@@ -255,7 +255,7 @@ array set cell_pins {
     nand2_1 {1.38 {B {0.25 1.19} Y {0.685 1.2} A {1.15 1.2}}}
     nor2_1  {1.38 {B {0.25 1.2} Y {0.69 1.2} A {1.13 1.2}}}
     nor2_2  {2.30 {A {0.45 1.175} B {1.365 1.175} Y {2.03 1.2}}}
-    a21oi_2 {3.22 {A2 {0.3 1.25} A1 {1.12 1.16} Y {2.465 1.45} B1 {2.94 1.3}}}
+    a31oi_2 {4.60 {A3 {0.48 1.3} A2 {1.4 1.3} A1 {2.31 1.3} Y {3.41 1.13} B1 {4.15 1.175}}}
     nor3_1  {1.84 {C {0.26 1.16} B {0.785 1.16} Y {1.23 1.4} A {1.62 0.8}}}
     nor3_2  {3.68 {A {0.55 1.18} B {1.66 1.18} C {2.8 1.18} Y {3.36 1.2}}}
     o21ai_1 {1.84 {A1 {0.28 1.16} A2 {0.78 1.16} Y {1.23 1.3} B1 {1.665 1.55}}}
@@ -595,7 +595,8 @@ stdcell inv_1 {A xcmp/high Y xcmp/high_n}
 stdcell inv_1 {A xcmp/low Y xcmp/low_n}
 stdcell nand2_1 {A DL B STB Y xcmp/late_n}
 stdcell nor2_2 {A xcmp/high_n B dn Y dp}
-stdcell a21oi_2 {A1 xcmp/low_n A2 xcmp/late_n B1 dp Y dn}
+stdcell nand2_1 {A dn B xcmp/high Y xcmp/hold_n}
+stdcell a31oi_2 {A1 xcmp/low_n A2 xcmp/late_n A3 xcmp/hold_n B1 dp Y dn}
 stdcell nor2_1 {A dn B d_b Y D}
 stdcell nor2_1 {A dp B D Y d_b}
 stdrow_end

@@ -125,12 +125,18 @@ C {lab_pin.sym} 580 2140 0 0 {name=l62 sig_type=std_logic lab=high_n}
 C {lab_pin.sym} 580 2180 0 0 {name=l63 sig_type=std_logic lab=DN}
 C {lab_pin.sym} 700 2160 0 1 {name=l64 sig_type=std_logic lab=DP}
 T {DP when resolved high and DN not taken, drives the select} 710 2200 0 0 0.2 0.2 {layer=8}
-C {sky130_stdcells/a21oi_2.sym} 1200 2160 0 0 {name=X7 prefix=sky130_fd_sc_hd__ VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
-C {lab_pin.sym} 1120 2120 0 0 {name=l65 sig_type=std_logic lab=low_n}
-C {lab_pin.sym} 1120 2160 0 0 {name=l66 sig_type=std_logic lab=late_n}
-C {lab_pin.sym} 1120 2200 0 0 {name=l67 sig_type=std_logic lab=DP}
+C {sky130_stdcells/a31oi_2.sym} 1200 2160 0 0 {name=X7 prefix=sky130_fd_sc_hd__ VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
+C {lab_pin.sym} 1120 2100 0 0 {name=l65 sig_type=std_logic lab=low_n}
+C {lab_pin.sym} 1120 2140 0 0 {name=l66 sig_type=std_logic lab=late_n}
+C {lab_pin.sym} 1120 2180 0 0 {name=l95 sig_type=std_logic lab=hold_n}
+C {lab_pin.sym} 1120 2220 0 0 {name=l67 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 1280 2160 0 1 {name=l68 sig_type=std_logic lab=DN}
-T {DN when resolved low or late and DP not taken, drives the select} 1270 2200 0 0 0.2 0.2 {layer=8}
+T {DN when resolved low, late or held, and DP not taken, drives the select} 1270 2240 0 0 0.2 0.2 {layer=8}
+C {sky130_stdcells/nand2_1.sym} 1760 2160 0 0 {name=X12 prefix=sky130_fd_sc_hd__ VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
+C {lab_pin.sym} 1700 2140 0 0 {name=l96 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1700 2180 0 0 {name=l97 sig_type=std_logic lab=high}
+C {lab_pin.sym} 1820 2160 0 1 {name=l98 sig_type=std_logic lab=hold_n}
+T {holds DN while the latch still shows high, so that DP cannot follow a DN forced at the deadline before the strobe resets the latch} 1830 2200 0 0 0.2 0.2 {layer=8}
 T {hold the decision} 0 2450 0 0 0.4 0.4 {}
 C {sky130_stdcells/nor2_1.sym} 80 2560 0 0 {name=X8 prefix=sky130_fd_sc_hd__ VGND=VSS VNB=VSS VPB=VDD VPWR=VDD}
 C {lab_pin.sym} 20 2540 0 0 {name=l69 sig_type=std_logic lab=DN}

@@ -27,12 +27,15 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Power from supply and references, without the alignment logic, which runs in Icarus | 4.88 mW (tt); 4.35 mW (ss_cold), 5.83 mW (ff_hot) | 8 mW at tt (stretch 5 mW) | convert bench |
 | Comparator decision for 1 mV at M | 1.60 ns (tt), 3.30 ns (ss_cold), 1.08 ns (ff_hot) | 5 ns | comparator bench |
 | Planted fault: latch restore pair at L = 3 um | caught by the comparator row | must fail | sign-off faults check |
+| Worst code error, 18 DC levels within 6 mV of the flash thresholds (-125 and +125 mV), trims at mid code, nominal devices (a row of the project's own) | 1 LSB (tt), 1 LSB (ss_cold), 2 LSB (ff_hot); 1, 29 and 2 LSB before the hold gate (`signoff sim signoff/parzel.toml flash_edges --corner tt,ss_cold,ff_hot -j 3` on the circuits of commit beff468) | 2 LSB, the function row's | flash_edges bench |
+| Comparator alone, a DN forced at the deadline while the latch resolves high: flips before the next strobe (a row of the project's own) | 0 flips at tt, ss_cold and ff_hot; 4 at each before the hold gate (`signoff sim` of this bench on the circuits of commit beff468) | 0 | comparator_hold bench |
+| Planted fault: the hold gate's latch input wired to low instead of high | 4 flips at every corner, caught by the comparator hold row | must fail | sign-off faults check |
 | Stage-2 gain mismatch and offset difference after trim, worst of ten dies, codes found at 27 C and 1.8 V | 0.18 % and 0.60 mV (tt); 0.31 % and 0.92 mV (ss_cold); 0.15 % and 0.76 mV (ff_hot); schematic stage 2; the drawn stage fails both rows (below) | 0.5 %, 1.2 mV | pair_trim bench |
 | Gain trim, worst step and range about mid code | step at most 0.243 % (pair_s1) and 0.235 % (pair_s2); range at least 3.09 % below and 3.69 % above mid code (pair_s1), 3.04 % and 3.62 % (pair_s2); over tt, ss_cold and ff_hot | 0.25 %, 3 % | `make pair-gain-trim` |
 | Offset trim step at the amplifier input, stage 2, stages 3 and 4, stage 5 | 1.021, 1.210, 2.444 mV (tt); 1.154, 1.351, 2.775 mV (ss_cold); 0.890, 1.070, 2.108 mV (ff_hot) | at most 0.9 and 1.5 mV planned for stages 2 and 3, missed in stage 2 at tt and ss_cold and listed | `make trim-offset`, with the earlier two-array select |
 | Offset trim range at ff_hot, stage 2 and stage 5, at the amplifier input | -14.24 to +13.35 mV; -16.86 to +14.76 mV | three sigma of what they absorb, about 12.5 and 13.6 mV | `make trim-offset`, with the earlier two-array select |
 | Strobe: fraction of M settled | 0.846 (tt), 0.867 (ss_cold), 0.862 (ff_hot), at least 0.817 at the crossings | at least 0.8 | `make sweep-clockgen`, `make crossings-clockgen` |
-| Deadline after the strobe, against the comparator's decision for 1 mV | 2.44 ns (tt), 5.19 ns (ss_cold), 1.50 ns (ff_hot); 1.20 to 1.72 times the decision time at every corner and crossing | after the decision; by 15 ns into the phase at ss_cold planned, 17.6 ns, listed | `make sweep-clockgen`, `make crossings-clockgen` |
+| Deadline after the strobe, against the comparator's decision for 1 mV | 2.44 ns (tt), 5.19 ns (ss_cold), 1.50 ns (ff_hot); 1.18 to 1.65 times the decision time at every corner and crossing | after the decision; by 15 ns into the phase at ss_cold planned, 17.6 ns, listed | `make sweep-clockgen`, `make crossings-clockgen` |
 | Comparator threshold in sampled M behind its real previous pair (c / f_s), sigma at tt, stage 2 | 1.84 mV on nine of ten samples at reltol 1e-4, with the earlier two-array select; the 3.79, 4.72 and 3.72 mV of stages 2, 3 and 4 at reltol 1e-3 are void | decision-error table | `signoff sim benches/chain.toml chain_s2 --corner tt --samples 10 -j 2` |
 | Stage-1 residues at stage 2's sampling edge against settled, gain code 0 and 31 (design review R4), nominal devices | 0.961 to 0.972, H and L differing by up to 0.61 % with the gain code and not with the decision (0.780 to 0.813 and 1.86 % with the earlier two-array select) | within 0.15 %, missed and listed | `make stage12-settling` (ss_cold), circuits of commit cf06773 |
 | Stage 2 with 12 mV planted on each amplifier, either way round (design review R7), nominal devices: gain mismatch and offset difference after trim | 0.012 % and 0.11 mV, 0.093 % and 0.77 mV (ss_cold); 0.050 % and 0.11 mV, 0.076 % and 0.28 mV (ff_hot) | 0.5 %, 1.2 mV | `make planted-offset-trim` on the circuits of commit 7943740 |
@@ -43,7 +46,7 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Pin-level trim check on transistors (design review S1) | written and tested; its one run at tt stopped after the first of six bisection rounds, every one of 183 transitions inside its bracket | the procedure moves no code by more than one step | `make trim-pins` |
 | Whole CI run, wall and CPU time | 46.5 min wall and 279 min of CPU (7943740), eight cores, with the 30 pair_trim dies at reltol 3e-4 and both configurations ending SIGNOFF OPEN; 32.2 min and 235 min before, at reltol 1e-3 (1f735ef) | CI within 100 min; under about 200 core-minutes for a 2-core machine, missed | `.ci/run` in a fresh clone with an empty HOME, under `time` |
 
-ENOB, DNL and the model's agreement are not measured, and the converter fails the ramp rows at the flash thresholds; signoff/pending says why.
+ENOB, DNL, the model's agreement and the ramp rows are not measured; signoff/pending says why.
 
 ## Getting started
 

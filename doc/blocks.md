@@ -48,7 +48,7 @@ Every cell has VDD and VSS as its last two ports.
 |---|---|---|
 | sample_dac | VINP VINN VREFP VREFN VTOP A B PH1 PH1B PH1E PH1EB PH2 PH2B TOPHP TOPHN TOPLP TOPLN | stage-1 hold, 1.5-bit DAC and both subtractions; A = (k >= 1), B = (k >= 2), read in PH2 |
 | flash | VINP VINN RA RB VCM VTOP FT FTB FTE FTEB FH FHB OUTP OUTN | OUTP - OUTN = -alpha (Vin - (RA - RB) / 4) after FH rises |
-| comparator | INP INN STB DL DP DN Q QB | StrongARM; DP or DN goes high when INP > INN or INP < INN resolves, DN is forced at DL, both return to zero when STB falls; Q follows the gated decision and holds. A testbench must start Q at 0 with .nodeset, since the operating point can leave the latch metastable |
+| comparator | INP INN STB DL DP DN Q QB | StrongARM; DP or DN goes high when INP > INN or INP < INN resolves, DN is forced at DL, and a decision, forced or not, holds until the latch resets after STB falls; both then return to zero; Q follows the gated decision and holds. A testbench must start Q at 0 with .nodeset, since the operating point can leave the latch metastable |
 | interpolator | AP AN BP BN VTOP VCM EVAL EVALB RST RSTB OUTP OUTN | OUTP - OUTN = alpha ((AP - AN) + (BP - BN)) / 2 while EVAL; tops on VTOP while RST, bottoms on VCM whenever EVAL is low |
 | sample_select, sample_select_small | HP HN LP LN DP DN VTOP PH PHB PHE PHEB HOLD HOLDB TOPHP TOPHN TOPLP TOPLN | three arrays hold H, M and L; DN connects (H, M) and DP connects (M, L) to the amplifier inputs TOP*, inverted, from the decision until the next one; stages 2-4 and 5-7 |
 | pair_s1, pair_s2 | INHP INHN INLP INLN VBN VBC G0 G1 G2 G3 G4 OUTHP OUTHN OUTLP OUTLN RST RSTB | trimmed residue pair; G[4:0] switches the branches of the trim section at the VDD end of each H load (the gain falls by about 0.2 % a code), the L sections sit at mid code; RST shorts each output pair through the stage's track phase |

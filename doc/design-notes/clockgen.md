@@ -60,7 +60,7 @@ The figures come from the schematic with `signoff sim benches/timing.toml clockg
 | reset_strobe_v, highest strobe or deadline in reset | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0001 | 0.0000 | 0.0001 |
 | power_uw, with the line loads | 1028 | 819 | 1341 | 1240 | 844 | 803 | 1435 |
 
-The decision room is 1.20 (ss_rclow) to 1.72 (ff_rchigh) times the comparator's decision time for 1 mV at every corner and crossing, against 0.91 to 5.9 times with the RC deadline that started at the phase. These figures come from the schematic with `signoff sim benches/timing.toml clockgen_timing --corner tt,ss_cold,ff_hot -j 4` and `signoff sim benches/crossings.toml clockgen_timing --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 4` on this schematic.
+The decision room is 1.18 (ss_rclow) to 1.65 (ff_rchigh) times the comparator's decision time for 1 mV at every corner and crossing (decision times of the comparator with its hold gate, comparator notes), against 0.91 to 5.9 times with the RC deadline that started at the phase. These figures come from the schematic with `signoff sim benches/timing.toml clockgen_timing --corner tt,ss_cold,ff_hot -j 4` and `signoff sim benches/crossings.toml clockgen_timing --corner ss_cold_1v98,ff_hot_1v62,ss_rclow,ff_rchigh -j 4` on this schematic.
 
 The strobe waits for f_s of at least 0.8 at every corner and crossing. The lowest is 0.815 at ss_cold_1v98, where the higher supply makes the restoring inverters switch earlier on the ramp while the pair is as slow as at ss_cold. The strobe moves between 1.73 and 2.07 pair time constants over the seven corners. Most of the spread comes from the supply. At ss and -40 C the strobe takes 1.73 time constants at 1.98 V and 2.04 at 1.62 V, because at the lower supply the restoring inverter switches at a higher fraction of the ramp and the gates are slower. The tapped line, measured with the same bench, strobed at f_s = 0.56 to 0.68 (next section).
 
@@ -92,7 +92,7 @@ The bench runs 2.7 to 3.3 times faster. The deck steps at most 0.05 ns, so both 
 
 ## Open items
 
-- The deadline comes 17.6 ns into the phase at ss_cold, against about 15 ns in the architecture (section Timing). The strobe there sits at 12.4 ns (2.1 pair time constants, so that ss_cold_1v98 keeps f_s above 0.8) and the comparator needs 3.3 ns for 1 mV, so no deadline at 15 ns leaves the comparator its decision at ss_cold. The window from the deadline to the sampling edge is 4.5 ns there and at least 8.7 ns elsewhere. Whether the select settles in that window has not been checked.
+- The deadline comes 17.6 ns into the phase at ss_cold, against about 15 ns in the architecture (section Timing). The strobe there sits at 12.4 ns (2.1 pair time constants, so that ss_cold_1v98 keeps f_s above 0.8) and the comparator needs 3.4 ns for 1 mV, so no deadline at 15 ns leaves the comparator its decision at ss_cold. The window from the deadline to the sampling edge is 4.5 ns there and at least 8.7 ns elsewhere. Whether the select settles in that window has not been checked.
 - The block draws 1035 uW at tt (957 uW before) and 1525 uW at ff_rchigh, against the 0.4 mW that the architecture (section Budgets) gives clocks and drivers. About 750 uW is the assumed line load. The increase is crowbar current in the restoring inverters while the ramps cross their thresholds, so smaller restoring inverters are the first thing to try.
 - FSTB comes 0.95 ns after FH at tt (0.85 ns before) and FDL 3.53 ns after CLK falls (3.47 ns before). FDL minus FSTB is 0.82 ns at tt and 1.13 ns at ss_cold.
 - The comparator benches have not been rerun with this clock generator, and nothing was run with mismatch.
