@@ -93,6 +93,11 @@ xdut vdd vss vinp vinn vrefp vrefn ibias clk rst_n
 .nodeset v(xdut.dec7)=0 v(xdut.xs7.d_b)={vdd}
 .nodeset v(xdut.dec8)=0 v(xdut.xs8.d_b)={vdd}
 
+* Decisions at reltol 3e-4, as the decision benches (DECISION_RELTOL in parzel/stages.py): at the
+* configuration's 1e-3 ngspice crosses a comparator's regeneration in 0.2 ns steps, and a stage-2
+* decision on -12 mV at ff_hot went the wrong way (decision-error note)
+.option reltol=3e-4
+
 .control
 set num_threads=1
 save vinp vinn d0 d1 d2 d3 d4 d5 d6 d7 vdd vrefp_src vrefn_src vvdd#branch vvrefp#branch vvrefn#branch

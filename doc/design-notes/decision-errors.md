@@ -55,11 +55,11 @@ An earlier run of the first command without the load on the position node gave t
 | chain_s2 at tt, sample 7: the staircase decided 0 below M = -4 mV, 1 from -3.3 to +3.1 mV and 0 again from +3.8 mV, in two runs, and the bench stopped. pair_trim at ss_cold, samples 5 and 9, stopped in the same way at 27 C and 1.8 V (trims note). | The cause is ngspice's time step, not the circuit. At reltol 1e-3 the transient took 6 or 7 timepoints in the 1.2 ns from 0.2 ns before each strobe, so the regeneration, about 0.5 ns long, was crossed in two or three steps of 0.2 ns and the sign of the latch difference followed the truncation error. In sample 7 at M = +7.5 mV (+6.1 mV at the comparator input before the strobe), the timepoints at 1e-3 fell 0.16, 0.36 and 0.56 ns after the strobe, where latch_n - latch_p was +1.1, -12.3 and +92 mV, and the comparator gave DN. At 1e-4 the same cycle took 29 timepoints, the difference turned negative 0.40 ns after the strobe and grew steadily from there, and the comparator gave DP. The deadline came 2.5 ns after the strobe (3.0 ns in pair_trim sample 5) and every DP or DN 0.7 to 1.5 ns after it. All four StrongARM nodes were within 0.5 mV of 1.80 V 0.3 ns before every strobe, and d was at a rail 13.9 ns after the strobe, when it is read. Neither the deadline, a memory of the last cycle nor the read-out takes part. | The chain bench sets reltol 1e-4 in its own session (parzel/chain.py). Sample 7 then rises once, with 0 up to +2.16 mV and 1 from +4.81 mV, and gives +3.48 mV, and reltol 1e-5 gives the same decisions with every M within 3 uV. The first run of pair_trim sample 5 rises once at 1e-4, with 0 up to +0.99 mV and 1 from +3.99 mV (threshold +2.49 mV), where 1e-3 gave the failing staircase again. Sample 9 was not run again. |
 | chain_s2 at tt at reltol 1e-3: samples whose staircase passed had thresholds up to 9.6 mV from those at 1e-4 (sample 1: +8.38 mV from a scattered staircase, against -1.21 mV). | The same numerical error. threshold() averages the cuts that misread the fewest decisions, so a scattered staircase still gives a number. | The bench at 1e-4 (table above). threshold() now prints how many decisions disagree with its cut, which was 2 of 11 for sample 1 at 1e-3 and 0 for every sample at 1e-4. |
 | chain_s2 at tt at reltol 1e-4, sample 10: the staircase decided 0 throughout and the bench stopped. | The staircase spans plus or minus 10 mV of the position, and pair_s1's offset moved it to -12.3 to +3.9 mV of M on this die, below the threshold at +5.27 mV. | Not fixed. The window must cover the offsets of the previous pair and the comparator together, for example plus or minus 16 mV, which adds six cycles to each run. |
+| The convert bench at ff_hot gave 8 LSB at +220.7 mV (192 against 184) at reltol 1e-3, in the sign-off run of commit 5d2febd, after the comparator gained its hold gate; the same deck on the comparator before the gate gave at most 1 LSB. | ngspice, not the circuit: stage 2's comparator had -12 mV at its input when its strobe rose, and at 1e-3 the latch was crossed in 0.17 to 0.2 ns steps, so its nodes swapped order between two steps and it decided DP. At 3e-4 the same strobe takes 0.03 to 0.05 ns steps and the latch resolves low. The hold gate loads nothing of the latch but moved the time steps. | The convert and flash-edge decks set reltol 3e-4: the same die gives 0 LSB at ff_hot, at 1.72 times the CPU (1125 s against 653 s), in scratch copies of the convert deck that saved stage 2's comparator nodes (`signoff sim` at ff_hot, schematic). |
 
 The figures of this table come from the schematic. The waveforms of chain sample 7 come from the deck of the first ten-sample command above, and those of pair_trim sample 5 from the deck of `signoff sim benches/converter.toml pair_trim --corner ss_cold --samples 10 -j 2` (trims note). Each deck was copied to a scratch folder with the header, netlist and spinit of its run, the StrongARM nodes were saved, reltol was set ahead of the transient, and the copy was run by `ngspice -b`. The copies are not kept. The same header and netlist order give the same die, and each copy at 1e-3 repeated the decisions of its bench exactly. The comparator_offset testbench, which gives c in the first table and steps at most 0.05 ns, is not affected. Its five tt samples (`signoff sim benches/timing.toml comparator_offset --corner tt --samples 5 -j 1`, with copies of the five decks run again with `option reltol=1e-4` in their control blocks) moved by 0.07 mV at most, from +3.93, -3.84, +1.36, -7.46 and -1.18 mV to +4.00, -3.81, +1.34, -7.44 and -1.17 mV. One search run of the chain deck (780 ns) took 82 s of CPU at 1e-3, 194 s at 1e-4 and 418 s at 1e-5, and the first pair_trim run (1.18 us, ss models at 27 C) 127 s at 1e-3 and 389 s at 1e-4.
 
 ## Open items
 
-- The pair_trim bench still runs at reltol 1e-3, so its staircase and its fits of both residues carry the same error.
 - The chain bench's staircase must be widened (sample 10 above), and stages 3 and 4, ss_cold and ff_hot have not been run at 1e-4.
-- comparator_alone and the convert bench, like every other bench that reads decisions of a few mV, run at reltol 1e-3 and have not been checked at 1e-4.
+- pair_trim, select_memory, the chain, and the convert and flash-edge decks run at reltol 3e-4. comparator_alone, the comparator bench, the ramp and trim_pins, like every other bench that reads decisions of a few mV, still run at 1e-3 and have not been checked at a tighter tolerance.
