@@ -17,20 +17,20 @@ CLK --> clockgen (phases, strobes, deadlines)
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads, simulated in ngspice, unless its row says extracted; none comes from the model, which is not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit 7943740 in a fresh clone with an empty HOME on 2026-12-21. The open rows and their reasons are in [signoff/pending](signoff/pending).
+Every figure below comes from the schematics with estimated wire loads, simulated in ngspice, unless its row says extracted; none comes from the model, which is not built yet. Unless a row names another run, it comes from the sign-off run (`signoff run signoff/parzel.toml`, as `.ci/run` runs it) of commit 22b8482 in a fresh clone with an empty HOME on 2026-12-22, with the convert and flash-edge decks at reltol 3e-4. The open rows and their reasons are in [signoff/pending](signoff/pending).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| Worst code error, 16 DC levels, trims at mid code, nominal devices | 0 LSB (tt), 0 LSB (ss_cold), 1 LSB (ff_hot) | 2 LSB | convert bench |
-| Span H - L at the stage-3 input, nominal devices | 0.500 V (tt), 0.539 V (ss_cold), 0.466 V (ff_hot) | 0.45 to 0.5 V planned | convert bench |
-| Span H - L at the stage-8 input, nominal devices | 0.483 V (tt), 0.656 V (ss_cold), 0.349 V (ff_hot) | at least 0.4 V planned, missed at ff_hot and listed | convert bench |
-| Power from supply and references, without the alignment logic, which runs in Icarus | 4.88 mW (tt); 4.35 mW (ss_cold), 5.83 mW (ff_hot) | 8 mW at tt (stretch 5 mW) | convert bench |
-| Comparator decision for 1 mV at M | 1.60 ns (tt), 3.30 ns (ss_cold), 1.08 ns (ff_hot) | 5 ns | comparator bench |
+| Worst code error, 16 DC levels, trims at mid code, nominal devices | 0 LSB (tt), 0 LSB (ss_cold), 0 LSB (ff_hot) | 2 LSB | convert bench |
+| Span H - L at the stage-3 input, nominal devices | 0.499 V (tt), 0.537 V (ss_cold), 0.464 V (ff_hot) | 0.45 to 0.5 V planned | convert bench |
+| Span H - L at the stage-8 input, nominal devices | 0.480 V (tt), 0.657 V (ss_cold), 0.349 V (ff_hot) | at least 0.4 V planned, missed at ff_hot and listed | convert bench |
+| Power from supply and references, without the alignment logic, which runs in Icarus | 4.88 mW (tt); 4.36 mW (ss_cold), 5.81 mW (ff_hot) | 8 mW at tt (stretch 5 mW) | convert bench |
+| Comparator decision for 1 mV at M | 1.65 ns (tt), 3.37 ns (ss_cold), 1.12 ns (ff_hot) | 5 ns | comparator bench |
 | Planted fault: latch restore pair at L = 3 um | caught by the comparator row | must fail | sign-off faults check |
-| Worst code error, 18 DC levels within 6 mV of the flash thresholds (-125 and +125 mV), trims at mid code, nominal devices (a row of the project's own) | 1 LSB (tt), 1 LSB (ss_cold), 2 LSB (ff_hot); 1, 29 and 2 LSB before the hold gate (`signoff sim signoff/parzel.toml flash_edges --corner tt,ss_cold,ff_hot -j 3` on the circuits of commit beff468) | 2 LSB, the function row's | flash_edges bench |
+| Worst code error, 18 DC levels within 6 mV of the flash thresholds (-125 and +125 mV), trims at mid code, nominal devices (a row of the project's own) | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot); 1, 29 and 2 LSB before the hold gate at reltol 1e-3 (`signoff sim signoff/parzel.toml flash_edges --corner tt,ss_cold,ff_hot -j 3` on the circuits of commit beff468) | 2 LSB, the function row's | flash_edges bench |
 | Comparator alone, a DN forced at the deadline while the latch resolves high: flips before the next strobe (a row of the project's own) | 0 flips at tt, ss_cold and ff_hot; 4 at each before the hold gate (`signoff sim` of this bench on the circuits of commit beff468) | 0 | comparator_hold bench |
 | Planted fault: the hold gate's latch input wired to low instead of high | 4 flips at every corner, caught by the comparator hold row | must fail | sign-off faults check |
-| Stage-2 gain mismatch and offset difference after trim, worst of ten dies, codes found at 27 C and 1.8 V | 0.18 % and 0.60 mV (tt); 0.31 % and 0.92 mV (ss_cold); 0.15 % and 0.76 mV (ff_hot); schematic stage 2; the drawn stage fails both rows (below) | 0.5 %, 1.2 mV | pair_trim bench |
+| Stage-2 gain mismatch and offset difference after trim, worst of ten dies, codes found at 27 C and 1.8 V | 0.16 % and 0.62 mV (tt); 0.26 % and 1.03 mV (ss_cold); 0.16 % and 0.80 mV (ff_hot); schematic stage 2; the drawn stage fails both rows (below) | 0.5 %, 1.2 mV | pair_trim bench |
 | Gain trim, worst step and range about mid code | step at most 0.243 % (pair_s1) and 0.235 % (pair_s2); range at least 3.09 % below and 3.69 % above mid code (pair_s1), 3.04 % and 3.62 % (pair_s2); over tt, ss_cold and ff_hot | 0.25 %, 3 % | `make pair-gain-trim` |
 | Offset trim step at the amplifier input, stage 2, stages 3 and 4, stage 5 | 1.021, 1.210, 2.444 mV (tt); 1.154, 1.351, 2.775 mV (ss_cold); 0.890, 1.070, 2.108 mV (ff_hot) | at most 0.9 and 1.5 mV planned for stages 2 and 3, missed in stage 2 at tt and ss_cold and listed | `make trim-offset`, with the earlier two-array select |
 | Offset trim range at ff_hot, stage 2 and stage 5, at the amplifier input | -14.24 to +13.35 mV; -16.86 to +14.76 mV | three sigma of what they absorb, about 12.5 and 13.6 mV | `make trim-offset`, with the earlier two-array select |
@@ -44,7 +44,7 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Drawn stage 2: DRC, LVS, extraction, area | pass, pass, pass; 2.05e5 um2; the planted layout fault (a mis-wired finger of the comparator's cross-coupled pair) caught by LVS | must pass; the fault must fail | `signoff run signoff/stage_trim.toml` (extracted) |
 | Drawn stage 2: comparator decision for 1 mV at M | fails at every corner: the comparator decides DN at every strobe (D stays at 0 V in the stage bench), listed | 5 ns | `signoff run signoff/stage_trim.toml` (extracted) |
 | Pin-level trim check on transistors (design review S1) | written and tested; its one run at tt stopped after the first of six bisection rounds, every one of 183 transitions inside its bracket | the procedure moves no code by more than one step | `make trim-pins` |
-| Whole CI run, wall and CPU time | 46.5 min wall and 279 min of CPU (7943740), eight cores, with the 30 pair_trim dies at reltol 3e-4 and both configurations ending SIGNOFF OPEN; 32.2 min and 235 min before, at reltol 1e-3 (1f735ef) | CI within 100 min; under about 200 core-minutes for a 2-core machine, missed | `.ci/run` in a fresh clone with an empty HOME, under `time` |
+| Whole CI run, wall and CPU time | 116.2 min wall and 634 min of CPU (22b8482), eight cores, with the flash-edge bench added and the convert and flash-edge decks at reltol 3e-4, both configurations ending SIGNOFF OPEN; 46.5 min and 279 min before (7943740) | CI within 100 min; under about 200 core-minutes for a 2-core machine, both missed | `.ci/run` in a fresh clone with an empty HOME, under `time` |
 
 ENOB, DNL, the model's agreement and the ramp rows are not measured; signoff/pending says why.
 

@@ -87,7 +87,7 @@ Every limit is met. The slowest decision is at ss_rclow (3.57 ns), slower than a
 | Behind the interpolator the offset at M was 6.9 mV sigma, twice the comparator's own (30 samples). | The comparator's kickback returns to the inputs through the interpolator's input switches, and the mismatch of 1/0.15 switches made it differential. The interpolator's own part, read from the top plates before the strobe, was only about 0.3 mV. | Input switches 4/0.15 and 8/0.35. |
 | At ss_cold the comparator never resolved 1 mV, and DN came only at the deadline. | The plain interpolator switches barely conduct near 0.8 to 1 V at 1.62 V and -40 C, so the tops settled low and the comparator's input common mode was 0.76 V, and 2/0.5 latch devices had too little gain there. | Low-threshold switches in the interpolator (input common mode 0.94 V) and 2/0.3 latch devices. With 2/0.5 latch devices the decision took 3.6 ns with ideal drive, too close to the row. |
 | The set-reset latch started at Q = 0 at tt and at Q = VDD at ss_cold, and once on its metastable point. | A symmetric latch has three operating points. | M12 and M13 for a cold start, and a nodeset in every testbench. |
-| Inputs within a few mV of the stage-1 flash thresholds converted 20 to 30 LSB off: in the flash-edge bench, 29 LSB at ss_cold (-119 and +119 mV gave 126 and 131 against 97 and 158), before the hold gate. | A flash decision forced to DN at the deadline met a latch that went on to resolve high. When the strobe fell, the NAND of DL and STB released DN at once, while the latch still showed high for two more inverters, so DP = NOR(high_n, DN) pulsed and set Q the other way; the logic had taken k = 1 while the stage-1 DAC followed the new Q. | A nand2_1 holds DN while the latch shows high, and the a21oi_2 became an a31oi_2 (section Comparator). The flash-edge bench gives 1, 1 and 2 LSB at tt, ss_cold and ff_hot, and the comparator hold bench counts no flip (4 before). A three-input NOR with strobe_n on DP also took the pulse away in an earlier trial, but it puts a third series PMOS in every DP path. |
+| Inputs within a few mV of the stage-1 flash thresholds converted 20 to 30 LSB off: in the flash-edge bench at reltol 1e-3, 29 LSB at ss_cold (-119 and +119 mV gave 126 and 131 against 97 and 158), before the hold gate (`signoff sim signoff/parzel.toml flash_edges --corner tt,ss_cold,ff_hot -j 3` on the circuits of commit beff468, schematic). | A flash decision forced to DN at the deadline met a latch that went on to resolve high. When the strobe fell, the NAND of DL and STB released DN at once, while the latch still showed high for two more inverters, so DP = NOR(high_n, DN) pulsed and set Q the other way; the logic had taken k = 1 while the stage-1 DAC followed the new Q. | A nand2_1 holds DN while the latch shows high, and the a21oi_2 became an a31oi_2 (section Comparator). The flash-edge bench gave 1, 1 and 2 LSB at tt, ss_cold and ff_hot at reltol 1e-3, and gives 0, 1 and 0 LSB at 3e-4 in the sign-off run of commit 22b8482, where the comparator hold bench counts no flip (4 before). A three-input NOR with strobe_n on DP also took the pulse away in an earlier trial, but it puts a third series PMOS in every DP path. |
 | The first offset search stepped the wrong way, and vectors set inside the loop vanished. | In an ngspice control line, `>` and `<` redirect output, and a vector made after a run belongs to that run's plot. | The testbenches compare with `gt`, `lt` and `eq`, and make every loop vector before the first run. |
 
 ## Open items

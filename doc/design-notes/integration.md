@@ -42,6 +42,9 @@ The times below are ngspice's own elapsed times of single-threaded runs, or the 
 | convert bench, tt, ss_cold, ff_hot, reltol 1e-3 | 1130 ns | 33.3, 34.3 and 34.2 min | ngspice rusage, CI sign-off run at commit 4e73efa, eight runs at once |
 | convert bench, ff_hot, reltol 3e-3 | 1130 ns | 21.8 min | ngspice rusage, the CI sign-off run before it |
 | ramp bench, first trim run alone, tt | 1.35 us | about 40 min | ps |
+| convert bench, tt, ss_cold, ff_hot, reltol 1e-3 | 1130 ns | 11.9, 12.4 and 12.0 min | ngspice elapsed time, CI sign-off run of commit 5d2febd |
+| flash-edge bench, tt, ss_cold, ff_hot, reltol 1e-3 | 1230 ns | 11.3, 12.0 and 11.3 min | same run |
+| convert bench, ff_hot, reltol 1e-3 and 3e-4 | 1130 ns | 10.9 and 18.7 min | ngspice elapsed time, scratch copies of the deck run together (decision-error note) |
 
 At reltol 3e-3 the convert bench took about five times the 4 minutes of the architecture's CPU budget (section Budgets), and about nine times at reltol 1e-3, which the comparator decisions need; a whole ramp (about 9 us of simulated time with its trim search) would take about five hours, and has never run to its end, against the 15 minutes that the budget allows at ss_cold. The CI configuration gives the ramp bench those 15 minutes, so its rows are reported as not measured; `make ramp` runs it with a ten-hour limit.
 
@@ -137,7 +140,7 @@ At reltol 1e-3 every node may be off by about reltol times its voltage, 1.2 mV a
 
 reltol 3e-4 is the cheapest setting tried that gives both the decisions of reltol 1e-5 on every die and residues within 0.1 mV of it at the same M, with the fitted zeros within 0.01 mV and the gain mismatch within 0.01 points, also with the different steps of the window. Read as the bench reads them, its outputs stay within 0.17 mV. It costs 1.7 to 1.8 times the iterations of reltol 1e-3, where reltol 1e-4 costs 2.4 to 3 times the CPU. In the pair_trim session it would add about 60 core-minutes to a CI run (0.8 times the CPU that the Simulation cost table gives for a pair_trim sample, ten samples at each of three corners). That change has not been made or run. The window alone fixes the decisions at 1e-3 for 4 to 6 %, but leaves the fits at the accuracy of reltol 1e-3. It has not been tried on the convert deck, whose stages strobe on STBA and STBB and whose flash strobes on its own phase.
 
-The pair_trim, select_memory and chain benches now send `option reltol=3e-4` to their own session before the first run (DECISION_RELTOL in parzel/stages.py), and the pair_trim benches have 25 minutes a sample instead of 15. The convert, ramp and trim_pins benches still run at the sign-off 1e-3.
+The pair_trim, select_memory and chain benches now send `option reltol=3e-4` to their own session before the first run (DECISION_RELTOL in parzel/stages.py), and the pair_trim benches have 25 minutes a sample instead of 15. The convert and flash-edge decks set `.option reltol=3e-4` in the deck, since the convert bench gave 8 LSB at ff_hot at 1e-3 on a stage-2 decision of -12 mV (decision-error note, section Failures); that costs them 1.72 times the CPU at ff_hot. The ramp and trim_pins benches still run at the sign-off 1e-3.
 
 ## Ramp searches
 
