@@ -29,7 +29,7 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Planted fault: latch restore pair at L = 3 um | caught by the comparator row | must fail | sign-off faults check |
 | Worst code error, 18 DC levels within 6 mV of the flash thresholds (-125 and +125 mV), trims at mid code, nominal devices (a row of the project's own) | 0 LSB (tt), 1 LSB (ss_cold), 0 LSB (ff_hot); 1, 29 and 2 LSB before the hold gate at reltol 1e-3 (`signoff sim signoff/parzel.toml flash_edges --corner tt,ss_cold,ff_hot -j 3` on the circuits of commit beff468) | 2 LSB, the function row's | flash_edges bench |
 | Comparator alone, a DN forced at the deadline while the latch resolves high: flips before the next strobe (a row of the project's own) | 0 flips at tt, ss_cold and ff_hot; 4 at each before the hold gate (`signoff sim` of this bench on the circuits of commit beff468) | 0 | comparator_hold bench |
-| Planted fault: the hold gate's latch input wired to low instead of high | 4 flips at every corner, caught by the comparator hold row | must fail | sign-off faults check |
+| Planted fault: the hold gate's latch input wired to low instead of high | 4 flips at every corner (`signoff sim` of the comparator hold bench on a patched copy of commit 5d2febd); caught by the comparator hold row in the sign-off faults check | must fail | sign-off faults check |
 | Stage-2 gain mismatch and offset difference after trim, worst of ten dies, codes found at 27 C and 1.8 V | 0.16 % and 0.62 mV (tt); 0.26 % and 1.03 mV (ss_cold); 0.16 % and 0.80 mV (ff_hot); schematic stage 2; the drawn stage fails both rows (below) | 0.5 %, 1.2 mV | pair_trim bench |
 | Gain trim, worst step and range about mid code | step at most 0.243 % (pair_s1) and 0.235 % (pair_s2); range at least 3.09 % below and 3.69 % above mid code (pair_s1), 3.04 % and 3.62 % (pair_s2); over tt, ss_cold and ff_hot | 0.25 %, 3 % | `make pair-gain-trim` |
 | Offset trim step at the amplifier input, stage 2, stages 3 and 4, stage 5 | 1.021, 1.210, 2.444 mV (tt); 1.154, 1.351, 2.775 mV (ss_cold); 0.890, 1.070, 2.108 mV (ff_hot) | at most 0.9 and 1.5 mV planned for stages 2 and 3, missed in stage 2 at tt and ss_cold and listed | `make trim-offset`, with the earlier two-array select |
@@ -42,7 +42,7 @@ Every figure below comes from the schematics with estimated wire loads, simulate
 | Convert bench, ngspice analysis time at tt, started together with the first cut's | 596 s against 1497 s, 2.51 times faster; device bypass would save 31 % more but changes decisions from stage 3 on | at least 5 times, missed and listed | `make speed-ratio` on the circuits of commit cf06773; the settings in the integration notes |
 | Stage 2, the same input after opposite decisions (design review S2), nominal devices | 0.69 mV (0.18 LSB) | none set; 0.36 mV with the earlier two-array select | `make select-memory CORNER=ss_cold`, circuits of commit cf06773 |
 | Drawn stage 2: DRC, LVS, extraction, area | pass, pass, pass; 2.05e5 um2; the planted layout fault (a mis-wired finger of the comparator's cross-coupled pair) caught by LVS | must pass; the fault must fail | `signoff run signoff/stage_trim.toml` (extracted) |
-| Drawn stage 2: comparator decision for 1 mV at M | fails at every corner: the comparator decides DN at every strobe (D stays at 0 V in the stage bench), listed | 5 ns | `signoff run signoff/stage_trim.toml` (extracted) |
+| Drawn stage 2: comparator decision for 1 mV at M | fails at every corner: the comparator decides DN at every strobe (D stays at 0 V in the stage bench, sign-off run of 7943740); in the runs of 5d2febd and 22b8482, with the hold gate, the bench did not finish within 30 minutes at any corner, listed | 5 ns | `signoff run signoff/stage_trim.toml` (extracted) |
 | Pin-level trim check on transistors (design review S1) | written and tested; its one run at tt stopped after the first of six bisection rounds, every one of 183 transitions inside its bracket | the procedure moves no code by more than one step | `make trim-pins` |
 | Whole CI run, wall and CPU time | 116.2 min wall and 634 min of CPU (22b8482), eight cores, with the flash-edge bench added and the convert and flash-edge decks at reltol 3e-4, both configurations ending SIGNOFF OPEN; 46.5 min and 279 min before (7943740) | CI within 100 min; under about 200 core-minutes for a 2-core machine, both missed | `.ci/run` in a fresh clone with an empty HOME, under `time` |
 

@@ -66,7 +66,7 @@ Every sensitive net still carries about 20 to 50 times its estimate. The largest
 
 The decision time of the comparator for 1 mV at M through the drawn stage is measured by the testbench benches/stage.sp (bench stage, figure decision_ns). The clock generator, bias and ladder are their schematics, included from build/layout/stage_bench_cells.spice, because a listed cell with no layout keeps kind analog from measuring the row on the extracted stage. The trims are at mid code and each output carries 660 fF as the next stage's load. The stage inputs are driven through 7 kOhm, as stage 1's amplifiers would drive them, and return to the common mode while PH1 is high, as stage 1's pair outputs do.
 
-This row fails. `signoff sim signoff/stage_trim.toml stage --corner tt` (and ss_cold, ff_hot) on the extracted stage gives decision_ns = 1000 and decision_errors = 7 at tt, ss_cold and ff_hot, so D never left 0 V. The comparator decided DN at every strobe. The same happened after clockgen's late-phase drivers were widened four times for the heavier select gates (`signoff sim signoff/stage_trim.toml stage --corner tt,ss_cold,ff_hot -j 3`, extracted): the edge found nothing at any corner. That widening was taken back because it broke conversions at ff_hot (clockgen note).
+This row fails. `signoff sim signoff/stage_trim.toml stage --corner tt` (and ss_cold, ff_hot) on the extracted stage gives decision_ns = 1000 and decision_errors = 7 at tt, ss_cold and ff_hot, so D never left 0 V. The comparator decided DN at every strobe. The same happened after clockgen's late-phase drivers were widened four times for the heavier select gates (`signoff sim signoff/stage_trim.toml stage --corner tt,ss_cold,ff_hot -j 3`, extracted): the edge found nothing at any corner. That widening was taken back because it broke conversions at ff_hot (clockgen note). In the sign-off runs of commits 5d2febd and 22b8482, after the comparator gained its hold gate (a nand2_1 and an a31oi_2 in the comparator_logic row), the stage bench did not finish within its 30 minutes at any corner, so the row had no value; why it slowed has not been looked into.
 
 A copy of that run with the inner nodes saved shows why at tt. The array tracking switches close on PH2L, whose edge rises from 0.04 V at 89 ns to 1.51 V at 98 ns, so the arrays join H and L while the comparator strobes (STBB crosses VDD/2 near 98.5 ns). H drops from 175 mV to 29 mV when they join, and M at the strobe is +7.6 mV where the source sets -1 mV. The interpolator output difference follows at +5.2 mV, and STBB then kicks it by a further +16 mV. The first cut's testbench held H and L at their full values across the reset, so there the arrays pulled H from 246 mV to 114 mV when they joined, and its extracted stage had 416 fF on mp and mn. With the stage-1 reset in the testbench and the shorter wiring, the kick is smaller, but this cut still cannot resolve 1 mV by the strobe.
 
